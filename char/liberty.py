@@ -2,16 +2,6 @@
 """Write one corner's Liberty from the characteriser's results.
 
     liberty.py CORNER OUT.lib CELL [CELL ...]
-
-Reads build/char/CORNER/CELL.json (char/run.py) and each cell's area from build/lef/CELL.lef. The
-text is written directly, in a fixed order and number format, so that a rebuild equals the
-committed file; OpenSTA and Yosys read it in signoff's liberty check. (liberty-parser, from PyPI,
-reads it back in the specify writer and the tests: a reader that is not this writer.)
-
-Per arc and side state a timing group with `when`; where an input has side inputs, a default
-group (no `when`) holds, point by point, the slowest side state, so that no side state is averaged
-away. Internal energy per output edge: from VDD, less leakage and, where the output rises, the
-load's C V^2; where one input edge toggles several outputs, they share it equally.
 """
 import json
 import os
@@ -190,11 +180,13 @@ def library(corner_name, cells):
            f"{', '.join(num(v) for v in g['load'])} pF.",
            f" Input waveform: a straight ramp from rail to rail; delay at {pct(th['delay'])} % of "
            f"VDD, slew from {pct(th['slew_low'])} to {pct(th['slew_high'])} %.",
-           " One transient per grid point and input edge per (input, side state); internal energy"
-           " from VDD less leakage",
-           " and, where an output rises, its load's C V^2 (it can be negative on an edge where the"
-           " input's coupling",
-           " returns charge to VDD; rise plus fall is the pin's energy); pin capacitance is the"
+           " One transient per grid point and input edge per (input, side state), ending a set"
+           " margin after every output",
+           " has passed its far slew threshold; internal energy from VDD less leakage and, where an"
+           " output rises, the",
+           " energy its load drew (C x VDD x the level it reached). It can be negative on an edge where"
+           " the input's coupling",
+           " returns charge to VDD; rise plus fall is the pin's energy. Pin capacitance is the"
            " input's charge over the swing.",
            "*/",
            f"library ({name}) {{",

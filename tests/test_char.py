@@ -408,12 +408,13 @@ def test_parse_nonzero_exit_fails():
 
 
 def test_run_dead_cell_names_cell_corner_arc(built, tmp_path):
-    """A netlist whose output never moves: the leakage `.op` runs, every delay measure fails; the
-    run stops with exit 1 and names the cell, the corner and the arc."""
+    """A netlist whose output never moves: the leakage `.op` runs, each transient runs to its limit
+    and the slew measure fails; the run stops with exit 1 and names the cell, the corner and the
+    arc."""
     p = sh([PY, "-c", RUN_IN, ROOT, str(tmp_path), "INV_X1", "tt", "--workers", "2",
             "--netlist", case("INV_X1_dead.spice"), "--out", str(tmp_path / "x.json")])
     assert p.returncode == 1, p.stdout + p.stderr
-    assert f"char: error: {WHAT}: ngspice reports: meas tran d_y" in p.stderr, p.stderr
+    assert f"char: error: {WHAT}: ngspice reports: meas tran s_y" in p.stderr, p.stderr
     assert not (tmp_path / "x.json").exists()
 
 
@@ -474,13 +475,29 @@ def _inv_arc():
     return a
 
 
+LEAK = [{"state": {"A": 0}, "power_w": 4e-11, "vdd_w": 4e-11},
+        {"state": {"A": 1}, "power_w": 8e-11, "vdd_w": 6e-11}]
+
+
+def _rows(**change):
+    """A whole grid of INV_X1 lines that tables() accepts (Y ends at the rail), with `change`
+    applied to every line."""
+    rows = []
+    for e in ("rise", "fall"):
+        for i in range(5):
+            for j in range(5):
+                v = {"d_Y": 1e-11, "s_Y": 1e-11, "v_Y": 0.0 if e == "rise" else 1.2,
+                     "e_vdd": -1e-14, "q_in": -4e-15, "tstop": 1e-9, "tend": 1e-9,
+                     "tlimit": 3e-9, "points": 500}
+                v.update(change)
+                rows.append((f"{e}_{i}_{j}", v))
+    return rows
+
+
 def test_tables_line_without_charge_fails_with_message(config):
-    rows = [(f"{e}_{i}_{j}", {"d_Y": 1e-11, "s_Y": 1e-11, "e_vdd": 1e-16, "tstop": 3e-9})
-            for e in ("rise", "fall") for i in range(5) for j in range(5)]
-    leak = [{"state": {"A": 0}, "power_w": 4e-11, "vdd_w": 4e-11},
-            {"state": {"A": 1}, "power_w": 8e-11, "vdd_w": 6e-11}]
-    with pytest.raises(CharError, match="INV_X1 at tt, arc A"):
-        charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, leak, 1.2)
+    rows = [(tag, {k: x for k, x in v.items() if k != "q_in"}) for tag, v in _rows()]
+    with pytest.raises(CharError, match="INV_X1 at tt, arc A .* lacks q_in"):
+        charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
 
 
 def test_leakage_line_without_power_fails_with_message():
@@ -496,24 +513,111 @@ def test_leakage_missing_state_fails():
 
 
 def test_tables_missing_point_fails(config):
-    rows = [("rise_0_0", {"d_Y": 1e-11, "s_Y": 1e-11, "e_vdd": 1e-16, "q_in": -4e-15,
-                          "tstop": 3e-9})]
-    leak = [{"state": {"A": 0}, "power_w": 4e-11, "vdd_w": 4e-11},
-            {"state": {"A": 1}, "power_w": 8e-11, "vdd_w": 6e-11}]
+    rows = [row for row in _rows() if row[0] != "rise_0_1"]
     with pytest.raises(CharError, match=r"INV_X1 at tt, arc A \(side state none\): no result for "
                                         r"rise at slew 0.01 ns, load 0.004 pF"):
-        charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, leak, 1.2)
+        charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
 
 
 @pytest.mark.parametrize("d, s", [(-1e-12, 1e-11), (1e-11, 0.0)])
 def test_tables_non_positive_delay_or_slew_fails(config, d, s):
-    rows = [(f"{e}_{i}_{j}", {"d_Y": d, "s_Y": s, "e_vdd": 1e-16, "q_in": -4e-15, "tstop": 3e-9})
-            for e in ("rise", "fall") for i in range(5) for j in range(5)]
-    leak = [{"state": {"A": 0}, "power_w": 4e-11, "vdd_w": 4e-11},
-            {"state": {"A": 1}, "power_w": 8e-11, "vdd_w": 6e-11}]
     with pytest.raises(CharError, match=r"INV_X1 at tt, arc A \(side state none\): Y fall \(input rise\): "
                                         r"delay .* not positive at slew 0.01 ns, load 0.001 pF"):
-        charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, leak, 1.2)
+        charrun.tables("INV_X1", "tt", config, _inv_arc(), _rows(d_Y=d, s_Y=s), LEAK, 1.2)
+
+
+def test_tables_accepts_a_whole_grid(config):
+    t = charrun.tables("INV_X1", "tt", config, _inv_arc(), _rows(), LEAK, 1.2)
+    assert t["edges"]["rise"]["outputs"]["Y"]["dir"] == "fall"
+    assert t["edges"]["fall"]["points"][4][4] == 500
+
+
+@pytest.mark.parametrize("tstop, passes", [(1e-9 * (1 - 1e-6), False), (1e-9, True)])
+def test_tables_run_ended_before_its_margin(config, tstop, passes):
+    """tend is the far threshold's crossing plus the margin; a run that stops just short of it
+    fails, one that reaches it passes."""
+    rows = _rows(tstop=tstop)
+    if passes:
+        charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
+    else:
+        with pytest.raises(CharError, match=r"INV_X1 at tt, arc A \(side state none\): rise at "
+                                            r"slew 0.01 ns, load 0.001 pF: the run ended at 1e-09 s, "
+                                            r"before its margin"):
+            charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
+
+
+@pytest.mark.parametrize("tend, passes", [(3e-9 * (1 + 1e-6), False), (3e-9, True)])
+def test_tables_margin_past_the_limit(config, tend, passes):
+    """A margin's end past the run's limit fails even where the run reports reaching it."""
+    rows = _rows(tend=tend, tstop=tend)
+    if passes:
+        charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
+    else:
+        with pytest.raises(CharError, match=r"before its margin .*limit 3e-09 s"):
+            charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
+
+
+@pytest.mark.parametrize("edge, end, passes", [
+    ("rise", 0.24, False), ("rise", 0.2399, True),      # Y falls: far threshold 20 % of 1.2 V
+    ("fall", 0.96, False), ("fall", 0.9601, True)])     # Y rises: far threshold 80 %
+def test_tables_output_short_of_its_far_threshold(config, edge, end, passes):
+    rows = [(tag, dict(v, v_Y=end) if tag.startswith(edge) else v) for tag, v in _rows()]
+    if passes:
+        charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
+    else:
+        with pytest.raises(CharError, match=rf"Y (fall|rise) \(input {edge}\) ends at {end:.4g} V, "
+                                            r"short of its far slew threshold"):
+            charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
+
+
+@pytest.mark.parametrize("drop", ["tend", "tlimit", "points", "v_Y"])
+def test_tables_line_without_window_figures_fails(config, drop):
+    rows = [(tag, {k: x for k, x in v.items() if k != drop}) for tag, v in _rows()]
+    with pytest.raises(CharError, match=r"INV_X1 at tt, arc A \(side state none\)"):
+        charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
+
+
+def test_tables_energy_by_hand(config):
+    """Input falling, Y rising into 0.004 pF from 1.2 V: the supply gave 20 fJ over 1 ns, the load
+    took C x VDD x its end level, leakage is 4e-11 W before the input's 50 % point and 6e-11 W
+    after it. An end level of 1.0 V instead of 1.2 V leaves 0.96 fJ more inside."""
+    i, j = 1, 1                                     # slew 0.03 ns, load 0.004 pF
+    want = {}
+    for end in (1.2, 1.0):
+        rows = _rows(e_vdd=-20e-15 / 1.2, v_Y=end)
+        rows = [(tag, dict(v, v_Y=0.0)) if tag.startswith("rise") else (tag, v) for tag, v in rows]
+        t = charrun.tables("INV_X1", "tt", config, _inv_arc(), rows, LEAK, 1.2)
+        got = t["edges"]["fall"]["outputs"]["Y"]["energy_pj"][i][j]
+        tcross = 0.1e-9 + 0.03e-9 / 0.6 * 0.5
+        leak = 6e-11 * tcross + 4e-11 * (1e-9 - tcross)    # input falls: A=1 before, A=0 after
+        want[end] = (20e-15 - leak - 0.004e-12 * 1.2 * end) * 1e12
+        assert got == pytest.approx(want[end], rel=1e-9), (end, got, want[end])
+    assert want[1.0] - want[1.2] == pytest.approx(0.004e-12 * 1.2 * 0.2 * 1e12, rel=1e-9)
+
+
+def test_run_time_points_held_to_a_count(charred):
+    """INV_X1 at tt, 50 transients: the window ends a margin after the output's far slew
+    threshold. The first row's window (2 ns + 100 kohm x load after every ramp) took 129,490 time
+    points for the same 50 transients."""
+    d = charred["json"]["INV_X1"]
+    assert d["transients"] == 50
+    assert d["points"]["total"] <= 20000, d["points"]
+    assert d["points"]["most"] <= 2400, d["points"]
+    assert f"{d['points']['total']} time points, at most {d['points']['most']} a transient" \
+        in charred["stdout"]["INV_X1"]
+
+
+def test_run_ending_before_the_output_crosses_fails(built, tmp_path, config):
+    """A limit at the ramp's end: at slew 0.01 ns and 0.12 pF, Y has not reached its far slew
+    threshold when the run stops, and the run fails naming the arc."""
+    cfg = json.loads(json.dumps(config))
+    cfg["grid"].update(slew=[0.01], load=[0.12], nominal=[0, 0])
+    cfg["sim"].update(limit_ns=0.0, limit_kohm=0.0)
+    with pytest.raises(CharError, match=rf"{re.escape(WHAT)}: ngspice reports: meas tran s_y"):
+        charrun.characterise("INV_X1", "tt", workers=2,
+                             netlist=os.path.join(ROOT, "build", "extracted", "INV_X1.spice"),
+                             out=str(tmp_path / "x.json"), cfg=cfg)
+    assert not (tmp_path / "x.json").exists()
 
 
 # ---------------------------------------------------------------- 4. Liberty
