@@ -97,7 +97,7 @@ $(BLOCK_DIR)/platform/config.mk: block/platform/config.mk block/platform/gen_pla
 
 $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_DIR)/platform/config.mk $(BLOCK_SRC) $(GDS) $(LEF) $(LIBS)
 	rm -rf $(BLOCK_DIR)/results $(BLOCK_DIR)/logs $(BLOCK_DIR)/reports $(BLOCK_DIR)/objects
-	cd $(BLOCK_DIR) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	cd $(BLOCK_DIR) && $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/block/config.mk KUBAF_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 	@test -s $@ && test -s $(BLOCK_RESULTS)/6_final.gds && test -s $(BLOCK_RESULTS)/6_final.v \
 	  || { echo "error: the flow wrote no 6_final.odb, .gds and .v"; exit 1; }
