@@ -1,140 +1,218 @@
-================================================================
-KUBAF design review: cases from a second review of the plan
-================================================================
+=========================
+KUBAF design review table
+=========================
 
-A second reader filed four cases against the plan (KUBAF architecture) by reading it; nothing
-was simulated when they were filed. Each case below was answered by reading the locked
-specification and signoff's own help, or by the shortest schematic run that shows it. All four
-held. None of the parts concerned is built yet, so each entry ends in the rule that the part
-must follow when it is built, and the case stands on the project's pending list (the lead edits
-that list) until that part's run shows the rule met.
+The table gives each finding of the plan's design review (R1 to R22) and each case of the second
+review of the plan (cases 1 to 4, whose figures and commands are in the report "Second review of
+the plan: measured figures"), with its severity, its fix, and the test or run that covers it with
+its state.
+Severity is high where a wrong cell could be built or signed off, medium where a check, limit or
+run would fail or judge the wrong thing, and low where only run time, the size of a change or the
+procedure is at stake.
 
-The runs are schematic-level ngspice 45 with the kit's sg13_lv_nmos and sg13_lv_pmos models,
-one thread each: tt is mos_tt at 1.20 V and 25 C, ss is mos_ss at 1.08 V and 125 C, and sf and
-fs are the kit's mos_sf and mos_fs at 1.20 V and 25 C. Every deck under ``benches/study/``
-says in its header what it shows and how to run it. The device sizes are the study's own, not a
-design of the cells. Every figure below, with the command that made it, is in the project
-report "Second review of the plan: measured figures".
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 26 26 16
 
-
-Case 1: no spec row holds the binding targets
-=============================================
-
-**Case.** The plan (section 7) calls the locked limits "the specification: kind, kit,
-corners, goals and spec rows". Section 8 calls the matched-delay targets the specification's.
-But the locked specification holds only the kind, the kit and the tt and ss corners. It has
-no skew or spread row for any FA cell, no row for FATG_X1's XNOR node level, no row for
-CMAJ_X1's current swing and no row for FAMJ_X1's hold. The project's configuration has no
-spec row or bench either. So signoff's spec check has nothing to judge, and a full run could
-sign off an FA cell with any skew. The planted faults that must fail "the XNOR node level row"
-and "the CMAJ swing row" name rows that do not exist.
-
-**Run.** ``signoff run signoff/kubaf.toml --only spec`` on a copy of the project tree (without
-build/) prints ``N/A spec: the configuration has no [[spec]] row or [[bench]]``. By signoff's
-help (section "The verdict"), an N/A check does not stop a SIGNOFF PASS when the other checks
-pass. A second run adds one ``[[spec]]`` row and
-its ``[[bench]]`` to the copy's project configuration, and the spec check then judges that
-row. It fails because the deck is missing. ``signoff validate`` also accepts such a row in a
-limits file. No corner applies to these runs.
-
-**Rule.** Every binding figure that the plan gives to the specification is a ``[[spec]]`` row,
-with its bench, before the part it judges is signed off. For FA28_X1, FAMJ_X1 and FATG_X1,
-the binding rows are skew <= 25 % and spread per edge <= 30 % at tt and ss, with stretch rows
-at 10 % and 15 %. The other rows are FATG_X1's H level row, CMAJ_X1's swing row in the form
-of case 2, and FAMJ_X1's hold row. The rows belong in the locked specification, which its
-owner extends. The project cannot add to a locked file. It could loosen a row kept only in
-its own configuration. A cell may leave the pending list only when signoff's spec check
-judges its rows. Until the rows are locked, each stands on the pending list.
-
-
-Case 2: a 000-vs-111 current step cannot tell majority from AND or OR
-=====================================================================
-
-**Case.** The plan (section 8) states CMAJ_X1's swing as I_on - I_off between the states
-000 and 111. A current-mode gate of this form computes AND, OR or majority depending only on
-where its detector trips. The mixed-mode adder paper ("A Novel Mixed Mode Current and Dynamic
-Voltage Full Adder", section on the mixed mode current and dynamic full adder) says so
-directly. All three functions give a full step between 000 and 111.
-
-**Run.** ``benches/study/cmaj_threshold.sp`` at tt and ss. It models three switched mirror
-branches summed into a diode-connected PMOS, an inverter threshold detector and one switched
-unit of output current drawn through a 0 V source. The unit current is 10 uA. It is run with
-three detector sizes, and the same sizes at both corners.
-
-**Figure.** At tt the 000-vs-111 step is 10.45 uA for the majority sizing, 9.85 uA for the
-AND sizing and 10.50 uA for the OR sizing. The eight-state gap is 10.20 uA for majority, and
-only 0.0001 uA and 0.009 uA for AND and OR. At ss the sizing that computes majority at tt
-turns into OR: state 001 gives 9.41 uA. Its 000-vs-111 step is still 9.95 uA, but its
-eight-state gap falls to 0.52 uA. The gap is the least current of the four majority-true
-states minus the greatest current of the four majority-false states.
-
-**Rule.** CMAJ_X1's swing row measures all eight input states at tt and ss. Its figure is the
-eight-state gap, with the sign that the specification gives (true states sink more). Its
-bound is a stated share of the unit current, well above zero, because a detector near the
-wrong threshold still leaves a small positive gap (0.52 uA of 10 uA here). The 000-vs-111
-step may be reported but gates nothing. The IBIAS ratio fault must fail this row.
-
-
-Case 3: FATG_X1's delay depends on the driver of a steady input
-===============================================================
-
-**Case.** In the XNOR module of the hybrid transmission-gate full adder paper ("A Novel 1-Bit
-Hybrid Full Adder in 90nm and 180nm Technologies", section IV), the controlled inverter's
-NMOS passes pin B to H when A = 1. With B held at 0 and A rising, H discharges through that
-device into pin B. The cell that drives B is then in series with the A -> S and A -> CO
-arcs. An NLDM table, made with an ideal source on the side input, cannot show that. The plan
-(section 4) allows A and B to reach a diffusion inside the module, and argues only that the
-load does not follow the output load.
-
-**Run.** ``benches/study/fatg_xnor_driver.sp`` at tt, with ss alongside. It builds the module
-as the paper's text describes it (the stored text lacks the figure). A is driven by an
-INV_X1, and H is loaded with 4 fF and then 8 fF. B is held at 0 by an ideal source, by an
-INV_X1 (Wn 0.74 um, Wp 1.30 um) or by 5 kohm. The deck also builds the rearranged form:
-inner input inverters give A_b and B_b, and only these feed the module.
-
-**Figure.** At tt with 4 fF, A rising to H falling takes 35.6 ps with the ideal source. It
-takes 50.2 ps with an INV_X1 on B (+14.6 ps) and 95.3 ps with 5 kohm (+59.7 ps). With 8 fF
-the increases are +22.0 ps and +87.5 ps. At ss with 4 fF they are +23.9 ps and +64.6 ps. Pin
-B, held at 0, rises to 154 mV (INV_X1) and 322 mV (5 kohm) at tt. In the rearranged form all
-three drivers give the same delay within 0.03 ps at both corners. The rearranged form's own
-arc is 64.1 ps falling and 68.0 ps rising at tt with 4 fF, against 35.6 ps and 98.3 ps for
-the plan's form.
-
-**Rule.** No input pin of FATG_X1 connects to a source or drain. A, B and CI each drive gates
-only. Inner inverters give A_b, B_b and CI_b, and the XNOR module is fed only from A_b and
-B_b, since XNOR(A_b, B_b) = H. When the cell is built, a bench measures A -> S and A -> CO
-with the steady side input held first by an ideal source and then by an INV_X1, at tt and
-ss. The two must agree within the characteriser's cross-check tolerance (2 %). The extra
-stage's delay is part of the cell's matched-delay sizing record.
-
-
-Case 4: the capacitive FAMJ form can replace the bridge form on nominal corners only
-====================================================================================
-
-**Case.** The plan (section 4, FAMJ_X1 decision, last paragraph) lets the capacitive 16T core
-become FAMJ_X1 if it holds at tt and ss. Its summing node sits only 25 to 55 mV apart for two
-and three high inputs (KUBAF design review, round 1, the schematic study after the round).
-That leaves 12 to 27 mV on each side of the detector's trip point. Nominal tt and ss benches
-never move that trip point by device mismatch or by skewed NMOS/PMOS corners.
-
-**Run.** ``benches/study/famj_detector_trip.sp`` measures the trip point of an INV_X1-sized
-detector (Wn 0.74 um, Wp 1.30 um) and of a small one (Wn 0.30 um, Wp 0.52 um). It runs at tt,
-ss, sf and fs nominal. It also runs at tt with the kit's mismatch library (mos_tt_mismatch):
-30 samples with seeds 1 to 30, and 200 samples with seeds 1 to 200.
-
-**Figure.** The nominal tt trip point is 613.1 mV (INV_X1 size) and 611.0 mV (small). Over 200
-mismatch samples the sigma is 6.8 mV and 11.0 mV. Beyond 12 mV from the mean lie 16 of 200
-and 48 of 200 samples, and beyond 27 mV lie 0 and 5. The worst samples are 23.7 mV and
-35.3 mV from the mean. The first 30 samples give sigma 6.0 mV and 12.4 mV. In them, 0 and 10
-samples lie beyond 12 mV. The skewed corners move the INV_X1-sized trip point by +30.7 mV (sf)
-and -32.1 mV (fs) against tt. Both shifts exceed even the 27 mV side of the margin. The deck
-shows the detector alone: the summing node's own level under mismatch and sf/fs was not
-simulated.
-
-**Rule.** The bridge form stays FAMJ_X1. The capacitive form may replace it only if its hold
-and transition benches pass at tt, ss, sf and fs and under mismatch at a stated yield. The
-kit has mos_sf and mos_fs, and signoff's corners accept processes sf and fs. The mismatch runs
-use ``samples`` with fixed seeds, in which every sample must hold. Thirty samples that all hold
-bound the failure rate only near 10 % (95 % confidence), so the stated yield fixes the sample
-count (300 samples for about 1 %). The hold and transition rows that make this choice are spec rows
-(case 1).
+   * - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1. Tapless row cells had unconnected bodies, so lvs failed and the extracted well floated.
+     - high
+     - The CDL ties the bodies to VDD and VSS, and ``tap = "TAP"`` is set in [library].
+     - ``signoff run signoff/kubaf.toml`` in ``make test`` (lvs and pex of INV_X1, and routed,
+       which compares each transistor's body in the demonstrator)
+     - answered on the current tree
+   * - R2. FATG_X1 as first planned gave CO = 0 for A = B = 1 and CI = 0, and an inverted Sum on
+       all eight vectors.
+     - high
+     - The cell works on inverted operands from input inverters, with output inverters. Its CDL
+       header tabulates all eight rows.
+     - signoff logic on FATG_X1 at tt and ss
+     - open (plan:FATG_X1)
+   * - R3. FAMJ_X1's floating node started low from ``.op``, so S never switched and the measure
+       failed.
+     - medium
+     - Each side state is reached by a transient sequence from the long-hold state. Where signoff
+       cannot serve the cell, a tool row stands.
+     - signoff logic and arcs on FAMJ_X1
+     - open (plan:FAMJ_X1)
+   * - R4. The demonstrator left out MAJN3B_X1, so routed would fail, and repair steps could
+       remove single-use instances.
+     - medium
+     - A MAJN3B_X1 votes over the three CO3, the hand-placed instances are dont_touch, and each
+       change that lands a row cell adds it to the block.
+     - ``make block`` (ORFS on the overlay platform), then signoff routed
+     - answered on the current tree for the eight row cells built. MAJN3B_X1 and the rca4 are
+       open (plan:MAJN3B_X1, plan:rca4_FA28/FAMJ/FATG).
+   * - R5. Datasheets compared by rebuilt came from the run's own report, which a clean clone
+       lacks.
+     - medium
+     - Datasheets are made only from inputs that exist before ``signoff run``. Figures of the
+       report go to reports/.
+     - signoff rebuilt on a clean clone in CI
+     - open (plan:datasheets)
+   * - R6. FAMJ_X1 with its inputs held could drift past its trip point by gate leakage, which
+       6 ns vectors never see.
+     - high
+     - A hold bench and the row famj_hold (``.op`` in the eight input states, outputs within 10 %
+       of their rails, tt and ss), with no assumed start value.
+     - famj_hold in signoff spec
+     - open (kubaf:spec:famj_hold, plan:FAMJ_X1)
+   * - R7. The CI budget did not scale from 8 cores to 2 (19 minutes on 8 cores become 67 on 2).
+     - low
+     - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
+       also timed under ``taskset -c 0,1``.
+     - Each step of ``make test`` timed as a whole process, median of three runs, without -j, on
+       the 8-core development machine on 2026-12-19. The serial part took 74.5 s (pytest 21.6 s,
+       lef 1.9 s, verilog 6.9 s, template 0.4 s, block 43.6 s, block-sim 0.1 s) and the parallel
+       part 104.1 s (gds 23.5 s, extract 9.4 s, char and lib 57.3 s, signoff 13.9 s), so
+       S + 4 P = 490 s. The whole ``make test`` from an empty build, pinned to two cores, took
+       192 s.
+     - answered for the first row and its block by the run of 2026-12-19. Each change
+       re-measures it.
+   * - R8. Output inverters restore a cut XNOR feedback, so the fault could pass logic and fail
+       only rebuilt.
+     - medium
+     - The row fatg_level holds H (labelled in the top cell) in the eight input states. The fault
+       build remakes only the GDS and netlist.
+     - fatg_level in signoff spec, and signoff faults (fatg_feedback must fail fatg_level)
+     - open (kubaf:spec:fatg_level, plan:FATG_X1, plan:fault:fatg_feedback)
+   * - R9. Halving the IBIAS mirror ratio moved the diode-load voltage by about 8 %, less than
+       the corners move it.
+     - medium
+     - CMAJ_X1's swing is an output current (the eight-state gap of case 2). The TERM_IV voltage
+       is reported.
+     - signoff faults (ibias_ratio must fail the CMAJ swing row)
+     - open (plan:CMAJ_X1, plan:IBIAS, plan:spec:cmaj_swing, plan:fault:ibias_ratio)
+   * - R10. A 10 % skew target could not close for FA28_X1 or FAMJ_X1 (about 40 % estimated at
+       FO4).
+     - medium
+     - Binding rows of skew <= 25 % and spread per edge <= 30 % for every FA cell, with stretch
+       rows at 10 % and 15 %.
+     - fa28_skew and fa28_spread in signoff spec, the first FA cell's rows
+     - open (plan:FA28_X1, kubaf:spec:fa28_skew, kubaf:spec:fa28_spread)
+   * - R11. Characterisation alone would take about 36 minutes on 2 cores (126 runs of about
+       37 s).
+     - low
+     - One transient per (input, side state, edge) measures S and CO together. Runs and
+       core-seconds are reported.
+     - the FA28_X1 characterisation runs. char/run.py prints runs and core-seconds on every build
+       (INV_X1 in ``make lib`` on the development machine took 2 processes and 50 transients per
+       corner in 2.3 to 2.5 s of runs).
+     - open (plan:FA28_X1)
+   * - R12. The spread mixed both edges, which even the kit's single gates miss (xor2_1 A arc
+       39 %).
+     - medium
+     - Spread per edge (spread_edge_pct) is the binding figure, and both edges together
+       (spread_pct) a stretch figure.
+     - fa28_spread in signoff spec. The characteriser keeps each edge apart (in the committed tt
+       Liberty, INV_X1 with 0.09 ns slew and 13 fF rises in 78.6 ps and falls in 78.0 ps).
+     - open (plan:FA28_X1, kubaf:spec:fa28_spread)
+   * - R13. The first step was about five times the size of one change.
+     - low
+     - The first step is split into four changes (template and first cells, characteriser, the
+       rest of the first row, the block).
+     - the project's history, which built the first step in those four changes
+     - answered on the current tree
+   * - R14. Fault builds ran on through make, so the rebuilt Liberty absorbed the fault.
+     - medium
+     - Each [[fault]] builds only its cell's GDS and netlist.
+     - signoff faults, timed, from the first fault (famj_cout_gate) on
+     - open (plan:FAMJ_X1, plan:fault:famj_cout_gate)
+   * - R15. A 10 % jitter cross-check was within numerical noise (3 ps on a 300 ps chain needs
+       0.3 ps).
+     - medium
+     - Central differences at +-20 and +-40 mV with reltol 1e-5 and tmax 0.5 ps in that bench
+       only, agreement within 25 % with the cells simulated alone, and a check of the sense.
+     - the jitter proxy on the demonstrator's carry chain
+     - open (plan:study:jitter_proxy)
+   * - R16. The lead paper's capacitive 5-input majority-not does not hold state in SG13G2 (wrong
+       side of the trip point in 29 of 30 cases).
+     - high
+     - The capacitive 16T core is built and measured as the paper has it, and its miss is listed
+       with three attempts. FAMJ_X1 uses a transistor 5-input majority-not in bridge style.
+     - the hold and transition benches of the capacitive core
+     - open (plan:FAMJ_capacitive_16T)
+   * - R17. First sizings were far from matched (schematic, tt, FA28 skew 54 % and FATG skew
+       70 %).
+     - medium
+     - One set of binding rows for every FA cell. Each FA cell records its sizing attempts.
+     - the FA28_X1 sizing record and its matched-delay rows
+     - open (plan:FA28_X1, kubaf:spec:fa28_skew, kubaf:spec:fa28_spread)
+   * - R18. The characteriser's window (2 ns + 100 kohm x load) made the three adders take
+       57 minutes on 2 cores.
+     - low
+     - The window ends a set margin after the output's far slew threshold, and a run that ends
+       before it fails. Time points per transient are reported and held to a count by a test.
+     - ``make lib``, where char/run.py prints the time points per transient, and the test
+       test_run_time_points_held_to_a_count, which holds INV_X1 at tt to 20,000 points for its
+       50 transients (19,552 measured; the former window took 129,490). Delays and slews of
+       INV_X1, INV_X4 and BUF_X2 did not move, pin capacitance moved by at most 0.061 % and
+       energy by 0.099 %, and rebuilt, liberty and arcs passed (report "Characterisation window:
+       time points and the Liberty it gives").
+     - answered for the first row's cells. The adders' budget is open with FA28_X1
+       (plan:FA28_X1).
+   * - R19. A locked row cannot be given out_of_reach by the project (a second row of the same
+       name is refused).
+     - low
+     - None in the project, because the rows are locked. After three recorded attempts the
+       specification's owner is asked to add out_of_reach.
+     - the pending list's form, which leaves a locked row's out_of_reach to the specification's
+       owner
+     - answered, with no project change
+   * - R20. The worst-arc stretch bound was taken at a lighter load (11.2 fF) than the bench's
+       (14.5 fF).
+     - medium
+     - The bench's point is fixed (INV_X1 drivers from a 40 ps ramp, four INV_X1 loads), so the
+       stretch rows are 159 ps at tt and 251 ps at ss.
+     - the FA28_X1 kit-composition table in the same bench, and the stretch rows fa28_worst_tt
+       and fa28_worst_ss
+     - open (plan:FA28_X1, plan:study:kit_compare)
+   * - R21. The capacitive study had no route to sf, fs and mismatch outside the library's run.
+     - medium
+     - A study configuration of its own (signoff/famjc.toml, with its own corners) serves
+       ``signoff extract`` and ``signoff sim``, and its report names each run.
+     - the capacitive core's study runs at tt, ss, sf, fs and under mismatch
+     - open (plan:FAMJ_capacitive_16T)
+   * - R22. spread_pct was undefined for the carry arcs, which toggle CO in four transitions,
+       not eight.
+     - medium
+     - spread_pct is taken over every transition that toggles the arc's output (eight for S,
+       four for CO). The post script's tests cover both counts.
+     - the matched-delay post script's tests and the FA28_X1 bench
+     - open (plan:FA28_X1, kubaf:spec:fa28_spread)
+   * - Case 1. The locked specification held no spec row, so signoff's spec check was N/A and a
+       run could pass an FA cell with any skew.
+     - high
+     - The locked specification holds the matched-delay rows of FA28_X1, FAMJ_X1 and FATG_X1
+       (binding and stretch), famj_hold, fatg_level and three area goals.
+     - signoff's spec and goals checks in ``signoff run signoff/kubaf.toml``
+     - answered on the current tree. Each row whose cell or bench is not built stands as
+       kubaf:spec:ROW or kubaf:goals:\*. CMAJ_X1's swing row is not locked yet
+       (plan:spec:cmaj_swing).
+   * - Case 2. A current step from 000 to 111 passes AND and OR detectors as well as majority.
+     - high
+     - CMAJ_X1's swing row is the eight-state gap at tt and ss, bound at a stated share of the
+       unit current well above zero. The 000-to-111 step is reported and gates nothing.
+     - the study deck benches/study/cmaj_threshold.sp at tt and ss, then the swing row
+     - open (plan:CMAJ_X1:swing_eight_states, plan:spec:cmaj_swing)
+   * - Case 3. FATG_X1's A arcs depended on the driver of the steady pin B, which NLDM cannot
+       show.
+     - high
+     - No input pin reaches a source or drain. Inner inverters give A_b, B_b and CI_b, and the
+       XNOR module takes only A_b and B_b.
+     - the study deck benches/study/fatg_xnor_driver.sp at tt and ss, then a bench on FATG_X1
+       with the side input held by an ideal source and by an INV_X1, within 2 %
+     - open (plan:FATG_X1:no_pin_on_diffusion)
+   * - Case 4. The capacitive FAMJ form could replace the bridge form on nominal corners,
+       although its 12 to 27 mV margin is smaller than the detector's mismatch and skewed-corner
+       shifts.
+     - high
+     - The bridge form stays FAMJ_X1. The capacitive form may replace it only if its hold and
+       transition benches pass at tt, ss, sf, fs and under mismatch at a stated yield.
+     - the study deck benches/study/famj_detector_trip.sp at tt, ss, sf, fs and under mismatch,
+       then the capacitive core's study runs
+     - open (plan:FAMJ_X1:capacitive_needs_mismatch_and_skew)

@@ -56,7 +56,8 @@ Tools the project needs, all on the machine and none copied into this repository
                          overlay (platform/config.mk, gen_platform.py) and the Icarus test (tb/)
     benches/study/       small ngspice studies behind design choices; reports/ holds their figures
     tests/               pytest for the project's own code; tests/cases holds inputs the project writes
-    doc/review.md        the design review's findings, each with the test or run that answers it
+    doc/design_review.rst  the design review table: each finding with its severity, its fix and
+                         the test or run that answers it
 
 Generated files (`lef/*.lef`, `lib/*.lib`, the specify blocks of `cells/CELL/CELL.v`) say so in
 their first lines and name their generator. GDS, extracted
