@@ -10,7 +10,7 @@ module BUF_X2 (A, X);
 
   specify
     // (rise, fall) in ns: cell_rise and cell_fall of kubaf_tt_1p20V_25C.lib at grid point (2, 2)
-    (A => X) = (0.1002, 0.1029);
+    (A => X) = (0.1042, 0.1065);
   endspecify
 endmodule
 `endcelldefine
