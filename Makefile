@@ -17,7 +17,7 @@ CONFIG := signoff/kubaf.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-CELLS := INV_X1 INV_X4 BUF_X2 TIEHI TIELO TAP FILL1 FILL4
+CELLS := INV_X1 INV_X4 BUF_X2 TIEHI TIELO TAP FILL1 FILL4 FA28_X1
 SITE := kubaf12t
 CORNERS := tt ss
 LIBNAME_tt := kubaf_tt_1p20V_25C
@@ -39,7 +39,7 @@ BLOCK_DIR := build/block
 BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/kubaf_demo/base
 BLOCK_SRC := block/config.mk block/kubaf_demo.v block/kubaf_demo.sdc block/dont_touch.tcl
 
-.PHONY: all gds lef extract char lib verilog template block block-sim signoff test pytest pending tools clean
+.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare signoff test pytest pending tools clean
 all: signoff
 
 # Fail at once, and say which, when a tool or the kit is missing.
@@ -85,6 +85,25 @@ $(foreach c,$(CORNERS),$(eval $(call CORNER_RULES,$(c))))
 build/verilog/%.v: cells/$$*/$$*.v build/lib/tt/$(LIBNAME_tt).lib tools/specify_writer.py char/char.toml | tools
 	$(PYTHON) tools/specify_writer.py build/lib/tt/$(LIBNAME_tt).lib $* $< $@
 
+# The arc table of the full adders beside the kit's xor2_1/a21o_1/and2_1 composition, on the kit
+# cells' netlists from `signoff extract` (reports/kit_compare.md is committed; it names its run).
+FA_CELLS := FA28_X1
+KIT_CELLS := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+
+$(KIT_EXTRACTED): $(CONFIG) | tools
+	$(SIGNOFF) extract $(CONFIG) $(basename $(@F))
+	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
+
+build/kitcompare/kit_compare.md: tools/kitcompare.py benches/match_FA28_X1.sp benches/matched.py \
+  $(KIT_EXTRACTED) $(FA_CELLS:%=build/extracted/%.spice) build/extracted/INV_X1.spice \
+  $(FA_CELLS:%=build/lef/%.lef) char/sim.py signoff/kubaf.limits.toml | tools
+	@mkdir -p $(@D)
+	CHAR_WORKERS=$(CHAR_WORKERS) $(PYTHON) tools/kitcompare.py $@ $(FA_CELLS)
+
+kit-compare: build/kitcompare/kit_compare.md
+	cp $< reports/kit_compare.md
+
 # The demonstrator block through OpenROAD-flow-scripts, on a copy of the kit's platform with
 # block/platform/ laid over it (nothing is copied from $(FLOW_HOME) into the repository).
 $(BLOCK_DIR)/platform/config.mk: block/platform/config.mk block/platform/gen_platform.py $(RULES) build/lef/TAP.lef | tools
@@ -110,7 +129,7 @@ block-sim: $(BLOCK_RESULTS)/6_final.odb block/tb/tb_kubaf_demo.v $(MODELS) | too
 	iverilog -g2012 -o $(BLOCK_DIR)/sim/tb.vvp block/tb/tb_kubaf_demo.v $(BLOCK_RESULTS)/6_final.v \
 	  $(MODELS)
 	vvp -n $(BLOCK_DIR)/sim/tb.vvp | tee $(BLOCK_DIR)/sim/tb.out
-	@grep -q "^block-sim: 4 of 4 vectors agree" $(BLOCK_DIR)/sim/tb.out
+	@grep -q "^block-sim: 8 of 8 vectors agree" $(BLOCK_DIR)/sim/tb.out
 
 # The sign-off: its last line is the verdict; only SIGNOFF PASS is signed off. OPEN (all that fails
 # is on signoff/pending) exits 0, FAIL exits 1 and fails this target.

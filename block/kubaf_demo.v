@@ -1,9 +1,9 @@
 // KUBAF demonstrator block: a use of every row cell that exists, instantiated by hand.
 // The instances are dont_touch (block/dont_touch.tcl), so no repair step removes or resizes them.
 // TAP, FILL1 and FILL4 are placed by the flow. Each change that lands a row cell adds it here.
-module kubaf_demo (a, b, y_inv1, y_inv4, x_buf2, hi, lo);
-  input a, b;
-  output y_inv1, y_inv4, x_buf2, hi, lo;
+module kubaf_demo (a, b, ci, y_inv1, y_inv4, x_buf2, hi, lo, s_fa28, co_fa28);
+  input a, b, ci;
+  output y_inv1, y_inv4, x_buf2, hi, lo, s_fa28, co_fa28;
   wire n1;
 
   INV_X1 u_inv1a (.A(a), .Y(n1));
@@ -12,4 +12,5 @@ module kubaf_demo (a, b, y_inv1, y_inv4, x_buf2, hi, lo);
   INV_X1 u_inv1b (.A(b), .Y(y_inv1));
   TIEHI u_tiehi (.L_HI(hi));
   TIELO u_tielo (.L_LO(lo));
+  FA28_X1 u_fa28 (.A(a), .B(b), .CI(ci), .S(s_fa28), .CO(co_fa28));
 endmodule

@@ -80,8 +80,10 @@ def arc_deck(cell, corner, netlist, ports, cfg, arc):
                 for o in outs:
                     od = out_dir(arc, o, edge)
                     first, last = (lo, hi) if od == "rise" else (hi, lo)
-                    lines += [f"meas tran s_{o} trig v({o}) val={f(first)} {od}=1 "
-                              f"targ v({o}) val={f(last)} {od}=1"]
+                    # the last crossings, so that a glitch before the output's edge is never
+                    # taken for it
+                    lines += [f"meas tran s_{o} trig v({o}) val={f(first)} cross=last "
+                              f"targ v({o}) val={f(last)} cross=last"]
                     slews.append(f"s_{o}")
                 # then run on for the margin after that halt or the input ramp's end, whichever
                 # is later; the supply energy and the input charge need the tail
@@ -99,7 +101,7 @@ def arc_deck(cell, corner, netlist, ports, cfg, arc):
                 for o in outs:
                     od = out_dir(arc, o, edge)
                     lines += [f"meas tran d_{o} trig v({pin}) val={f(mid)} {edge}=1 "
-                              f"targ v({o}) val={f(mid)} {od}=1",
+                              f"targ v({o}) val={f(mid)} cross=last",
                               f"let v_{o} = v({o})[length(time)-1]"]
                     vals += [f"d_{o}=$&d_{o}", f"s_{o}=$&s_{o}", f"v_{o}=$&v_{o}"]
                 lines += ["meas tran e_vdd integ i(vvdd) from=0 to=$&t_stop",

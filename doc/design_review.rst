@@ -92,25 +92,29 @@ procedure is at stake.
      - medium
      - Binding rows of skew <= 25 % and spread per edge <= 30 % for every FA cell, with stretch
        rows at 10 % and 15 %.
-     - fa28_skew and fa28_spread in signoff spec, the first FA cell's rows
-     - open (plan:FA28_X1, kubaf:spec:fa28_skew, kubaf:spec:fa28_spread)
+     - fa28_skew and fa28_spread in ``signoff run signoff/kubaf.toml``: 23.7 % and 29.8 % at tt,
+       23.0 % and 29.7 % at ss. The stretch rows at 10 % and 15 % are missed (plan:FA28_X1:stretch).
+     - answered for FA28_X1. FAMJ_X1 and FATG_X1 are open (kubaf:spec:famj_skew and the others).
    * - R11. Characterisation alone would take about 36 minutes on 2 cores (126 runs of about
        37 s).
      - low
      - One transient per (input, side state, edge) measures S and CO together. Runs and
        core-seconds are reported.
-     - the FA28_X1 characterisation runs. char/run.py prints runs and core-seconds on every build
-       (INV_X1 in ``make lib`` on the development machine took 2 processes and 50 transients per
-       corner in 2.3 to 2.5 s of runs).
-     - open (plan:FA28_X1)
+     - the FA28_X1 characterisation runs (``make char``): 13 ngspice runs and 600 transients per
+       corner, 294,831 time points and 432 s of runs at tt, 427,372 points and 538 s at ss, on the
+       8-core development machine shared with other runs. A 2-core CI run needs about 8 minutes
+       for this cell (report "Characterisation window: time points and the Liberty it gives").
+     - answered for FA28_X1. Three adders at this cost would take about 24 minutes on 2 cores, so
+       FAMJ_X1 and FATG_X1 must report theirs.
    * - R12. The spread mixed both edges, which even the kit's single gates miss (xor2_1 A arc
        39 %).
      - medium
      - Spread per edge (spread_edge_pct) is the binding figure, and both edges together
        (spread_pct) a stretch figure.
-     - fa28_spread in signoff spec. The characteriser keeps each edge apart (in the committed tt
-       Liberty, INV_X1 with 0.09 ns slew and 13 fF rises in 78.6 ps and falls in 78.0 ps).
-     - open (plan:FA28_X1, kubaf:spec:fa28_spread)
+     - fa28_spread in signoff spec: FA28_X1's spread per edge is 29.8 % at tt, while both edges
+       together give 45.6 %. The characteriser keeps each edge apart (in the committed tt Liberty,
+       INV_X1 with 0.09 ns slew and 13 fF rises in 78.6 ps and falls in 78.0 ps).
+     - answered for FA28_X1
    * - R13. The first step was about five times the size of one change.
      - low
      - The first step is split into four changes (template and first cells, characteriser, the
@@ -140,21 +144,21 @@ procedure is at stake.
        70 %).
      - medium
      - One set of binding rows for every FA cell. Each FA cell records its sizing attempts.
-     - the FA28_X1 sizing record and its matched-delay rows
-     - open (plan:FA28_X1, kubaf:spec:fa28_skew, kubaf:spec:fa28_spread)
+     - the report "FA28_X1 sizing": the first extracted sizing gave skew 45.4 % and spread per edge
+       55.1 % at tt, the one built gives 23.7 % and 29.8 %, with each attempt between
+     - answered for FA28_X1
    * - R18. The characteriser's window (2 ns + 100 kohm x load) made the three adders take
        57 minutes on 2 cores.
      - low
      - The window ends a set margin after the output's far slew threshold, and a run that ends
        before it fails. Time points per transient are reported and held to a count by a test.
      - ``make lib``, where char/run.py prints the time points per transient, and the test
-       test_run_time_points_held_to_a_count, which holds INV_X1 at tt to 20,000 points for its
-       50 transients (19,552 measured; the former window took 129,490). Delays and slews of
-       INV_X1, INV_X4 and BUF_X2 did not move, pin capacitance moved by at most 0.061 % and
-       energy by 0.099 %, and rebuilt, liberty and arcs passed (report "Characterisation window:
-       time points and the Liberty it gives").
-     - answered for the first row's cells. The adders' budget is open with FA28_X1
-       (plan:FA28_X1).
+       test_run_time_points_held_to_a_count, which holds INV_X1 at tt to 14,000 points for its
+       50 transients (13,606 measured with a margin of one output slew; the former window took
+       129,490). Delays and slews of INV_X1 and INV_X4 did not move, pin capacitance moved by at
+       most 0.63 % (report "Characterisation window: time points and the Liberty it gives").
+       FA28_X1 takes 294,831 points at tt, where a margin of three slews took 456,467.
+     - answered for the first row's cells and FA28_X1
    * - R19. A locked row cannot be given out_of_reach by the project (a second row of the same
        name is refused).
      - low
@@ -168,9 +172,11 @@ procedure is at stake.
      - medium
      - The bench's point is fixed (INV_X1 drivers from a 40 ps ramp, four INV_X1 loads), so the
        stretch rows are 159 ps at tt and 251 ps at ss.
-     - the FA28_X1 kit-composition table in the same bench, and the stretch rows fa28_worst_tt
-       and fa28_worst_ss
-     - open (plan:FA28_X1, plan:study:kit_compare)
+     - reports/kit_compare.md: the composition's worst arc in the same bench (INV_X1 drivers and
+       loads) is 273.9 ps at tt and 433.0 ps at ss, beside the 264.6 and 418.8 ps with the kit's
+       inv_1. FA28_X1's worst arc, 281.1 ps at tt and 453.2 ps at ss, misses the stretch rows
+       (plan:FA28_X1:stretch).
+     - answered for FA28_X1
    * - R21. The capacitive study had no route to sf, fs and mismatch outside the library's run.
      - medium
      - A study configuration of its own (signoff/famjc.toml, with its own corners) serves
@@ -182,8 +188,9 @@ procedure is at stake.
      - medium
      - spread_pct is taken over every transition that toggles the arc's output (eight for S,
        four for CO). The post script's tests cover both counts.
-     - the matched-delay post script's tests and the FA28_X1 bench
-     - open (plan:FA28_X1, kubaf:spec:fa28_spread)
+     - tests/test_matched.py (test_spread_all_over_four_co_transitions and
+       test_spread_all_over_eight_s_transitions) and the FA28_X1 bench in signoff spec
+     - answered
    * - Case 1. The locked specification held no spec row, so signoff's spec check was N/A and a
        run could pass an FA cell with any skew.
      - high

@@ -45,7 +45,7 @@ def variant(tmp_path, *pairs):
 def test_intended_netlist_passes(tmp_path):
     rc, out = run_tb(tmp_path, NETLIST)
     assert rc == 0, out
-    assert "block-sim: 4 of 4 vectors agree" in out, out
+    assert "block-sim: 8 of 8 vectors agree" in out, out
 
 
 @pytest.mark.parametrize("pairs", [
@@ -57,6 +57,10 @@ def test_intended_netlist_passes(tmp_path):
     [("TIEHI u_tiehi (.L_HI(hi))", "TIELO u_tiehi (.L_LO(hi))")],
     # the second inverter fed from a instead of b
     [("INV_X1 u_inv1b (.A(b)", "INV_X1 u_inv1b (.A(a)")],
+    # the full adder's sum and carry swapped
+    [(".S(s_fa28), .CO(co_fa28)", ".S(co_fa28), .CO(s_fa28)")],
+    # the full adder's carry-in tied to a
+    [(".CI(ci)", ".CI(a)")],
 ])
 def test_wrong_netlist_fails(tmp_path, pairs):
     rc, out = run_tb(tmp_path, variant(tmp_path, *pairs))

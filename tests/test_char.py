@@ -597,12 +597,13 @@ def test_tables_energy_by_hand(config):
 
 def test_run_time_points_held_to_a_count(charred):
     """INV_X1 at tt, 50 transients: the window ends a margin after the output's far slew
-    threshold. The first row's window (2 ns + 100 kohm x load after every ramp) took 129,490 time
-    points for the same 50 transients."""
+    threshold (13,606 points, at most 1,325 in one transient, when this test was written). The
+    first row's window (2 ns + 100 kohm x load after every ramp) took 129,490 time points for the
+    same 50 transients."""
     d = charred["json"]["INV_X1"]
     assert d["transients"] == 50
-    assert d["points"]["total"] <= 20000, d["points"]
-    assert d["points"]["most"] <= 2400, d["points"]
+    assert d["points"]["total"] <= 14000, d["points"]
+    assert d["points"]["most"] <= 1400, d["points"]
     assert f"{d['points']['total']} time points, at most {d['points']['most']} a transient" \
         in charred["stdout"]["INV_X1"]
 

@@ -6,6 +6,7 @@ for their own use and a row cell must not carry: their pin shapes (datatype 'pin
 nets are the cell's and are labelled here, and the ntap1's nBuLay, which breaks NBL.b between two
 abutted taps. Then every port gets a Metal1 pin shape and a Metal1 text in the top cell.
 """
+import math
 import os
 
 import pya
@@ -28,6 +29,7 @@ class CellBuilder:
         self.top = self.ly.create_cell(name)
         self.width = self.R.width(sites)
         self.pins = []          # (net, box) in the order given
+        self.m2_boxes = []      # Metal2 drawn here, for the pins' access
 
     # -- geometry ---------------------------------------------------------------------------
     def layer(self, name):
@@ -66,6 +68,40 @@ class CellBuilder:
 
     def metal1(self, x0, y0, x1, y1):
         self.box("Metal1.drawing", snap(x0), snap(y0), snap(x1), snap(y1))
+
+    def metal2(self, x0, y0, x1, y1):
+        b = (snap(x0), snap(y0), snap(x1), snap(y1))
+        self.m2_boxes.append(b)
+        self.box("Metal2.drawing", *b)
+
+    def via1(self, x, y, m1="h", m2="v", island=False):
+        """A Via1 at (x, y) with its Metal1 and Metal2 landings; "h" or "v" gives the axis of each
+        landing's endcaps. island: the Metal1 landing may stand nearly alone (a narrow device's
+        column), so it is drawn long enough for the kit's least Metal1 area."""
+        R, a = self.R, self.R.rule("V1_a") / 2
+        self.box("Via1.drawing", snap(x - a), snap(y - a), snap(x + a), snap(y + a))
+        side, end = R.v1_side / 2, R.v1_end / 2
+        if island:
+            end = max(end, math.ceil(R.rule("M1_d") / R.v1_side / 2 / R.grid) * R.grid)
+        hx, hy = (end, side) if m1 == "h" else (side, end)
+        self.metal1(x - hx, y - hy, x + hx, y + hy)
+        w2, e2 = R.rule("Mn_a") / 2, a + R.rule("V1_c1")
+        hx, hy = (e2, w2) if m2 == "h" else (w2, e2)
+        self.metal2(x - hx, y - hy, x + hx, y + hy)
+
+    def poly_contact(self, x_gate, y, dx=0.0, l=0.13):
+        """A contact on a gate's poly at height y, its pad shifted by dx along the row; its Metal1
+        has the kit's endcaps along the row."""
+        R = self.R
+        cnt, pad = R.rule("Cnt_a") / 2, R.rule("Cnt_a") / 2 + R.rule("Cnt_d")
+        x = snap(x_gate + dx)
+        if abs(dx) > pad + l / 2 - R.rule("Gat_a") / 2 + 1e-9:
+            raise RuleError(f"{self.name}: poly contact at {x} does not reach its gate at {x_gate}")
+        self.box("GatPoly.drawing", x - pad, y - pad, x + pad, y + pad)
+        self.box("Cont.drawing", x - cnt, y - cnt, x + cnt, y + cnt)
+        end = cnt + R.rule("M1_c1")
+        self.metal1(x - end, y - cnt, x + end, y + cnt)
+        return x
 
     def pin(self, net, x0, y0, x1, y1, draw=True):
         """A port: Metal1 (unless the PCells drew it) with a Metal1 pin shape and a Metal1 text

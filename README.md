@@ -6,11 +6,13 @@ adders with matched Sum and carry delays. The plan is in the project's architect
 cells come from the reference papers, re-sized for the kit's 1.2 V sg13_lv devices.
 
 Built so far: the row template (`tech/template.toml`), the KLayout PCell library `KUBAF`
-(`pcells/`), the characteriser (`char/`), the template check, and the first row's eight cells
-(INV_X1, INV_X4, BUF_X2, TIEHI, TIELO, TAP, FILL1, FILL4) through layout, LEF, extraction,
-Liberty at tt and ss, Verilog with specify delays, and sign-off; and a demonstrator block of all
-of them placed and routed by OpenROAD-flow-scripts, whose DRC and LVS signoff checks. Everything the
-plan still asks for is listed in `signoff/pending`.
+(`pcells/`), the characteriser (`char/`), the template check, the first row's eight cells
+(INV_X1, INV_X4, BUF_X2, TIEHI, TIELO, TAP, FILL1, FILL4) and the first full adder, FA28_X1 (the
+28-transistor mirror adder), each through layout, LEF, extraction, Liberty at tt and ss, Verilog
+with specify delays, and sign-off; the matched-delay bench that judges the full adders; the arc
+table beside the kit's own cells (`reports/kit_compare.md`); and a demonstrator block of every row
+cell placed and routed by OpenROAD-flow-scripts, whose DRC and LVS signoff checks. Everything the
+plan still asks for, and every specification row a cell misses, is listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -54,7 +56,11 @@ Tools the project needs, all on the machine and none copied into this repository
     signoff/             kubaf.toml (configuration), kubaf.limits.toml (the locked specification), pending
     block/               demonstrator: kubaf_demo.v (structural), SDC, ORFS config.mk, the platform
                          overlay (platform/config.mk, gen_platform.py) and the Icarus test (tb/)
+    benches/             match_FA28_X1.sp (the matched-delay bench that signoff runs) and matched.py
+                         (its figures: skew_pct, spread_edge_pct, spread_pct, worst_ps)
     benches/study/       small ngspice studies behind design choices; reports/ holds their figures
+    tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
+                         same bench; `make kit-compare` rewrites reports/kit_compare.md
     tests/               pytest for the project's own code; tests/cases holds inputs the project writes
     doc/design_review.rst  the design review table: each finding with its severity, its fix and
                          the test or run that answers it
