@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import matched  # noqa: E402
 from matched import BenchError  # noqa: E402
 
-CASE = os.path.join(ROOT, "tests", "cases", "match", "FA28_X1_schematic_tt.log")
+CASE = os.path.join(ROOT, "tests", "cases", "match", "FA28_X1_schematic_tt.txt")
 
 
 def log(values=None, base=100.0):
