@@ -65,13 +65,14 @@ procedure is at stake.
      - low
      - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
        also timed under ``taskset -c 0,1``.
-     - Each step of ``make test`` timed as a whole process, median of three runs, without -j, on
-       the 8-core development machine on 2026-12-19. The serial part took 74.5 s (pytest 21.6 s,
-       lef 1.9 s, verilog 6.9 s, template 0.4 s, block 43.6 s, block-sim 0.1 s) and the parallel
-       part 104.1 s (gds 23.5 s, extract 9.4 s, char and lib 57.3 s, signoff 13.9 s), so
-       S + 4 P = 490 s. The whole ``make test`` from an empty build, pinned to two cores, took
-       192 s.
-     - answered for the first row and its block by the run of 2026-12-19. Each change
+     - Each step of ``make test`` timed as a whole process, median of two runs, from a clean
+       clone on the 8-core development machine on 2026-12-20 (make without -j, as CI runs it),
+       with FA28_X1 in the library. Serial part 129.8 s: pytest 47.0 s (56.3 s with nothing built),
+       lef 3.1 s, verilog 10.0 s, template 0.5 s, block 69.1 s, block-sim 0.1 s. Parallel part
+       234.3 s: gds 37.3 s, extract 14.7 s, char and lib 132.5 s (685 core-seconds), signoff 49.8 s.
+       S + 4 P = 1,067 s (17.8 minutes) against the 50-minute bar. The whole ``.ci/run`` on a clean
+       clone took 527 s for ``make test`` on the same machine.
+     - answered for the first row, FA28_X1 and the block by the runs of 2026-12-20. Each change
        re-measures it.
    * - R8. Output inverters restore a cut XNOR feedback, so the fault could pass logic and fail
        only rebuilt.
@@ -100,11 +101,11 @@ procedure is at stake.
      - low
      - One transient per (input, side state, edge) measures S and CO together. Runs and
        core-seconds are reported.
-     - the FA28_X1 characterisation runs (``make char``): 13 ngspice runs and 600 transients per
-       corner, 294,831 time points and 432 s of runs at tt, 427,372 points and 538 s at ss, on the
-       8-core development machine shared with other runs. A 2-core CI run needs about 8 minutes
-       for this cell (report "Characterisation window: time points and the Liberty it gives").
-     - answered for FA28_X1. Three adders at this cost would take about 24 minutes on 2 cores, so
+     - the FA28_X1 characterisation runs (``make char lib`` from a clean clone, two runs): 13
+       ngspice runs and 600 transients per corner, 294,831 time points and 291 to 309 s of runs at
+       tt, 427,372 points and 345 to 377 s at ss. On 2 cores this cell takes about 5.5 minutes
+       (report "Characterisation window: time points and the Liberty it gives").
+     - answered for FA28_X1. Three adders at this cost would take about 17 minutes on 2 cores, so
        FAMJ_X1 and FATG_X1 must report theirs.
    * - R12. The spread mixed both edges, which even the kit's single gates miss (xor2_1 A arc
        39 %).

@@ -24,9 +24,10 @@ output settles does not bias the internal energy.
 
 The former window's count is the same for every cell, because the step ceiling, not the circuit,
 sets the step over a window of fixed length. The FA28_X1 rows are its sizing as built (a CO
-inverter of 0.30/0.30 um, whose output slew into 0.12 pF sets the long windows). FA28_X1 took 432 s of runs at tt and 538 s at ss with the margin of one
-slew (13 ngspice runs each, 600 transients; `make -j2 CHAR_WORKERS=4 char` on the 8-core development
-machine, shared with other runs).
+inverter of 0.30/0.30 um, whose output slew into 0.12 pF sets the long windows). FA28_X1 took 291
+to 309 s of runs at tt and 345 to 377 s at ss (13 ngspice runs each, 600 transients; two runs of
+`make char lib` from a clean clone on the 8-core development machine, 685 core-seconds for the
+whole library).
 
 A third form was tried on FA28_X1 at tt and not kept: the input ramp drawn as 20 pwl pieces (ngspice
 steps on each corner) with a 2 ps ceiling over the whole run. It gave 416,915 points, more than the
