@@ -6,6 +6,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import ROOT
+from test_matched import log
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -14,15 +15,8 @@ import matched  # noqa: E402
 from kitcompare import CompareError  # noqa: E402
 
 
-def delays(values=None, base=100.0):
-    values = dict(values or {})
-    lines = []
-    for (pin, edge, s1, s0), outs in matched.transitions():
-        for out in outs:
-            n = matched.name((pin, edge, s1, s0, out))
-            lines.append(f"delay_{n} = {values.pop(n, base)}")
-    assert not values
-    return matched.read("\n".join(lines))
+def delays(values=None):
+    return matched.read(log(values))
 
 
 # the arc table's picks

@@ -12,7 +12,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from char import sim  # noqa: E402
+from char import liberty, sim  # noqa: E402
 import matched  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "match_FA28_X1.sp")
@@ -150,13 +150,10 @@ def area(name):
                 raise CompareError(f"no SIZE of {c} in {lef}")
             total += float(m.group(1)) * float(m.group(2))
         return total
-    lef = os.path.join(ROOT, "build", "lef", f"{name}.lef")
-    if not os.path.isfile(lef):
-        raise CompareError(f"{name}: LEF not found for its area: {lef}")
-    m = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", open(lef).read(), re.M)
-    if not m:
-        raise CompareError(f"{name}: no SIZE in {lef}")
-    return float(m.group(1)) * float(m.group(2))
+    try:
+        return liberty.area(name)
+    except sim.CharError as e:
+        raise CompareError(str(e)) from e
 
 
 def arc_edges(delays):
