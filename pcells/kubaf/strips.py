@@ -1,0 +1,143 @@
+"""Cells drawn as one row of kit device strips, with Metal1 tracks in the gap between the rows."""
+from .cellkit import CellBuilder
+from .library import load, rules
+from .rules import RuleError, snap
+
+
+def merge(strips):
+    rows = []
+    for wn, wp, cols, gates in strips:
+        if rows and rows[-1][0] == (wn, wp) and rows[-1][1][-1] == cols[0]:
+            rows[-1][1].extend(cols[1:])
+            rows[-1][2].extend(gates)
+        else:
+            rows.append([(wn, wp), list(cols), list(gates)])
+    return rows
+
+
+class StripCell:
+    """strips: (NMOS width, PMOS width, column nets on the NMOS side, gate nets) each, the PMOS side
+    taking VDD where the NMOS side has VSS; neighbouring strips of equal widths whose end columns
+    carry the same net share that column, others are a diffusion break apart. tracks: the Metal1
+    track of each gate net in the gap."""
+
+    def __init__(self, name, strips, tracks, l=0.13):
+        self.l = l
+        rows = merge(strips)
+        load()
+        R = rules()
+        self.pitch = snap(R.gate_pitch + l)
+        edge = snap(R.rule("Cnt_a") / 2 + R.rule("Cnt_c"))
+        # columns: the first at the PMOS keep-out; a break keeps Act.b, which is one gate pitch
+        x = snap(R.edge_pactiv + edge)
+        placed = []
+        for (wn, wp), cols, gates in rows:
+            xs = [snap(x + k * self.pitch) for k in range(len(cols))]
+            placed.append(((wn, wp), cols, gates, xs))
+            x = snap(xs[-1] + edge + R.rule("Act_b") + edge)
+        right = snap(placed[-1][3][-1] + edge + R.edge_pactiv)
+        sites = -(-round(right * 1000) // round(R.site_w * 1000))
+        self.c = c = CellBuilder(name, sites=sites)
+        self.R = R = c.R
+        c.template()
+        self.y = {net: R.m1_track(k) for net, k in tracks.items()}
+        self.col_x, self.gate_x = {}, {}    # net -> [(x, row geometry)], net -> [x]
+        for (wn, wp), cols, gates, xs in placed:
+            strap = "".join("r" if n == "VSS" else "." for n in cols)
+            geo = c.row(x0=xs[0], ng=len(gates), wn=wn, wp=wp, l=l, nstrap=strap, pstrap=strap,
+                        gates="." * len(gates), pcx="")
+            self.check_channel(geo)
+            for n, cx in zip(cols, geo.cols):
+                self.col_x.setdefault(n, []).append((cx, geo))
+            for g, gx in zip(gates, geo.gates):
+                self.gate_x.setdefault(g, []).append(gx)
+
+    def check_channel(self, geo):
+        """The rows must leave the tracks of the gap clear by M1.b."""
+        R = self.R
+        lo, hi = min(self.y.values()), max(self.y.values())
+        half = R.v1_side / 2
+        if geo.n_act[3] > lo - half - R.rule("M1_b") + 1e-9:
+            raise RuleError(f"NMOS top {geo.n_act[3]} leaves no room for the track at {lo}")
+        if geo.p_act[1] < hi + half + R.rule("M1_b") - 1e-9:
+            raise RuleError(f"PMOS bottom {geo.p_act[1]} leaves no room for the track at {hi}")
+
+    def gate_contacts(self, away=()):
+        """A contact on every gate, on its net's track; a gate beside one of the columns `away`
+        (an output crossing the gap on Metal1) moves its pad clear of it."""
+        R, c = self.R, self.c
+        cnt = R.rule("Cnt_a") / 2
+        out_cols = [cx for n in away for cx, _ in self.col_x[n]]
+        self.pads = {}
+        for net, xs in self.gate_x.items():
+            for gx in xs:
+                dx = 0.0
+                for ox in out_cols:
+                    if abs(gx - ox) < self.pitch:
+                        keep = cnt + R.rule("M1_b") + cnt + R.rule("M1_c1")
+                        dx = snap((keep - abs(gx - ox)) * (1 if gx > ox else -1))
+                self.pads.setdefault(net, []).append(c.poly_contact(gx, self.y[net], dx, self.l))
+        return self.pads
+
+    def wire(self, net, xs):
+        """A Metal1 wire along a net's track over xs."""
+        R = self.R
+        half, cnt = R.rule("Cnt_a") / 2 + R.rule("M1_c1"), R.rule("Cnt_a") / 2
+        y = self.y[net]
+        self.c.metal1(min(xs) - half, y - cnt, max(xs) + half, y + cnt)
+
+    def track_pins(self, nets):
+        """Each net's wire along its track as its pin, with Via1 landings on Metal2 tracks that
+        the cell's own Metal2 leaves open to the top or the bottom edge; a wire may run on past
+        its last gate by up to a site to reach one. Each pin takes one track in turn, the pin
+        with the fewest first, then a second where one is left."""
+        R, c, y = self.R, self.c, self.y
+        cnt, land = R.rule("Cnt_a") / 2, R.v1_end / 2
+        half = cnt + R.rule("M1_c1")
+        span = {net: (min(self.pads[net]) - half, max(self.pads[net]) + half) for net in nets}
+        free = {net: [k for k in range(c.sites)
+                      if lo - R.site_w <= R.m2_track(k) <= hi + R.site_w
+                      and open_track(R, c.m2_boxes, R.m2_track(k), y[net])]
+                for net, (lo, hi) in span.items()}
+        picks = {net: [] for net in span}
+        for _ in range(2):
+            for net in sorted(span, key=lambda n: len(free[n])):
+                left = [k for k in free[net] if all(k not in p for p in picks.values())]
+                if left:
+                    picks[net].append(left[0] if not picks[net] else left[-1])
+        for net, (lo, hi) in span.items():
+            if not picks[net]:
+                raise RuleError(f"pin {net}: no Metal2 track reaches its wire from a cell edge")
+            xs = [R.m2_track(k) for k in picks[net]]
+            c.pin(net, min([lo] + [x - land for x in xs]), y[net] - cnt,
+                  max([hi] + [x + land for x in xs]), y[net] + cnt)
+            for tx in xs:
+                c.metal1(tx - land, y[net] - R.v1_side / 2, tx + land, y[net] + R.v1_side / 2)
+
+    def edge_pin(self, net, side):
+        """An output's drain column from row to row, widened to the nearest Metal2 track on the
+        side away from its inverter's gate (side -1: left, 1: right)."""
+        R = self.R
+        (cx, geo), = self.col_x[net]
+        cnt, land = R.rule("Cnt_a") / 2, R.v1_side / 2
+        k = (cx - R.m2_offset) / R.m2_pitch
+        tx = R.m2_track(int(k) + (1 if side > 0 else 0))
+        self.c.pin(net, min(cx - cnt, tx - land), geo.n_act[1], max(cx + cnt, tx + land),
+                   geo.p_act[3])
+
+
+def rows_y(R, geos):
+    """Heights inside every NMOS and every PMOS row of geos: the middle of the narrowest."""
+    yn = min(snap((g.n_act[1] + g.n_act[3]) / 2) for g in geos)
+    yp = max(snap((g.p_act[1] + g.p_act[3]) / 2) for g in geos)
+    return yn, yp
+
+
+def open_track(R, boxes, x, y):
+    """A router's Metal2 wire on the track at x reaches height y from the top or the bottom edge
+    clear of the cell's own Metal2."""
+    keep = R.rule("Mn_a") / 2 + R.rule("Mn_b")
+    near = [b for b in boxes if b[0] - keep < x < b[2] + keep]
+    above = all(b[3] < y - R.v1_end / 2 - R.rule("Mn_b") for b in near)
+    below = all(b[1] > y + R.v1_end / 2 + R.rule("Mn_b") for b in near)
+    return above or below
