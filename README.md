@@ -45,7 +45,8 @@ Tools the project needs, all on the machine and none copied into this repository
 ## Layout of the repository
 
     tech/template.toml   the one rule file: site, tracks, rails, well edge, taps, bias track
-    pcells/kubaf/        PCell library KUBAF (Template, DeviceRow) and the cell scripts' helper
+    pcells/kubaf/        PCell library KUBAF (Template, DeviceRow), the cell scripts' helper
+                         (cellkit.py) and the row-of-strips helpers for larger cells (strips.py)
     cells/CELL/          CELL.py (layout script), CELL.cdl (written by hand), CELL.v (Verilog model)
     tools/lef_writer.py  site LEF and cell LEFs from the GDS, the CDL and the rule file
     char/                characteriser: char.toml (grid, thresholds, cell functions), run.py (ngspice
@@ -74,7 +75,9 @@ netlists, logs and the sign-off's output stay in `build/`, which is never commit
 1. `cells/CELL/CELL.py`: a layout script that places `Template` and `DeviceRow` from the KUBAF
    library through `kubaf.cellkit.CellBuilder`, draws its Metal1 wiring, and gives every port a
    Metal1 pin shape and a Metal1 text in the top cell. Pins hold a Metal1 track x Metal2 track
-   crossing where a Via1 lands; `make template` holds every cell to the rule file.
+   crossing where a Via1 lands; `make template` holds every cell to the rule file. A cell of many
+   devices (FA28_X1) is a row of strips through `kubaf.strips.StripCell`: its inputs run on Metal1
+   tracks between the rows, and the nets that cross those tracks go on Metal2.
 2. `cells/CELL/CELL.cdl`, written by hand, never from the layout, with a `*.PININFO` line; a tapless
    cell ties its bodies to VDD and VSS. `cells/CELL/CELL.v`, the Verilog model.
 3. Describe its pins and function in `char/char.toml`. Add the cell to `CELLS` in the Makefile and
