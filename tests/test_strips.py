@@ -32,3 +32,19 @@ def test_open_track_from_either_edge(R):
     # from the top, a bar below the pin that ends just inside the landing's spacing blocks it
     assert not open_track(R, [(1.0, 0.5, 1.2, 2.1 - gap + 0.005)], 1.1, 2.1)
     assert open_track(R, [(1.0, 0.5, 1.2, 2.1 - gap - 0.005)], 1.1, 2.1)
+
+
+def test_rows_must_leave_the_tracks_clear(R):
+    from kubaf.rules import RuleError
+    from kubaf.strips import StripCell
+    # track 5 (y = 2.10) with its landing and M1.b below it leaves NMOS up to this width
+    top = R.m1_track(5) - R.v1_side / 2 - R.rule("M1_b")
+    fits = round(top - R.n_bottom, 3)
+    StripCell("T", [(fits, 1.0, ["VSS", "Y"], ["A"])], {"A": 5})
+    with pytest.raises(RuleError, match="NMOS top"):
+        StripCell("T", [(fits + 0.005, 1.0, ["VSS", "Y"], ["A"])], {"A": 5})
+    bottom = R.m1_track(7) + R.v1_side / 2 + R.rule("M1_b")
+    fits = round(R.p_top - bottom, 3)
+    StripCell("T", [(0.5, fits, ["VSS", "Y"], ["A"])], {"A": 7})
+    with pytest.raises(RuleError, match="PMOS bottom"):
+        StripCell("T", [(0.5, fits + 0.005, ["VSS", "Y"], ["A"])], {"A": 7})
