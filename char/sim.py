@@ -104,9 +104,8 @@ def ngspice_version():
     return m.group(1)
 
 
-def run(deck_text, folder, what):
-    """Run one deck in its own folder (one thread); return its KUBAF lines as
-    [(tag, {name: float})]. `what` names the cell, corner and arc in every error."""
+def ngspice(deck_text, folder):
+    """Run one deck in its own folder (one thread); return its log and exit status."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise CharError("PDK_ROOT is not set")
@@ -116,15 +115,21 @@ def run(deck_text, folder, what):
     os.makedirs(folder, exist_ok=True)
     shutil.copy(os.path.join(pdk, KIT, "libs.tech", "ngspice", ".spiceinit"),
                 os.path.join(folder, ".spiceinit"))
-    deck = os.path.join(folder, "deck.sp")
-    with open(deck, "w") as f:
+    with open(os.path.join(folder, "deck.sp"), "w") as f:
         f.write(deck_text)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     p = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(folder, "ngspice.log"), "w") as f:
         f.write(log)
-    return parse(log, what, p.returncode)
+    return log, p.returncode
+
+
+def run(deck_text, folder, what):
+    """Run one deck; return its KUBAF lines as [(tag, {name: float})]. `what` names the cell,
+    corner and arc in every error."""
+    log, returncode = ngspice(deck_text, folder)
+    return parse(log, what, returncode)
 
 
 def parse(log, what, returncode=0):

@@ -110,3 +110,16 @@ def test_leakage_against_the_liberty(tmp_path):
     assert len(theirs) == 8
     for bits, p in mine.items():
         assert p > 0 and p == pytest.approx(theirs[bits], rel=0.02), (bits, p, theirs[bits])
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    deck = "* broken deck\n.include absent_netlist.spice\nv1 a 0 1\n.end\n"
+    with pytest.raises(CompareError, match="FA28_X1 at tt: ngspice"):
+        kitcompare.run(deck, str(tmp_path), "FA28_X1 at tt")
+
+
+def test_tree_outside_a_repository_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kitcompare, "ROOT", str(tmp_path))
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(CompareError, match="git describe failed"):
+        kitcompare.tree()

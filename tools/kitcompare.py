@@ -99,22 +99,12 @@ def values(log, prefix, count, what):
 
 
 def run(deck, folder, what):
-    os.makedirs(folder, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise CompareError("PDK_ROOT is not set")
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(open(os.path.join(pdk, sim.KIT, "libs.tech", "ngspice", ".spiceinit")).read())
-    with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(deck)
-    env = dict(os.environ, PDK=sim.KIT, OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
-                       text=True)
-    log = p.stdout + p.stderr
-    with open(os.path.join(folder, "ngspice.log"), "w") as f:
-        f.write(log)
-    if p.returncode != 0:
-        raise CompareError(f"{what}: ngspice exited {p.returncode}: {sim.tail(log)}")
+    try:
+        log, returncode = sim.ngspice(deck, folder)
+    except sim.CharError as e:
+        raise CompareError(f"{what}: {e}") from e
+    if returncode != 0:
+        raise CompareError(f"{what}: ngspice exited {returncode}: {sim.tail(log)}")
     bad = [l for l in log.splitlines() if sim.ERROR_WORDS.search(l)]
     if bad:
         raise CompareError(f"{what}: ngspice reports: {bad[0].strip()}")
