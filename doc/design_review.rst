@@ -37,16 +37,23 @@ procedure is at stake.
      - medium
      - Each side state is reached by a transient sequence from the long-hold state. Where signoff
        cannot serve the cell, a tool row stands.
-     - signoff logic and arcs on FAMJ_X1
-     - open (plan:FAMJ_X1)
+     - signoff logic and arcs on FAMJ_X1 in ``signoff run signoff/kubaf.toml`` (2026-12-20):
+       logic passed FAMJ_X1's function at tt and ss, and arcs its Liberty against fresh ngspice
+       runs. The bridge form drives every node in every input state, so each run may start from
+       ``.op``.
+     - answered for FAMJ_X1 (the bridge form). The capacitive form's floating node is open
+       (plan:FAMJ_capacitive_16T).
    * - R4. The demonstrator left out MAJN3B_X1, so routed would fail, and repair steps could
        remove single-use instances.
      - medium
      - A MAJN3B_X1 votes over the three CO3, the hand-placed instances are dont_touch, and each
        change that lands a row cell adds it to the block.
-     - ``make block`` (ORFS on the overlay platform), then signoff routed
-     - answered on the current tree for the eight row cells built. MAJN3B_X1 and the rca4 are
-       open (plan:MAJN3B_X1, plan:rca4_FA28/FAMJ/FATG).
+     - ``make block`` (ORFS on the overlay platform), then signoff routed: 13 of 13 items with
+       MAJN3B_X1 (u_majn) and FAMJ_X1 (u_famj) in the block (2026-12-20). Until the rca4 exist,
+       u_majn takes the block's inputs a, b and ci, so that the Icarus test sees all eight of its
+       input states.
+     - answered on the current tree for the eleven row cells built. The vote over the three CO3
+       waits for the rca4 (plan:rca4_FA28/FAMJ/FATG).
    * - R5. Datasheets compared by rebuilt came from the run's own report, which a clean clone
        lacks.
      - medium
@@ -59,8 +66,11 @@ procedure is at stake.
      - high
      - A hold bench and the row famj_hold (``.op`` in the eight input states, outputs within 10 %
        of their rails, tt and ss), with no assumed start value.
-     - famj_hold in signoff spec
-     - open (kubaf:spec:famj_hold, plan:FAMJ_X1)
+     - famj_hold in ``signoff run signoff/kubaf.toml`` (2026-12-20): hold_error_pct at most
+       9.6e-5 % over tt and ss. The bench's tests hold it to a stub cell 9.9 % and 10.1 % off in
+       one state, and to swapped senses of S and CO (100 %).
+     - answered for FAMJ_X1 (the bridge form). The capacitive form is open
+       (plan:FAMJ_capacitive_16T).
    * - R7. The CI budget did not scale from 8 cores to 2 (19 minutes on 8 cores become 67 on 2).
      - low
      - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
@@ -95,7 +105,9 @@ procedure is at stake.
        rows at 10 % and 15 %.
      - fa28_skew and fa28_spread in ``signoff run signoff/kubaf.toml``: 23.7 % and 29.8 % at tt,
        23.0 % and 29.7 % at ss. The stretch rows at 10 % and 15 % are missed (plan:FA28_X1:stretch).
-     - answered for FA28_X1. FAMJ_X1 and FATG_X1 are open (kubaf:spec:famj_skew and the others).
+       For FAMJ_X1: famj_skew 18.1 % at tt and 17.9 % at ss (met), famj_spread 121.4 % and
+       120.5 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1 sizing").
+     - answered for FA28_X1 and FAMJ_X1. FATG_X1 is open (kubaf:spec:fatg_skew and the others).
    * - R11. Characterisation alone would take about 36 minutes on 2 cores (126 runs of about
        37 s).
      - low
@@ -105,8 +117,10 @@ procedure is at stake.
        ngspice runs and 600 transients per corner, 294,831 time points and 291 to 309 s of runs at
        tt, 427,372 points and 345 to 377 s at ss. On 2 cores this cell takes about 5.5 minutes
        (report "Characterisation window: time points and the Liberty it gives").
-     - answered for FA28_X1. Three adders at this cost would take about 17 minutes on 2 cores, so
-       FAMJ_X1 and FATG_X1 must report theirs.
+       FAMJ_X1 (``make char``, 4 workers): 13 runs and 600 transients per corner, 277,154 points
+       and 247.7 s of runs at tt, 398,875 points and 313.8 s at ss. MAJN3B_X1 (2 workers): 7 runs
+       and 300 transients per corner, 66.0 s at tt and 77.7 s at ss.
+     - answered for FA28_X1 and FAMJ_X1. FATG_X1 must report its own.
    * - R12. The spread mixed both edges, which even the kit's single gates miss (xor2_1 A arc
        39 %).
      - medium
@@ -125,8 +139,10 @@ procedure is at stake.
    * - R14. Fault builds ran on through make, so the rebuilt Liberty absorbed the fault.
      - medium
      - Each [[fault]] builds only its cell's GDS and netlist.
-     - signoff faults, timed, from the first fault (famj_cout_gate) on
-     - open (plan:FAMJ_X1, plan:fault:famj_cout_gate)
+     - signoff faults in ``signoff run signoff/kubaf.toml`` (2026-12-20): famj_cout_gate, whose
+       build is ``make build/gds/FAMJ_X1.gds build/extracted/FAMJ_X1.spice``, was caught by
+       logic (FAMJ_X1's S at 1.2 V in state A=1 B=0 CI=1 where the model says 0) in 11 s.
+     - answered for famj_cout_gate. Each later fault builds its own cell alone.
    * - R15. A 10 % jitter cross-check was within numerical noise (3 ps on a 300 ps chain needs
        0.3 ps).
      - medium

@@ -60,7 +60,11 @@ def test_intended_netlist_passes(tmp_path):
     # the full adder's sum and carry swapped
     [(".S(s_fa28), .CO(co_fa28)", ".S(co_fa28), .CO(s_fa28)")],
     # the full adder's carry-in tied to a
-    [(".CI(ci)", ".CI(a)")],
+    [("u_fa28 (.A(a), .B(b), .CI(ci)", "u_fa28 (.A(a), .B(b), .CI(a)")],
+    # the majority adder's sum and carry swapped
+    [(".S(s_famj), .CO(co_famj)", ".S(co_famj), .CO(s_famj)")],
+    # the majority-not's third input fed from a
+    [(".C(ci), .Y(y_majn)", ".C(a), .Y(y_majn)")],
 ])
 def test_wrong_netlist_fails(tmp_path, pairs):
     rc, out = run_tb(tmp_path, variant(tmp_path, *pairs))

@@ -48,3 +48,51 @@ def test_rows_must_leave_the_tracks_clear(R):
     StripCell("T", [(0.5, fits, ["VSS", "Y"], ["A"])], {"A": 7})
     with pytest.raises(RuleError, match="PMOS bottom"):
         StripCell("T", [(0.5, fits + 0.005, ["VSS", "Y"], ["A"])], {"A": 7})
+
+
+def test_a_space_breaks_the_sharing():
+    from kubaf.strips import Space
+    strips = [(0.5, 1.0, ["n1", "VSS"], ["A"]), Space(2), (0.5, 1.0, ["VSS", "Y"], ["B"])]
+    rows = merge(strips)
+    assert len(rows) == 3 and isinstance(rows[1], Space)
+
+
+def test_a_space_widens_the_cell(R):
+    from kubaf.strips import Space, StripCell
+    bare = StripCell("T", [(0.6, 1.0, ["VSS", "Y"], ["A"])], {"A": 5})
+    wide = StripCell("T", [Space(3), (0.6, 1.0, ["VSS", "Y"], ["A"]), Space(2)], {"A": 5})
+    shift = wide.col_x["Y"][0][0] - bare.col_x["Y"][0][0]
+    assert shift == pytest.approx(3 * R.m2_pitch)
+    assert wide.c.sites >= bare.c.sites + 5
+
+
+@pytest.mark.parametrize("x, ok", [
+    (0.3, True),                    # left of the wire, and far enough from the column
+    (1.0, True),                    # on the wire
+    (2.0, False),                   # the wire would cross the column at 1.8
+    (1.8 - 0.405 + 0.005, False),   # just inside the keep-out of the column
+    (1.8 - 0.405 - 0.005, True),    # just outside it
+])
+def test_between(x, ok):
+    from kubaf.strips import between
+    assert between(x, 0.9, 1.2, [1.8], 0.405) is ok
+
+
+def test_bridge_straps_keep_two_levels_apart(R):
+    from kubaf.strips import StripCell
+    s = StripCell("T", [(0.6, 1.0, ["n1", "Y", "n2", "VSS", "n1", "n2"],
+                         ["A", "B", "A", "B", "C"])], {"Y": 4, "A": 5, "B": 6, "C": 7})
+    geos = [g for _, g in s.col_x["n1"]]
+    n, p = s.levels(geos)
+    apart = R.rule("Mn_a") + R.rule("Mn_b")
+    assert n["gap"] - n["rail"] >= apart - 1e-9 and p["rail"] - p["gap"] >= apart - 1e-9
+    # the gap level sits on the column: no higher than the NMOS top, no lower than the PMOS bottom
+    assert n["gap"] <= geos[0].n_act[3] + 1e-9 and p["gap"] >= geos[0].p_act[1] - 1e-9
+
+
+def test_rows_too_narrow_for_two_straps(R):
+    from kubaf.rules import RuleError
+    from kubaf.strips import StripCell
+    s = StripCell("T", [(0.3, 0.3, ["n1", "Y", "n1"], ["A", "B"])], {"Y": 4, "A": 5, "B": 6})
+    with pytest.raises(RuleError, match="two Metal2 straps"):
+        s.levels([g for _, g in s.col_x["n1"]])

@@ -3,11 +3,15 @@
 `timescale 1ns/1ps
 module tb_kubaf_demo;
   reg a, b, ci;
-  wire y_inv1, y_inv4, x_buf2, hi, lo, s_fa28, co_fa28;
+  wire y_inv1, y_inv4, x_buf2, hi, lo, s_fa28, co_fa28, s_famj, co_famj, y_majn;
+  wire maj;
   integer i, errors;
 
   kubaf_demo dut (.a(a), .b(b), .ci(ci), .y_inv1(y_inv1), .y_inv4(y_inv4), .x_buf2(x_buf2),
-                  .hi(hi), .lo(lo), .s_fa28(s_fa28), .co_fa28(co_fa28));
+                  .hi(hi), .lo(lo), .s_fa28(s_fa28), .co_fa28(co_fa28), .s_famj(s_famj),
+                  .co_famj(co_famj), .y_majn(y_majn));
+
+  assign maj = (a & b) | (ci & (a | b));
 
   initial begin
     errors = 0;
@@ -15,10 +19,12 @@ module tb_kubaf_demo;
       {a, b, ci} = i[2:0];
       #5;
       if (y_inv1 !== ~b || y_inv4 !== a || x_buf2 !== ~a || hi !== 1'b1 || lo !== 1'b0
-          || s_fa28 !== (a ^ b ^ ci) || co_fa28 !== ((a & b) | (ci & (a | b)))) begin
+          || s_fa28 !== (a ^ b ^ ci) || co_fa28 !== maj || s_famj !== (a ^ b ^ ci)
+          || co_famj !== maj || y_majn !== ~maj) begin
         errors = errors + 1;
-        $display("FAIL a=%b b=%b ci=%b: y_inv1=%b y_inv4=%b x_buf2=%b hi=%b lo=%b s_fa28=%b co_fa28=%b",
-                 a, b, ci, y_inv1, y_inv4, x_buf2, hi, lo, s_fa28, co_fa28);
+        $display("FAIL a=%b b=%b ci=%b: y_inv1=%b y_inv4=%b x_buf2=%b hi=%b lo=%b s_fa28=%b co_fa28=%b s_famj=%b co_famj=%b y_majn=%b",
+                 a, b, ci, y_inv1, y_inv4, x_buf2, hi, lo, s_fa28, co_fa28, s_famj, co_famj,
+                 y_majn);
       end
     end
     if (errors != 0) begin

@@ -4,10 +4,22 @@ from .library import load, rules
 from .rules import RuleError, snap
 
 
+class Space:
+    """Room between two strips, in Metal2 pitches, where pins can reach open Metal2 tracks."""
+
+    def __init__(self, tracks):
+        self.tracks = tracks
+
+
 def merge(strips):
     rows = []
-    for wn, wp, cols, gates in strips:
-        if rows and rows[-1][0] == (wn, wp) and rows[-1][1][-1] == cols[0]:
+    for strip in strips:
+        if isinstance(strip, Space):
+            rows.append(strip)
+            continue
+        wn, wp, cols, gates = strip
+        if rows and not isinstance(rows[-1], Space) and rows[-1][0] == (wn, wp) \
+                and rows[-1][1][-1] == cols[0]:
             rows[-1][1].extend(cols[1:])
             rows[-1][2].extend(gates)
         else:
@@ -30,12 +42,18 @@ class StripCell:
         edge = snap(R.rule("Cnt_a") / 2 + R.rule("Cnt_c"))
         # columns: the first at the PMOS keep-out; a break keeps Act.b, which is one gate pitch
         x = snap(R.edge_pactiv + edge)
-        placed = []
-        for (wn, wp), cols, gates in rows:
+        placed, tail = [], 0.0
+        for row in rows:
+            if isinstance(row, Space):
+                x = snap(x + row.tracks * R.m2_pitch)
+                tail = snap(tail + row.tracks * R.m2_pitch)
+                continue
+            tail = 0.0
+            (wn, wp), cols, gates = row
             xs = [snap(x + k * self.pitch) for k in range(len(cols))]
             placed.append(((wn, wp), cols, gates, xs))
             x = snap(xs[-1] + edge + R.rule("Act_b") + edge)
-        right = snap(placed[-1][3][-1] + edge + R.edge_pactiv)
+        right = snap(placed[-1][3][-1] + edge + R.edge_pactiv + tail)
         sites = -(-round(right * 1000) // round(R.site_w * 1000))
         self.c = c = CellBuilder(name, sites=sites)
         self.R = R = c.R
@@ -86,18 +104,21 @@ class StripCell:
         y = self.y[net]
         self.c.metal1(min(xs) - half, y - cnt, max(xs) + half, y + cnt)
 
-    def track_pins(self, nets):
+    def track_pins(self, nets, reach=1, away=()):
         """Each net's wire along its track as its pin, with Via1 landings on Metal2 tracks that
         the cell's own Metal2 leaves open to the top or the bottom edge; a wire may run on past
-        its last gate by up to a site to reach one. Each pin takes one track in turn, the pin
+        its last pad by up to `reach` sites to reach one, and keeps M1.b from the columns of the
+        outputs `away`, which cross the gap on Metal1. Each pin takes one track in turn, the pin
         with the fewest first, then a second where one is left."""
         R, c, y = self.R, self.c, self.y
         cnt, land = R.rule("Cnt_a") / 2, R.v1_end / 2
         half = cnt + R.rule("M1_c1")
         span = {net: (min(self.pads[net]) - half, max(self.pads[net]) + half) for net in nets}
+        out_cols = [cx for n in away for cx, _ in self.col_x[n]]
         free = {net: [k for k in range(c.sites)
-                      if lo - R.site_w <= R.m2_track(k) <= hi + R.site_w
-                      and open_track(R, c.m2_boxes, R.m2_track(k), y[net])]
+                      if lo - reach * R.site_w <= R.m2_track(k) <= hi + reach * R.site_w
+                      and open_track(R, c.m2_boxes, R.m2_track(k), y[net])
+                      and between(R.m2_track(k), lo, hi, out_cols, land + cnt + R.rule("M1_b"))]
                 for net, (lo, hi) in span.items()}
         picks = {net: [] for net in span}
         for _ in range(2):
@@ -114,6 +135,51 @@ class StripCell:
             for tx in xs:
                 c.metal1(tx - land, y[net] - R.v1_side / 2, tx + land, y[net] + R.v1_side / 2)
 
+    def levels(self, geos):
+        """Heights of Metal2 straps in the NMOS and the PMOS rows of geos: "rail" as near the
+        row's rail as the Via1 landing's Metal1 may come, "gap" as near the gap's lowest or
+        highest track, and on the column Metal1 of the narrowest row."""
+        R = self.R
+        end, m1b = R.v1_end / 2, R.rule("M1_b")
+        n_top = min(g.n_act[3] for g in geos)
+        p_bottom = max(g.p_act[1] for g in geos)
+        n = {"rail": snap(R.rail_w / 2 + m1b + end),
+             "gap": snap(min(min(self.y.values()) - R.v1_side / 2 - m1b - end, n_top))}
+        p = {"rail": snap(R.height - R.rail_w / 2 - m1b - end),
+             "gap": snap(max(max(self.y.values()) + R.v1_side / 2 + m1b + end, p_bottom))}
+        apart = R.rule("Mn_a") + R.rule("Mn_b")
+        if n["gap"] - n["rail"] < apart - 1e-9 or p["rail"] - p["gap"] < apart - 1e-9:
+            raise RuleError(f"{self.c.name}: no room for two Metal2 straps in a row: {n}, {p}")
+        return n, p
+
+    def strap(self, net, level):
+        """Metal2 over each row that joins a net's columns, at a height of levels()."""
+        R, c = self.R, self.c
+        xs = [cx for cx, _ in self.col_x[net]]
+        land = R.v1_end / 2
+        n, p = self.levels([g for _, g in self.col_x[net]])
+        for y in (n[level], p[level]):
+            for cx in xs:
+                c.via1(cx, y, m1="v", m2="h")
+            c.metal2(min(xs) - land, y - R.rule("Mn_a") / 2, max(xs) + land, y + R.rule("Mn_a") / 2)
+
+    def cross(self, net, shift=0):
+        """An output inside a strip: Metal2 from its NMOS to its PMOS column at the gap level,
+        and a Via1 onto its track, `shift` gate pitches along (clear of a pad beside it).
+        Returns the landing's x."""
+        R, c = self.R, self.c
+        (cx, geo), = self.col_x[net]
+        w2 = R.rule("Mn_a") / 2
+        (n, p), y = self.levels([geo]), self.y[net]
+        c.via1(cx, n["gap"], m1="v", m2="h")
+        c.via1(cx, p["gap"], m1="v", m2="h")
+        c.metal2(cx - w2, n["gap"], cx + w2, p["gap"])
+        x = snap(cx + shift * self.pitch)
+        if x != cx:
+            c.metal2(min(cx, x) - w2, y - w2, max(cx, x) + w2, y + w2)
+        c.via1(x, y, m1="h", m2="h")
+        return x
+
     def edge_pin(self, net, side):
         """An output's drain column from row to row, widened to the nearest Metal2 track on the
         side away from its inverter's gate (side -1: left, 1: right)."""
@@ -124,6 +190,13 @@ class StripCell:
         tx = R.m2_track(int(k) + (1 if side > 0 else 0))
         self.c.pin(net, min(cx - cnt, tx - land), geo.n_act[1], max(cx + cnt, tx + land),
                    geo.p_act[3])
+
+
+def between(x, lo, hi, cols, keep):
+    """A landing at x, on a wire over lo .. hi stretched to reach it, crosses none of cols and
+    keeps `keep` from each."""
+    a, b = min(lo, x), max(hi, x)
+    return all(c <= a - keep + 1e-9 or c >= b + keep - 1e-9 for c in cols)
 
 
 def rows_y(R, geos):
