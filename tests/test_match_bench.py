@@ -90,3 +90,11 @@ def test_bench_energy_against_the_liberty(bench, lib, edge, table):
     want = bilinear(g, table, slew_ns, c) * 1000 + (c * 1.2 * 1.2 * 1000 if edge == "rise" else 0)
     got = bench[f"energy_a_{edge}_b0ci0"]
     assert got == pytest.approx(want, rel=0.1), (got, want)
+
+
+def test_each_full_adder_runs_the_same_deck():
+    """match_FAMJ_X1.sp is match_FA28_X1.sp with only the cell's name changed."""
+    base = open(os.path.join(ROOT, "benches", "match_FA28_X1.sp")).read()
+    famj = open(os.path.join(ROOT, "benches", "match_FAMJ_X1.sp")).read()
+    assert base.count("FA28_X1") == 2
+    assert famj == base.replace("FA28_X1", "FAMJ_X1")
