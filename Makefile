@@ -39,7 +39,7 @@ BLOCK_DIR := build/block
 BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/kubaf_demo/base
 BLOCK_SRC := block/config.mk block/kubaf_demo.v block/kubaf_demo.sdc block/dont_touch.tcl
 
-.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare signoff test pytest pending tools clean
+.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare famjc-drawn study-famjc signoff test pytest pending tools clean
 all: signoff
 
 # Fail at once, and say which, when a tool or the kit is missing.
@@ -104,6 +104,27 @@ build/kitcompare/kit_compare.md: tools/kitcompare.py benches/match_FA28_X1.sp be
 kit-compare: build/kitcompare/kit_compare.md
 	cp $< reports/kit_compare.md
 
+# The capacitive majority adder study (signoff/famjc.toml, corners tt, ss, sf and fs): its cells are
+# not in the library. `make test` holds their drc, lvs and pex; `make study-famjc` runs the benches,
+# whose figures reports/famj_capacitive.md names.
+FAMJC_CONFIG := signoff/famjc.toml
+FAMJC_CELLS := FAMJC_X1 FAMJCK_X1 FAMJCM_X1
+FAMJC_CORNERS := tt ss sf fs
+FAMJC_SAMPLES := 30
+
+$(FAMJC_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(FAMJC_CONFIG) | tools
+	$(SIGNOFF) extract $(FAMJC_CONFIG) $*
+	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
+
+famjc-drawn: $(FAMJC_CELLS:%=build/gds/%.gds) $(FAMJC_CELLS:%=build/lef/%.lef) build/gds/INV_X1.gds \
+  build/gds/TAP.gds build/lef/INV_X1.lef build/lef/TAP.lef build/lef/$(SITE).lef | tools
+	$(SIGNOFF) run $(FAMJC_CONFIG) --only drc,lvs,pex | tee build/famjc-drawn.out
+	@for c in drc lvs pex; do grep -q "^PASS  $$c " build/famjc-drawn.out \
+	  || { echo "error: signoff $$c did not pass on $(FAMJC_CONFIG)"; exit 1; }; done
+
+study-famjc: $(FAMJC_CELLS:%=build/extracted/%.spice) build/extracted/INV_X1.spice | tools
+	$(PYTHON) tools/famjc_study.py build/famjc $(FAMJC_CORNERS) --samples $(FAMJC_SAMPLES)
+
 # The demonstrator block through OpenROAD-flow-scripts, on a copy of the kit's platform with
 # block/platform/ laid over it (nothing is copied from $(FLOW_HOME) into the repository).
 $(BLOCK_DIR)/platform/config.mk: block/platform/config.mk block/platform/gen_platform.py $(RULES) build/lef/TAP.lef | tools
@@ -147,7 +168,7 @@ pending:
 	@echo "== signoff/pending: open items (no release while this holds a row) =="
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: pytest template block-sim signoff
+test: pytest template block-sim famjc-drawn signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -17,21 +17,23 @@ def merge(strips):
         if isinstance(strip, Space):
             rows.append(strip)
             continue
-        wn, wp, cols, gates = strip
-        if rows and not isinstance(rows[-1], Space) and rows[-1][0] == (wn, wp) \
+        wn, wp, cols, gates = strip[:4]
+        size = (wn, wp) + tuple(strip[4:])
+        if rows and not isinstance(rows[-1], Space) and rows[-1][0] == size \
                 and rows[-1][1][-1] == cols[0]:
             rows[-1][1].extend(cols[1:])
             rows[-1][2].extend(gates)
         else:
-            rows.append([(wn, wp), list(cols), list(gates)])
+            rows.append([size, list(cols), list(gates)])
     return rows
 
 
 class StripCell:
-    """strips: (NMOS width, PMOS width, column nets on the NMOS side, gate nets) each, the PMOS side
-    taking VDD where the NMOS side has VSS; neighbouring strips of equal widths whose end columns
-    carry the same net share that column, others are a diffusion break apart. tracks: the Metal1
-    track of each gate net in the gap."""
+    """strips: (NMOS width, PMOS width, column nets on the NMOS side, gate nets[, gate length])
+    each, the PMOS side taking VDD where the NMOS side has VSS; a PMOS width of 0 leaves the PMOS
+    row out. Neighbouring strips of equal sizes whose end columns carry the same net share that
+    column, others are a diffusion break apart. tracks: the Metal1 track of each gate net in the
+    gap."""
 
     def __init__(self, name, strips, tracks, l=0.13):
         self.l = l
@@ -49,9 +51,10 @@ class StripCell:
                 tail = snap(tail + row.tracks * R.m2_pitch)
                 continue
             tail = 0.0
-            (wn, wp), cols, gates = row
-            xs = [snap(x + k * self.pitch) for k in range(len(cols))]
-            placed.append(((wn, wp), cols, gates, xs))
+            size, cols, gates = row
+            pitch = snap(R.gate_pitch + (size[2] if len(size) > 2 else l))
+            xs = [snap(x + k * pitch) for k in range(len(cols))]
+            placed.append((size, cols, gates, xs))
             x = snap(xs[-1] + edge + R.rule("Act_b") + edge)
         right = snap(placed[-1][3][-1] + edge + R.edge_pactiv + tail)
         sites = -(-round(right * 1000) // round(R.site_w * 1000))
@@ -60,15 +63,19 @@ class StripCell:
         c.template()
         self.y = {net: R.m1_track(k) for net, k in tracks.items()}
         self.col_x, self.gate_x = {}, {}    # net -> [(x, row geometry)], net -> [x]
-        for (wn, wp), cols, gates, xs in placed:
+        self.gate_geo = {}                  # gate x -> (row geometry, gate length)
+        for size, cols, gates, xs in placed:
+            wn, wp = size[:2]
+            gl = size[2] if len(size) > 2 else l
             strap = "".join("r" if n == "VSS" else "." for n in cols)
-            geo = c.row(x0=xs[0], ng=len(gates), wn=wn, wp=wp, l=l, nstrap=strap, pstrap=strap,
+            geo = c.row(x0=xs[0], ng=len(gates), wn=wn, wp=wp, l=gl, nstrap=strap, pstrap=strap,
                         gates="." * len(gates), pcx="")
             self.check_channel(geo)
             for n, cx in zip(cols, geo.cols):
                 self.col_x.setdefault(n, []).append((cx, geo))
             for g, gx in zip(gates, geo.gates):
                 self.gate_x.setdefault(g, []).append(gx)
+                self.gate_geo[gx] = (geo, gl)
 
     def check_channel(self, geo):
         """The rows must leave the tracks of the gap clear by M1.b."""
@@ -77,7 +84,7 @@ class StripCell:
         half = R.v1_side / 2
         if geo.n_act[3] > lo - half - R.rule("M1_b") + 1e-9:
             raise RuleError(f"NMOS top {geo.n_act[3]} leaves no room for the track at {lo}")
-        if geo.p_act[1] < hi + half + R.rule("M1_b") - 1e-9:
+        if geo.p_act and geo.p_act[1] < hi + half + R.rule("M1_b") - 1e-9:
             raise RuleError(f"PMOS bottom {geo.p_act[1]} leaves no room for the track at {hi}")
 
     def gate_contacts(self, away=()):
@@ -94,7 +101,12 @@ class StripCell:
                     if abs(gx - ox) < self.pitch:
                         keep = cnt + R.rule("M1_b") + cnt + R.rule("M1_c1")
                         dx = snap((keep - abs(gx - ox)) * (1 if gx > ox else -1))
-                self.pads.setdefault(net, []).append(c.poly_contact(gx, self.y[net], dx, self.l))
+                geo, gl = self.gate_geo[gx]
+                self.pads.setdefault(net, []).append(c.poly_contact(gx, self.y[net], dx, gl))
+                if geo.p_act is None:
+                    # no PMOS gate above: the gate's poly runs on up to its pad
+                    c.box("GatPoly.drawing", snap(gx - gl / 2), geo.n_act[3], snap(gx + gl / 2),
+                          self.y[net])
         return self.pads
 
     def wire(self, net, xs):
@@ -135,33 +147,41 @@ class StripCell:
             for tx in xs:
                 c.metal1(tx - land, y[net] - R.v1_side / 2, tx + land, y[net] + R.v1_side / 2)
 
-    def levels(self, geos):
+    def levels(self, geos, both=True):
         """Heights of Metal2 straps in the NMOS and the PMOS rows of geos: "rail" as near the
         row's rail as the Via1 landing's Metal1 may come, "gap" as near the gap's lowest or
-        highest track, and on the column Metal1 of the narrowest row."""
+        highest track, and on the column Metal1 of the narrowest row. both: the rows carry a
+        strap at each level, which must keep Mn.b apart."""
         R = self.R
         end, m1b = R.v1_end / 2, R.rule("M1_b")
         n_top = min(g.n_act[3] for g in geos)
-        p_bottom = max(g.p_act[1] for g in geos)
+        p_bottom = max([g.p_act[1] for g in geos if g.p_act] or [0.0])
         n = {"rail": snap(R.rail_w / 2 + m1b + end),
              "gap": snap(min(min(self.y.values()) - R.v1_side / 2 - m1b - end, n_top))}
         p = {"rail": snap(R.height - R.rail_w / 2 - m1b - end),
              "gap": snap(max(max(self.y.values()) + R.v1_side / 2 + m1b + end, p_bottom))}
         apart = R.rule("Mn_a") + R.rule("Mn_b")
-        if n["gap"] - n["rail"] < apart - 1e-9 or p["rail"] - p["gap"] < apart - 1e-9:
+        if both and (n["gap"] - n["rail"] < apart - 1e-9 or p["rail"] - p["gap"] < apart - 1e-9):
             raise RuleError(f"{self.c.name}: no room for two Metal2 straps in a row: {n}, {p}")
         return n, p
 
-    def strap(self, net, level):
-        """Metal2 over each row that joins a net's columns, at a height of levels()."""
+    def strap(self, net, level, both=True):
+        """Metal2 over each row that joins a net's columns, at a height of levels(); both=False
+        where the rows carry no strap at the other level. A row left out of a strip has none."""
         R, c = self.R, self.c
-        xs = [cx for cx, _ in self.col_x[net]]
         land = R.v1_end / 2
-        n, p = self.levels([g for _, g in self.col_x[net]])
-        for y in (n[level], p[level]):
-            for cx in xs:
-                c.via1(cx, y, m1="v", m2="h")
-            c.metal2(min(xs) - land, y - R.rule("Mn_a") / 2, max(xs) + land, y + R.rule("Mn_a") / 2)
+        geos = [g for _, g in self.col_x[net]]
+        n, p = self.levels(geos, both)
+        for y, act in ((n[level], lambda g: g.n_act), (p[level], lambda g: g.p_act)):
+            xs = [(cx, act(g)) for cx, g in self.col_x[net] if act(g)]
+            if not xs:
+                continue
+            for cx, a in xs:
+                # a narrow device's column Metal1 is short: its landing makes up the least area
+                narrow = a[3] - a[1] < 0.5
+                c.via1(cx, y, m1="h" if narrow else "v", m2="h", island=narrow)
+            c.metal2(min(x for x, _ in xs) - land, y - R.rule("Mn_a") / 2,
+                     max(x for x, _ in xs) + land, y + R.rule("Mn_a") / 2)
 
     def cross(self, net, shift=0):
         """An output inside a strip: Metal2 from its NMOS to its PMOS column at the gap level,

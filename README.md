@@ -66,6 +66,11 @@ Tools the project needs, all on the machine and none copied into this repository
     benches/study/       small ngspice studies behind design choices; reports/ holds their figures
     tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
+    signoff/famjc.toml   the capacitive majority adder study (FAMJC_X1 and two variants, corners tt,
+                         ss, sf and fs), outside the library: `make test` holds their drc, lvs and
+                         pex; `make study-famjc` (tools/famjc_study.py, benches/famjc_hold.sp and the
+                         matched-delay bench) writes build/famjc/famjc_figures.md, whose figures
+                         reports/famj_capacitive.md quotes
     tests/               pytest for the project's own code; tests/cases holds inputs the project writes;
                          tests/faults holds the planted faults that signoff's faults check applies
     doc/design_review.rst  the design review table: each finding with its severity, its fix and
