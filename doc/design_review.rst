@@ -155,8 +155,11 @@ procedure is at stake.
      - high
      - The capacitive 16T core is built and measured as the paper has it, and its miss is listed
        with three attempts. FAMJ_X1 uses a transistor 5-input majority-not in bridge style.
-     - the hold and transition benches of the capacitive core
-     - open (plan:FAMJ_capacitive_16T)
+     - ``make study-famjc`` on tree 1a93de2 (report "The capacitive 16T majority adder, drawn
+       and measured after extraction"): the paper's form left S at the wrong rail in held states at
+       tt, ss, sf and fs; a keeper latched the summing node; PMOS capacitors beside the NMOS ones
+       held and switched at tt only (hold_error_pct 2.1 %, 100 % at ss, sf and fs).
+     - answered: the miss is measured and listed with three attempts (plan:FAMJ_capacitive_16T)
    * - R17. First sizings were far from matched (schematic, tt, FA28 skew 54 % and FATG skew
        70 %).
      - medium
@@ -198,8 +201,10 @@ procedure is at stake.
      - medium
      - A study configuration of its own (signoff/famjc.toml, with its own corners) serves
        ``signoff extract`` and ``signoff sim``, and its report names each run.
-     - the capacitive core's study runs at tt, ss, sf, fs and under mismatch
-     - open (plan:FAMJ_capacitive_16T)
+     - ``make study-famjc`` (tools/famjc_study.py on signoff/famjc.toml, corners tt, ss, sf and
+       fs, and 30 mismatch samples at tt) on tree 1a93de2; ``make test`` runs ``signoff run
+       signoff/famjc.toml --only drc,lvs,pex`` on the three study cells.
+     - answered on the current tree
    * - R22. spread_pct was undefined for the carry arcs, which toggle CO in four transitions,
        not eight.
      - medium
@@ -238,5 +243,8 @@ procedure is at stake.
      - The bridge form stays FAMJ_X1. The capacitive form may replace it only if its hold and
        transition benches pass at tt, ss, sf, fs and under mismatch at a stated yield.
      - the study deck benches/study/famj_detector_trip.sp at tt, ss, sf, fs and under mismatch,
-       then the capacitive core's study runs
-     - open (plan:FAMJ_X1:capacitive_needs_mismatch_and_skew)
+       then ``make study-famjc`` on tree 1a93de2: the best capacitive form (PMOS capacitors beside
+       the NMOS ones) held 29 of 30 mismatch samples at tt (one 1.0 mV on the wrong side) and
+       failed at ss, sf and fs.
+     - answered: the bridge form stays FAMJ_X1 (plan:FAMJ_X1:capacitive_needs_mismatch_and_skew
+       records the failed condition)
