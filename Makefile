@@ -116,8 +116,12 @@ $(FAMJC_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.g
 	$(SIGNOFF) extract $(FAMJC_CONFIG) $*
 	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
 
-famjc-drawn: $(FAMJC_CELLS:%=build/gds/%.gds) $(FAMJC_CELLS:%=build/lef/%.lef) build/gds/INV_X1.gds \
-  build/gds/TAP.gds build/lef/INV_X1.lef build/lef/TAP.lef build/lef/$(SITE).lef | tools
+build/famjc/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl tools/lef_writer.py $(RULES) pcells/kubaf/rules.py | tools
+	@mkdir -p $(@D)
+	$(PYTHON) tools/lef_writer.py cell $< cells/$*/$*.cdl $@
+
+famjc-drawn: $(FAMJC_CELLS:%=build/gds/%.gds) $(FAMJC_CELLS:%=build/famjc/lef/%.lef) \
+  build/gds/INV_X1.gds build/gds/TAP.gds | tools
 	$(SIGNOFF) run $(FAMJC_CONFIG) --only drc,lvs,pex | tee build/famjc-drawn.out
 	@for c in drc lvs pex; do grep -q "^PASS  $$c " build/famjc-drawn.out \
 	  || { echo "error: signoff $$c did not pass on $(FAMJC_CONFIG)"; exit 1; }; done
