@@ -76,13 +76,15 @@ procedure is at stake.
      - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
        also timed under ``taskset -c 0,1``.
      - Each step of ``make test`` timed as a whole process, median of two runs, from a clean
-       clone on the 8-core development machine on 2026-12-20 (make without -j, as CI runs it),
-       with FA28_X1 in the library. Serial part 129.8 s: pytest 47.0 s (56.3 s with nothing built),
-       lef 3.1 s, verilog 10.0 s, template 0.5 s, block 69.1 s, block-sim 0.1 s. Parallel part
-       234.3 s: gds 37.3 s, extract 14.7 s, char and lib 132.5 s (685 core-seconds), signoff 49.8 s.
-       S + 4 P = 1,067 s (17.8 minutes) against the 50-minute bar. The whole ``.ci/run`` on a clean
-       clone took 527 s for ``make test`` on the same machine.
-     - answered for the first row, FA28_X1 and the block by the runs of 2026-12-20. Each change
+       clone of 223b800 on the 8-core development machine on 2026-12-20 (make without -j, as CI
+       runs it), with FA28_X1, MAJN3B_X1 and FAMJ_X1 in the library and the three FAMJC study
+       cells. Serial part 180.3 s: pytest 75.2 s (nothing built), lef 4.3 s, verilog 13.4 s,
+       template 0.6 s, block 86.7 s, block-sim 0.1 s. Parallel part 445.9 s: gds 43.0 s, extract
+       21.0 s, char and lib 259.5 s (1,400 core-seconds), the study cells' drc, lvs and pex 30.9 s
+       (the run that built their GDS), signoff 91.5 s. S + 4 P = 1,964 s (32.7 minutes) against
+       the 50-minute bar. The whole ``.ci/run`` on a clean clone took 502 s for ``make test`` on
+       the same machine, under 12 minutes, so no ``taskset -c 0,1`` run was made.
+     - answered for the library and the block as they stand on 2026-12-20. Each change
        re-measures it.
    * - R8. Output inverters restore a cut XNOR feedback, so the fault could pass logic and fail
        only rebuilt.

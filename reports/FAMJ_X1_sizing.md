@@ -47,8 +47,8 @@ drawn as two fingers. The widths are the layout's limits: the gap carries four M
 (COUT_b and SUM_b, A, B, CI), which leave NMOS fingers at most 0.915 um and PMOS fingers at most
 1.36 um, and all devices of one strip share one width.
 
-From `signoff sim signoff/kubaf.toml match_famj` on the extracted cell (folders
-/tmp/kubaf/famj_ext2 and /tmp/kubaf/famj_ext2ss, 2026-12-20):
+From `signoff run signoff/kubaf.toml` (spec check, signoff 1.6c) on the extracted cell, first at
+1118413 and again in CI at 223b800 with the same figures (2026-12-20):
 
 | figure | tt | ss | row |
 |---|---|---|---|
