@@ -93,6 +93,15 @@ def subckt_ports(netlist, cell, corner=""):
     raise CharError(f"{cell}{at}: no .subckt {cell} in {netlist}")
 
 
+def swap_instance(text, old, new):
+    """A bench deck with its one instance line 'xdut ... OLD' naming the cell NEW; None where the
+    deck has no such line, or more than one."""
+    line = re.compile(rf"^(xdut .*) {re.escape(old)}$", re.M)
+    if len(line.findall(text)) != 1:
+        return None
+    return line.sub(lambda m: f"{m.group(1)} {new}", text)
+
+
 def ngspice_version():
     exe = shutil.which("ngspice")
     if not exe:

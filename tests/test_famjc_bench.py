@@ -24,8 +24,7 @@ def bench(tmp_path_factory):
                            capture_output=True, text=True, timeout=600)
     assert built.returncode == 0, built.stdout + built.stderr
     corner = kitcompare.sim.corners()["tt"]
-    lines = ["* KUBAF famjc hold bench test"] + kitcompare.sim.model_lines(corner)
-    lines += [f".param vdd={float(corner['vdd']):.6g}"] + [f".include {p}" for p in NETLISTS]
+    lines = kitcompare.header("FAMJC_X1", corner, "hold bench test")
     deck = "\n".join(lines) + "\n*" + open(BENCH).read()
     return kitcompare.run(deck, str(tmp_path_factory.mktemp("famjc")), "famjc hold bench")
 

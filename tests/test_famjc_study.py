@@ -66,3 +66,25 @@ def test_deck_replaces_the_instance_only(tmp_path):
 def test_deck_without_the_instance_fails():
     with pytest.raises(st.StudyError):
         st.deck(st.HOLD_DECK, "FA28_X1", "FAMJCM_X1")
+
+
+def test_run_folders_in_sample_order(tmp_path):
+    for k in (10, 2, 1):
+        (tmp_path / "spec" / "b" / f"tt_sample_{k}").mkdir(parents=True)
+    got = [os.path.basename(p) for p in st.run_folders(str(tmp_path), "b")]
+    assert got == ["tt_sample_1", "tt_sample_2", "tt_sample_10"]
+
+
+def test_report_shows_a_row_without_figures():
+    f = st.read_figures(HOLD_LOG, st.HOLD, "case")
+    ok = st.summary([("a", f)], st.HOLD)
+    bad = st.summary([("folder", "no run.log")], st.HOLD)
+    empty_match = st.summary([("folder", "no post.log")], st.MATCH)
+    results = {}
+    for cell in st.CELLS:
+        results[(cell, "hold", "tt", 0)] = ok if cell == "FAMJC_X1" else bad
+        results[(cell, "match", "tt", 0)] = empty_match
+    text = st.report(results, ["tt"], 0)
+    assert "| FAMJC_X1 | tt | 1 | 99.995 | 606.031 |" in text
+    assert "| FAMJCK_X1 | tt | 1 | none |" in text
+    assert "FAMJCK_X1, tt: 1 of the row's runs" in text and "no run.log" in text

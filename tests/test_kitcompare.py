@@ -123,3 +123,18 @@ def test_tree_outside_a_repository_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     with pytest.raises(CompareError, match="git describe failed"):
         kitcompare.tree()
+
+
+@pytest.mark.parametrize("text", [
+    "xdut a y vdd vss FA28_X1\nxdut b z vdd vss FA28_X1\n",    # two instances
+    "xdut a y vdd vss FA28_X1B\n",                               # another cell's name
+    "",
+])
+def test_swap_instance_wants_exactly_one_line(text):
+    assert kitcompare.sim.swap_instance(text, "FA28_X1", "FAMJ_X1") is None
+
+
+def test_swap_instance_keeps_the_rest():
+    text = "* FA28_X1 bench\nxdut a b ci s co vdut vss FA28_X1\n"
+    assert kitcompare.sim.swap_instance(text, "FA28_X1", "FAMJ_X1") == \
+        "* FA28_X1 bench\nxdut a b ci s co vdut vss FAMJ_X1\n"

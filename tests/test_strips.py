@@ -96,3 +96,18 @@ def test_rows_too_narrow_for_two_straps(R):
     s = StripCell("T", [(0.3, 0.3, ["n1", "Y", "n1"], ["A", "B"])], {"Y": 4, "A": 5, "B": 6})
     with pytest.raises(RuleError, match="two Metal2 straps"):
         s.levels([g for _, g in s.col_x["n1"]])
+
+
+@pytest.mark.parametrize("wn, island", [(0.56, True), (0.565, False)])
+def test_strap_landing_on_a_narrow_column_makes_up_the_least_metal1_area(R, wn, island):
+    # the column's Metal1 (a contact wide, the device tall) is under M1.d just below 0.5625 um
+    import pya
+    from kubaf.strips import StripCell
+    s = StripCell("T", [(wn, 0.0, ["n1", "Y", "n1"], ["A", "B"])], {"A": 5, "B": 6})
+    s.strap("n1", "rail", both=False)
+    y = s.levels([g for _, g in s.col_x["n1"]], both=False)[0]["rail"]
+    li = s.c.layer("Metal1.drawing")
+    areas = [sh.dbox.area() for sh in s.c.top.shapes(li).each()
+             if sh.dbox.contains(pya.DPoint(s.col_x["n1"][0][0], y))]
+    assert len(areas) == 1
+    assert (areas[0] >= R.rule("M1_d") - 1e-9) is island

@@ -18,6 +18,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from char import sim  # noqa: E402
+
 CELLS = ["FAMJC_X1", "FAMJCK_X1", "FAMJCM_X1"]
 HOLD_DECK = os.path.join("benches", "famjc_hold.sp")
 MATCH_DECK = os.path.join("benches", "match_FA28_X1.sp")
@@ -37,11 +40,10 @@ class StudyError(Exception):
 
 def deck(template, old, cell):
     """A bench deck with its instance line's cell `old` replaced by `cell`."""
-    text = open(os.path.join(ROOT, template)).read()
-    line = re.compile(rf"^(xdut .*) {old}$", re.M)
-    if len(line.findall(text)) != 1:
+    text = sim.swap_instance(open(os.path.join(ROOT, template)).read(), old, cell)
+    if text is None:
         raise StudyError(f"{template}: no single instance line 'xdut ... {old}'")
-    return line.sub(lambda m: f"{m.group(1)} {cell}", text)
+    return text
 
 
 def bench_name(kind, cell):

@@ -55,11 +55,9 @@ def header(name, corner, title):
 
 
 def bench_deck(name, corner):
-    text = open(BENCH).read()
-    dut = re.compile(rf"^(xdut .*) {BENCH_CELL}$", re.M)
-    if len(dut.findall(text)) != 1:
+    text = sim.swap_instance(open(BENCH).read(), BENCH_CELL, name)
+    if text is None:
         raise CompareError(f"{BENCH}: no single instance line 'xdut ... {BENCH_CELL}'")
-    text = dut.sub(lambda m: f"{m.group(1)} {name}", text)
     # the bench's title line becomes a comment inside this deck
     return "\n".join(header(name, corner, "matched-delay bench")) + "\n*" + text
 

@@ -178,7 +178,7 @@ class StripCell:
                 continue
             for cx, a in xs:
                 # a narrow device's column Metal1 is short: its landing makes up the least area
-                narrow = a[3] - a[1] < 0.5
+                narrow = (a[3] - a[1]) * R.rule("Cnt_a") < R.rule("M1_d")
                 c.via1(cx, y, m1="h" if narrow else "v", m2="h", island=narrow)
             c.metal2(min(x for x, _ in xs) - land, y - R.rule("Mn_a") / 2,
                      max(x for x, _ in xs) + land, y + R.rule("Mn_a") / 2)
