@@ -17,7 +17,7 @@ CONFIG := signoff/kubaf.toml
 KIT := $(PDK_ROOT)/ihp-sg13g2
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
-CELLS := INV_X1 INV_X4 BUF_X2 TIEHI TIELO TAP FILL1 FILL4 FA28_X1 MAJN3B_X1 FAMJ_X1
+CELLS := INV_X1 INV_X4 BUF_X2 TIEHI TIELO TAP FILL1 FILL4 FA28_X1 MAJN3B_X1 FAMJ_X1 FATG_X1
 SITE := kubaf12t
 CORNERS := tt ss
 LIBNAME_tt := kubaf_tt_1p20V_25C
@@ -87,7 +87,7 @@ build/verilog/%.v: cells/$$*/$$*.v build/lib/tt/$(LIBNAME_tt).lib tools/specify_
 
 # The arc table of the full adders beside the kit's xor2_1/a21o_1/and2_1 composition, on the kit
 # cells' netlists from `signoff extract` (reports/kit_compare.md is committed; it names its run).
-FA_CELLS := FA28_X1 FAMJ_X1
+FA_CELLS := FA28_X1 FAMJ_X1 FATG_X1
 KIT_CELLS := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 
@@ -160,8 +160,8 @@ signoff: $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) $(BLOCK_RESULTS)/6_final.
 	$(SIGNOFF) run $(CONFIG)
 
 # The project's own template check (tech/template.toml) on every cell; a miss fails the build.
-template: $(GDS) tools/template_check.py | tools
-	$(PYTHON) tools/template_check.py $(GDS)
+template: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) tools/template_check.py | tools
+	$(PYTHON) tools/template_check.py --schematics cells $(GDS)
 
 pytest: | tools
 	$(PYTHON) -m pytest -q tests

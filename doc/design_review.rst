@@ -30,8 +30,11 @@ procedure is at stake.
      - high
      - The cell works on inverted operands from input inverters, with output inverters. Its CDL
        header tabulates all eight rows.
-     - signoff logic on FATG_X1 at tt and ss
-     - open (plan:FATG_X1)
+     - signoff logic on FATG_X1 at tt and ss, in ``signoff run signoff/kubaf.toml`` on this
+       change's tree (2026-12-20): the extracted cell does what its Verilog model and its
+       Liberty function say for S and CO at both corners (8 items of 49 passed). The CDL header
+       gives H, CI_b, SUM_b, CO_b, S and CO for the eight input states.
+     - answered for FATG_X1
    * - R3. FAMJ_X1's floating node started low from ``.op``, so S never switched and the measure
        failed.
      - medium
@@ -91,8 +94,13 @@ procedure is at stake.
      - medium
      - The row fatg_level holds H (labelled in the top cell) in the eight input states. The fault
        build remakes only the GDS and netlist.
-     - fatg_level in signoff spec, and signoff faults (fatg_feedback must fail fatg_level)
-     - open (kubaf:spec:fatg_level, plan:FATG_X1, plan:fault:fatg_feedback)
+     - fatg_level and faults in ``signoff run signoff/kubaf.toml`` on this change's tree
+       (2026-12-20): h_error_pct 5.6e-5 % at tt and 4.4e-4 % at ss on the cell as built;
+       fatg_feedback (the restoring pair cut from A_b in the layout script and the CDL) caught by
+       spec:fatg_level at 19.62 % (ss), through states 001, 100 and 101 (and 000 at tt), while
+       logic still passes on it. The bench's tests hold it to a stub 9.9 % and 10.1 % off in one
+       state and to a swapped sense (100 %).
+     - answered for FATG_X1 (report "FATG_X1 sizing")
    * - R9. Halving the IBIAS mirror ratio moved the diode-load voltage by about 8 %, less than
        the corners move it.
      - medium
@@ -108,8 +116,10 @@ procedure is at stake.
      - fa28_skew and fa28_spread in ``signoff run signoff/kubaf.toml``: 23.7 % and 29.8 % at tt,
        23.0 % and 29.7 % at ss. The stretch rows at 10 % and 15 % are missed (plan:FA28_X1:stretch).
        For FAMJ_X1: famj_skew 18.1 % at tt and 17.9 % at ss (met), famj_spread 121.4 % and
-       120.5 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1 sizing").
-     - answered for FA28_X1 and FAMJ_X1. FATG_X1 is open (kubaf:spec:fatg_skew and the others).
+       120.5 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1 sizing"). For FATG_X1 on this
+       change's tree: fatg_skew 22.6 % at tt and 22.0 % at ss, fatg_spread 28.1 % and 27.5 % (met);
+       the stretch rows are missed (plan:FATG_X1:stretch).
+     - answered for FA28_X1, FAMJ_X1 and FATG_X1
    * - R11. Characterisation alone would take about 36 minutes on 2 cores (126 runs of about
        37 s).
      - low
@@ -121,8 +131,10 @@ procedure is at stake.
        (report "Characterisation window: time points and the Liberty it gives").
        FAMJ_X1 (``make char``, 4 workers): 13 runs and 600 transients per corner, 277,154 points
        and 247.7 s of runs at tt, 398,875 points and 313.8 s at ss. MAJN3B_X1 (2 workers): 7 runs
-       and 300 transients per corner, 66.0 s at tt and 77.7 s at ss.
-     - answered for FA28_X1 and FAMJ_X1. FATG_X1 must report its own.
+       and 300 transients per corner, 66.0 s at tt and 77.7 s at ss. FATG_X1 (``make all``, 8
+       workers, this change): 13 runs and 600 transients per corner, 358,079 points and 424.3 s
+       of runs at tt, 527,508 points and 510.4 s at ss.
+     - answered for FA28_X1, FAMJ_X1 and FATG_X1
    * - R12. The spread mixed both edges, which even the kit's single gates miss (xor2_1 A arc
        39 %).
      - medium
@@ -167,8 +179,11 @@ procedure is at stake.
      - medium
      - One set of binding rows for every FA cell. Each FA cell records its sizing attempts.
      - the report "FA28_X1 sizing": the first extracted sizing gave skew 45.4 % and spread per edge
-       55.1 % at tt, the one built gives 23.7 % and 29.8 %, with each attempt between
-     - answered for FA28_X1
+       55.1 % at tt, the one built gives 23.7 % and 29.8 %, with each attempt between. The report
+       "FATG_X1 sizing": the first extracted sizing gave 35.4 % and 47.7 % at tt; splitting the
+       second module into three strips and two searches (447 runs after extraction, 281 of them
+       at both corners) gave 22.6 % and 28.1 % at tt, 22.0 % and 27.5 % at ss
+     - answered for FA28_X1 and FATG_X1
    * - R18. The characteriser's window (2 ns + 100 kohm x load) made the three adders take
        57 minutes on 2 cores.
      - low
@@ -235,9 +250,13 @@ procedure is at stake.
      - high
      - No input pin reaches a source or drain. Inner inverters give A_b, B_b and CI_b, and the
        XNOR module takes only A_b and B_b.
-     - the study deck benches/study/fatg_xnor_driver.sp at tt and ss, then a bench on FATG_X1
-       with the side input held by an ideal source and by an INV_X1, within 2 %
-     - open (plan:FATG_X1:no_pin_on_diffusion)
+     - the study deck benches/study/fatg_xnor_driver.sp at tt and ss, then benches/fatg_side_driver.sp
+       on the extracted FATG_X1 (tests/test_side_driver.py, at tt and ss, within 2 %): B held by
+       an INV_X1 moved no A arc by more than 0.013 %, and 5 kohm by 0.048 % (tt) and 0.029 % (ss).
+       The same bench on the plan's first form (pin B on a source, tests/cases/side) moved them
+       by 25.2 % and 99.6 % at tt, and the test holds that above 2 %. Its delays with B held by an
+       INV_X1 agree with the matched-delay bench's within 2 %.
+     - answered for FATG_X1
    * - Case 4. The capacitive FAMJ form could replace the bridge form on nominal corners,
        although its 12 to 27 mV margin is smaller than the detector's mismatch and skewed-corner
        shifts.

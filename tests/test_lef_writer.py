@@ -131,6 +131,35 @@ def test_text_of_no_port(lw, R, gds, gds_variant):
           "INV_X1: Metal1 text Z is no port of the CDL")
 
 
+def inner_text(R, ly, top, where):
+    """Text n1 (an inner net of INV_X1_inner.cdl) at where: "free" on a Metal1 box drawn at a
+    point with no Metal1, "bare" there with no box, "pin" on the VSS pin."""
+    if where == "pin":
+        p = texts(R, ly, top)["VSS"].text.trans.disp
+    else:
+        p = free_point(R, ly, top)
+    if where == "free":
+        top.shapes(layer(R, ly, "Metal1.drawing")).insert(db.Box(p, p).enlarged(80))
+    top.shapes(layer(R, ly, "Metal1.text")).insert(db.Text("n1", db.Trans(p)))
+
+
+def test_text_of_an_inner_net_is_no_pin(lw, R, gds, gds_variant):
+    path = gds_variant(gds["INV_X1"], lambda ly, top: inner_text(R, ly, top, "free"))
+    text = lw.cell_lef(R, path, case("INV_X1_inner.cdl"))
+    assert pin_names(text) == ["A", "Y", "VDD", "VSS"]
+    obs = text[text.index("  OBS"):]
+    assert "LAYER Metal1 ;" in obs
+
+
+@pytest.mark.parametrize("where, message", [
+    ("pin", "the text of inner net n1 is on a Metal1 pin shape"),
+    ("bare", "the text of inner net n1 is not on Metal1"),
+])
+def test_text_of_an_inner_net_off_its_place(lw, R, gds, gds_variant, where, message):
+    path = gds_variant(gds["INV_X1"], lambda ly, top: inner_text(R, ly, top, where))
+    fails(lw, R, path, case("INV_X1_inner.cdl"), message)
+
+
 def test_port_without_text(lw, R, gds, gds_variant):
     def edit(ly, top):
         top.shapes(layer(R, ly, "Metal1.text")).erase(texts(R, ly, top)["A"])

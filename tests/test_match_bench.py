@@ -92,9 +92,10 @@ def test_bench_energy_against_the_liberty(bench, lib, edge, table):
     assert got == pytest.approx(want, rel=0.1), (got, want)
 
 
-def test_each_full_adder_runs_the_same_deck():
-    """match_FAMJ_X1.sp is match_FA28_X1.sp with only the cell's name changed."""
+@pytest.mark.parametrize("cell", ["FAMJ_X1", "FATG_X1"])
+def test_each_full_adder_runs_the_same_deck(cell):
+    """match_CELL.sp is match_FA28_X1.sp with only the cell's name changed."""
     base = open(os.path.join(ROOT, "benches", "match_FA28_X1.sp")).read()
-    famj = open(os.path.join(ROOT, "benches", "match_FAMJ_X1.sp")).read()
+    other = open(os.path.join(ROOT, "benches", f"match_{cell}.sp")).read()
     assert base.count("FA28_X1") == 2
-    assert famj == base.replace("FA28_X1", "FAMJ_X1")
+    assert other == base.replace("FA28_X1", cell)

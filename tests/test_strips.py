@@ -111,3 +111,80 @@ def test_strap_landing_on_a_narrow_column_makes_up_the_least_metal1_area(R, wn, 
              if sh.dbox.contains(pya.DPoint(s.col_x["n1"][0][0], y))]
     assert len(areas) == 1
     assert (areas[0] >= R.rule("M1_d") - 1e-9) is island
+
+
+def poly_at(s, x, y):
+    """Whether the cell's GatPoly covers the point (x, y)."""
+    import pya
+    li = s.c.layer("GatPoly.drawing")
+    s.c.top.flatten(-1, True)
+    return any(sh.dbox.contains(pya.DPoint(x, y)) for sh in s.c.top.shapes(li).each())
+
+
+def test_a_split_gate_leaves_its_poly_apart_between_the_pads(R):
+    from kubaf.strips import StripCell
+    s = StripCell("T", [(0.6, 1.0, ["VSS", "Y", ("n1", "p1")], ["A", ("B:4", "C:6")])],
+                  {"Y": 5, "A": 5})
+    s.gate_contacts()
+    (gx, n, p), = s.split_x
+    assert (n, p) == ("B:4", "C:6")
+    ax = s.gate_x["A"][0]
+    between = (R.m1_track(4) + R.m1_track(6)) / 2
+    assert poly_at(s, ax, between)                     # a joined gate runs across the gap
+    assert not poly_at(s, gx, between)                 # a split one does not
+    assert poly_at(s, gx, R.m1_track(4)) and poly_at(s, gx, R.m1_track(6))
+
+
+def test_a_split_gate_needs_its_pads_two_tracks_apart():
+    from kubaf.rules import RuleError
+    from kubaf.strips import StripCell
+    def cell(gate):
+        return StripCell("T", [(0.6, 1.0, ["VSS", "Y"], [gate])], {"Y": 4, "A": 7})
+    cell(("B:5", "C:7")).gate_contacts()
+    with pytest.raises(RuleError, match="split gate"):
+        cell(("B:5", "C:6")).gate_contacts()
+    with pytest.raises(RuleError, match="split gate"):
+        cell(("B:7", "C:5")).gate_contacts()
+
+
+def test_a_column_of_two_nets_lists_each_on_its_side():
+    from kubaf.strips import StripCell
+    s = StripCell("T", [(0.6, 1.0, [("n1", "p1"), "Y", ("VSS", "VDD")], ["A", "B"])],
+                  {"A": 5, "B": 6})
+    x0 = s.side_x["n"]["n1"][0][0]
+    assert s.side_x["p"]["p1"][0][0] == x0
+    assert "n1" not in s.col_x and "p1" not in s.col_x      # col_x: one net on both sides
+    assert s.col_x["Y"][0][0] > x0
+
+
+def test_a_space_of_a_length_moves_the_next_column(R):
+    from kubaf.strips import Space, StripCell
+    bare = StripCell("T", [(0.6, 1.0, ["VSS", "Y"], ["A"])], {"A": 5})
+    moved = StripCell("T", [Space(0, um=0.15), (0.6, 1.0, ["VSS", "Y"], ["A"])], {"A": 5})
+    assert moved.col_x["Y"][0][0] - bare.col_x["Y"][0][0] == pytest.approx(0.15)
+
+
+def test_within_keeps_a_pin_landing_inside_its_range(R):
+    from kubaf.rules import RuleError
+    from kubaf.strips import Space, StripCell
+
+    def cell():
+        s = StripCell("T", [Space(3), (0.6, 1.0, ["VSS", "Y"], ["A"]), Space(3)], {"A": 5})
+        s.gate_contacts()
+        return s
+    s = cell()
+    ax = s.gate_x["A"][0]
+    s.track_pins(("A",), reach=4, within={"A": (ax, ax + 2)})
+    (_, box), = [p for p in s.c.pins if p[0] == "A"]
+    assert box[0] >= ax - R.rule("Cnt_a") / 2 - R.rule("M1_c1") - 1e-9
+    with pytest.raises(RuleError, match="pin A"):
+        cell().track_pins(("A",), reach=4, within={"A": (ax + 5, ax + 6)})
+
+
+def test_device_row_split_must_name_each_gate():
+    from kubaf.cellkit import CellBuilder
+    from kubaf.rules import RuleError
+    c = CellBuilder("T", sites=6)
+    with pytest.raises(RuleError, match="split"):
+        c.row(x0=0.6, ng=2, wn=0.6, wp=1.0, nstrap="r..", pstrap="r..", gates="..", pcx="",
+              split="s")

@@ -191,6 +191,52 @@ def test_text_on_no_pin_shape(tc, R, gds, gds_variant):
     assert "is on no Metal1 pin shape" in res["rail VDD"].text
 
 
+def probe_cells(tmp_path, cdl_case):
+    """A schematics folder whose INV_X1 is the given CDL case."""
+    os.makedirs(tmp_path / "sch" / "INV_X1")
+    shutil.copy(case(cdl_case), tmp_path / "sch" / "INV_X1" / "INV_X1.cdl")
+    return str(tmp_path / "sch")
+
+
+def add_text(R, ly, top, name, where):
+    """Text name at a free point on a small Metal1 box ("free") or on the VSS pin ("pin")."""
+    if where == "pin":
+        p = texts(R, ly, top)["VSS"].text.trans.disp
+    else:
+        p = db.Point(u(0.72), u(R.well_y))
+        top.shapes(layer(R, ly, "Metal1.drawing")).insert(db.Box(p, p).enlarged(80))
+    top.shapes(layer(R, ly, "Metal1.text")).insert(db.Text(name, db.Trans(p)))
+
+
+def test_probe_of_an_inner_net(tc, R, gds, gds_variant, tmp_path):
+    path = gds_variant(gds["INV_X1"], lambda ly, top: add_text(R, ly, top, "n1", "free"))
+    cell, res = tc.check_gds(R, path, probe_cells(tmp_path, "INV_X1_inner.cdl"))
+    res = {r.rule: r for r in res}
+    assert res["probe n1"].ok and "pin n1" not in res
+    # without the schematics the same text is a pin with no pin shape
+    assert not results(tc, R, path)["pin n1"].ok
+
+
+def test_probe_on_a_pin_shape_fails(tc, R, gds, gds_variant, tmp_path):
+    path = gds_variant(gds["INV_X1"], lambda ly, top: add_text(R, ly, top, "n1", "pin"))
+    cell, res = tc.check_gds(R, path, probe_cells(tmp_path, "INV_X1_inner.cdl"))
+    res = {r.rule: r for r in res}
+    assert not res["probe n1"].ok and "stands on a Metal1 pin shape" in res["probe n1"].text
+
+
+def test_text_of_no_net_stays_a_pin(tc, R, gds, gds_variant, tmp_path):
+    path = gds_variant(gds["INV_X1"], lambda ly, top: add_text(R, ly, top, "zz", "free"))
+    cell, res = tc.check_gds(R, path, probe_cells(tmp_path, "INV_X1_inner.cdl"))
+    res = {r.rule: r for r in res}
+    assert not res["pin zz"].ok and "probe zz" not in res
+
+
+def test_probe_without_its_cdl_fails(tc, R, gds, tmp_path):
+    os.makedirs(tmp_path / "empty")
+    with pytest.raises(tc.CheckError, match="CDL not found"):
+        tc.check_gds(R, gds["INV_X1"], str(tmp_path / "empty"))
+
+
 # -- pins --------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("dx", [5, -5])

@@ -53,7 +53,8 @@ def site_lef(R):
 
 
 def read_cdl(path, cell):
-    """Ports in order, their PININFO directions, and whether the subcircuit holds devices."""
+    """Ports in order, their PININFO directions, the number of devices, and the inner nets (a
+    device's terminals that are no port)."""
     if not os.path.isfile(path):
         raise LefError(f"{cell}: CDL not found: {path}")
     lines, cur = [], ""
@@ -68,6 +69,7 @@ def read_cdl(path, cell):
     if cur:
         lines.append(cur)
     ports, info, devices, inside, found = None, {}, 0, False, False
+    nets = set()
     for line in lines:
         words = line.split()
         if not words:
@@ -87,6 +89,8 @@ def read_cdl(path, cell):
                 info[m.group(1)] = m.group(2)
         elif inside and not line.startswith("*") and key[0] in "MXRCDQ":
             devices += 1
+            terminals = 4 if key[0] == "M" else (3 if key[0] == "Q" else 2)
+            nets.update(w for w in words[1:1 + terminals] if "=" not in w)
     if not found:
         raise LefError(f"{cell}: no .SUBCKT {cell} in {path}")
     if inside:
@@ -99,7 +103,7 @@ def read_cdl(path, cell):
     missing = [p for p in ports if p not in info]
     if missing:
         raise LefError(f"{cell}: no PININFO direction for {', '.join(missing)} in {path}")
-    return ports, info, devices
+    return ports, info, devices, nets - set(ports)
 
 
 def rects(region):
@@ -124,7 +128,7 @@ def cell_lef(R, gds, cdl, cell=None):
     cell = cell or top.name
     if top.name != cell:
         raise LefError(f"{cell}: the GDS top cell is {top.name}")
-    ports, info, devices = read_cdl(cdl, cell)
+    ports, info, devices, inner = read_cdl(cdl, cell)
     dbu = ly.dbu
 
     def region(name):
@@ -154,9 +158,17 @@ def cell_lef(R, gds, cdl, cell=None):
         for s in top.shapes(li).each():
             if s.is_text():
                 labels.setdefault(s.text.string, []).append(s.text.trans.disp)
-    unknown = sorted(set(labels) - set(ports))
+    unknown = sorted(set(labels) - set(ports) - inner)
     if unknown:
         raise LefError(f"{cell}: Metal1 text {', '.join(unknown)} is no port of the CDL")
+    # a text of an inner net (a probe for benches) stands on Metal1 and on no pin shape
+    for net in sorted(set(labels) & inner):
+        for pos in labels[net]:
+            pt = db.Point(pos.x, pos.y)
+            if not any(poly.inside(pt) for poly in m1.each()):
+                raise LefError(f"{cell}: the text of inner net {net} is not on Metal1")
+            if any(poly.inside(pt) for poly in pin_shapes.each()):
+                raise LefError(f"{cell}: the text of inner net {net} is on a Metal1 pin shape")
     taken = db.Region()
     pins = []
     for p in ports:

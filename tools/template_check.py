@@ -28,6 +28,9 @@ Rules, one report line each (several for the rails and the pins), with the value
              Via1 landing (v1_side by v1_end, either orientation, centred on the crossing) lies
              inside that polygon and keeps at least the kit's M1.b (Euclidean, as the kit's M1.b
              check measures it) from every other Metal1 polygon. The line gives the crossings found.
+  probe NAME with --schematics DIR: a Metal1 text that names an inner net of the cell's CDL
+             (DIR/CELL/CELL.cdl: a device terminal that is no port) is a probe for a bench, not a
+             pin: it must stand on Metal1 and on no Metal1.pin shape.
 
 The last line is `template check: N cells, M misses` (a GDS that is missing, unreadable or holds
 other than one top cell counts as one miss). Exit 0 only when every rule of every cell holds; 1 on
@@ -74,8 +77,9 @@ def supplies(R):
 class CellCheck:
     """The rules for one top cell of a layout."""
 
-    def __init__(self, R, ly, top):
+    def __init__(self, R, ly, top, probes=()):
         import klayout.db as db
+        self.probes = set(probes)
         self.db, self.R, self.ly, self.top = db, R, ly, top
         self.cell = top.name
         self.dbu = ly.dbu
@@ -294,8 +298,18 @@ class CellCheck:
         for name, p in self.m1_texts:
             if name in supplies_:
                 continue
-            out.append(self.pin(name, p))
+            out.append(self.probe(name, p) if name in self.probes else self.pin(name, p))
         return out
+
+    def probe(self, name, p):
+        rule = f"probe {name}"
+        if not self.polygon_at(self.m1, p):
+            return Result(rule, False, f"text {name} at {self.pt(p)} is on no Metal1")
+        if self.polygon_at(self.m1_pins, p):
+            return Result(rule, False, f"text {name} at {self.pt(p)} names an inner net of the "
+                          f"CDL and stands on a Metal1 pin shape")
+        return Result(rule, True, f"text {name} at {self.pt(p)}: an inner net of the CDL, on "
+                      f"Metal1 and on no pin shape")
 
     def tracks(self):
         R = self.R
@@ -392,20 +406,33 @@ def dist2(db, box, poly):
     return best
 
 
-def check_gds(R, path):
+def inner_nets(schematics, cell):
+    """The inner nets of schematics/CELL/CELL.cdl; CheckError when it cannot be read."""
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from lef_writer import LefError, read_cdl
+    try:
+        return read_cdl(os.path.join(schematics, cell, f"{cell}.cdl"), cell)[3]
+    except LefError as e:
+        raise CheckError(str(e)) from e
+
+
+def check_gds(R, path, schematics=None):
     """(cell name, [Result]) for one GDS; CheckError when it is missing, unreadable or not one
-    top cell."""
+    top cell, or when schematics is given and the cell's CDL cannot be read."""
     try:
         ly, top = read_top(path)
     except GdsError as e:
         raise CheckError(str(e)) from e
-    return top.name, CellCheck(R, ly, top).run()
+    probes = inner_nets(schematics, top.name) if schematics else ()
+    return top.name, CellCheck(R, ly, top, probes).run()
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="template_check.py",
                                  description="KUBAF template check of cell GDS files.")
     ap.add_argument("--rules", default=TEMPLATE, help="the rule file (default tech/template.toml)")
+    ap.add_argument("--schematics", help="folder of CELL/CELL.cdl: texts of a CDL's inner nets "
+                    "are probes, not pins")
     ap.add_argument("gds", nargs="+", help="cell GDS files, one top cell each")
     a = ap.parse_args(argv)
     try:
@@ -424,7 +451,7 @@ def main(argv=None):
     for path in a.gds:
         name = os.path.splitext(os.path.basename(path))[0]
         try:
-            cell, results = check_gds(R, path)
+            cell, results = check_gds(R, path, a.schematics)
         except (CheckError, RuleError) as e:
             print(f"{name}  read: FAIL: {e}")
             print(f"template_check: error: {e}", file=sys.stderr)

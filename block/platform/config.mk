@@ -3,7 +3,7 @@
 # site, LEF, Liberty, GDS, ties, buffers, fillers, taps, tracks and power grid in its place.
 include $(PLATFORM_DIR)/config.kit.mk
 
-KUBAF_CELLS = INV_X1 INV_X4 BUF_X2 TIEHI TIELO TAP FILL1 FILL4 FA28_X1 MAJN3B_X1 FAMJ_X1
+KUBAF_CELLS = INV_X1 INV_X4 BUF_X2 TIEHI TIELO TAP FILL1 FILL4 FA28_X1 MAJN3B_X1 FAMJ_X1 FATG_X1
 
 # One read_lef reads SC_LEF: the site alone; the cells come as additional LEFs.
 export SC_LEF = $(KUBAF_ROOT)/build/lef/kubaf12t.lef

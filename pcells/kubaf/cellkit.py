@@ -29,6 +29,7 @@ class CellBuilder:
         self.top = self.ly.create_cell(name)
         self.width = self.R.width(sites)
         self.pins = []          # (net, box) in the order given
+        self.labels = []        # (net, x, y): Metal1 texts of inner nets, for benches to probe
         self.m2_boxes = []      # Metal2 drawn here, for the pins' access
 
     # -- geometry ---------------------------------------------------------------------------
@@ -111,6 +112,10 @@ class CellBuilder:
             self.metal1(*b)
         self.pins.append((net, b))
 
+    def label(self, net, x, y):
+        """A Metal1 text on an inner net (no pin shape), added when the cell is finished."""
+        self.labels.append((net, snap(x), snap(y)))
+
     def rail_pins(self):
         """Pin shapes and texts on the rails that the Template draws."""
         half = self.R.rail_w / 2
@@ -134,6 +139,8 @@ class CellBuilder:
             self.top.shapes(pin_li).insert(pya.DBox(x0, y0, x1, y1))
             self.top.shapes(text_li).insert(
                 pya.DText(net, pya.DTrans(pya.DVector(snap((x0 + x1) / 2), snap((y0 + y1) / 2)))))
+        for net, x, y in self.labels:
+            self.top.shapes(text_li).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
 
     def _kit_name(self, info):
         for name, (l, d) in self.R.layers.items():

@@ -137,6 +137,8 @@ class DeviceRow(_Base):
         self.param("pstrap", self.TypeString, "Columns strapped to VDD ('r' or '.')", default="r.")
         self.param("gates", self.TypeString, "Gate net letters ('.' for no poly contact)", default="a")
         self.param("pcx", self.TypeString, "Poly contact x for each gate net, in order", default="0.24")
+        self.param("split", self.TypeString,
+                   "Gates whose NMOS and PMOS poly stay apart ('s' or '.')", default="")
 
     def display_text_impl(self):
         return f"DeviceRow(ng={self.ng}, wn={self.wn}, wp={self.wp})"
@@ -157,8 +159,13 @@ class DeviceRow(_Base):
             self._check_implant(R, c, act)
             self.place(c, act[0], act[1])
         half_l = self.l / 2
+        split = self.split or "." * self.ng
+        if len(split) != self.ng or set(split) - {"s", "."}:
+            raise RuleError(f"split '{split}' must give 's' or '.' for {self.ng} gates")
         if geo.n_act and geo.p_act:
-            for x in geo.gates:
+            for x, s in zip(geo.gates, split):
+                if s == "s":
+                    continue
                 self.shapes("GatPoly.drawing").insert(
                     _box(x - half_l, geo.n_act[3], x + half_l, geo.p_act[1]))
         # Poly bar, contact and its Metal1 cover for each gate net.

@@ -5,10 +5,11 @@ from .rules import RuleError, snap
 
 
 class Space:
-    """Room between two strips, in Metal2 pitches, where pins can reach open Metal2 tracks."""
+    """Room between two strips, in Metal2 pitches, where pins can reach open Metal2 tracks; um
+    adds a length, to bring the next column onto a Metal2 track."""
 
-    def __init__(self, tracks):
-        self.tracks = tracks
+    def __init__(self, tracks, um=0.0):
+        self.tracks, self.um = tracks, um
 
 
 def merge(strips):
@@ -31,9 +32,11 @@ def merge(strips):
 class StripCell:
     """strips: (NMOS width, PMOS width, column nets on the NMOS side, gate nets[, gate length])
     each, the PMOS side taking VDD where the NMOS side has VSS; a PMOS width of 0 leaves the PMOS
-    row out. Neighbouring strips of equal sizes whose end columns carry the same net share that
-    column, others are a diffusion break apart. tracks: the Metal1 track of each gate net in the
-    gap."""
+    row out. A column given as (NMOS net, PMOS net) carries a different net on each side, and a
+    gate given as (NMOS gate net, PMOS gate net) is split: its NMOS poly runs up to its pad, its
+    PMOS poly down to its own. Neighbouring strips of equal sizes whose end columns carry the same
+    net share that column, others are a diffusion break apart. tracks: the Metal1 track of each
+    gate net in the gap; a gate net written NET:K takes track K there."""
 
     def __init__(self, name, strips, tracks, l=0.13):
         self.l = l
@@ -47,8 +50,8 @@ class StripCell:
         placed, tail = [], 0.0
         for row in rows:
             if isinstance(row, Space):
-                x = snap(x + row.tracks * R.m2_pitch)
-                tail = snap(tail + row.tracks * R.m2_pitch)
+                x = snap(x + row.tracks * R.m2_pitch + row.um)
+                tail = snap(tail + row.tracks * R.m2_pitch + row.um)
                 continue
             tail = 0.0
             size, cols, gates = row
@@ -63,19 +66,36 @@ class StripCell:
         c.template()
         self.y = {net: R.m1_track(k) for net, k in tracks.items()}
         self.col_x, self.gate_x = {}, {}    # net -> [(x, row geometry)], net -> [x]
+        self.side_x = {"n": {}, "p": {}}    # side -> net -> [(x, row geometry)]
+        self.split_x = []                   # split gates: (x, NMOS gate net, PMOS gate net)
         self.gate_geo = {}                  # gate x -> (row geometry, gate length)
         for size, cols, gates, xs in placed:
             wn, wp = size[:2]
             gl = size[2] if len(size) > 2 else l
-            strap = "".join("r" if n == "VSS" else "." for n in cols)
-            geo = c.row(x0=xs[0], ng=len(gates), wn=wn, wp=wp, l=gl, nstrap=strap, pstrap=strap,
-                        gates="." * len(gates), pcx="")
+            nets = [col if isinstance(col, tuple) else (col, col) for col in cols]
+            nstrap = "".join("r" if n == "VSS" else "." for n, _ in nets)
+            pstrap = "".join("r" if p in ("VSS", "VDD") else "." for _, p in nets)
+            split = "".join("s" if isinstance(g, tuple) else "." for g in gates)
+            extra = {"split": split} if "s" in split else {}
+            geo = c.row(x0=xs[0], ng=len(gates), wn=wn, wp=wp, l=gl, nstrap=nstrap, pstrap=pstrap,
+                        gates="." * len(gates), pcx="", **extra)
             self.check_channel(geo)
-            for n, cx in zip(cols, geo.cols):
-                self.col_x.setdefault(n, []).append((cx, geo))
+            for (n, p), cx in zip(nets, geo.cols):
+                if n == p:
+                    self.col_x.setdefault(n, []).append((cx, geo))
+                self.side_x["n"].setdefault(n, []).append((cx, geo))
+                self.side_x["p"].setdefault(p, []).append((cx, geo))
             for g, gx in zip(gates, geo.gates):
-                self.gate_x.setdefault(g, []).append(gx)
+                if isinstance(g, tuple):
+                    self.split_x.append((gx,) + g)
+                else:
+                    self.gate_x.setdefault(g, []).append(gx)
                 self.gate_geo[gx] = (geo, gl)
+
+    def track_y(self, spec):
+        """The height of a gate net's track: NET from the tracks given, NET:K on track K."""
+        net, _, k = spec.partition(":")
+        return self.R.m1_track(int(k)) if k else self.y[net]
 
     def check_channel(self, geo):
         """The rows must leave the tracks of the gap clear by M1.b."""
@@ -94,19 +114,29 @@ class StripCell:
         cnt = R.rule("Cnt_a") / 2
         out_cols = [cx for n in away for cx, _ in self.col_x[n]]
         self.pads = {}
-        for net, xs in self.gate_x.items():
-            for gx in xs:
-                dx = 0.0
-                for ox in out_cols:
-                    if abs(gx - ox) < self.pitch:
-                        keep = cnt + R.rule("M1_b") + cnt + R.rule("M1_c1")
-                        dx = snap((keep - abs(gx - ox)) * (1 if gx > ox else -1))
-                geo, gl = self.gate_geo[gx]
-                self.pads.setdefault(net, []).append(c.poly_contact(gx, self.y[net], dx, gl))
-                if geo.p_act is None:
-                    # no PMOS gate above: the gate's poly runs on up to its pad
-                    c.box("GatPoly.drawing", snap(gx - gl / 2), geo.n_act[3], snap(gx + gl / 2),
-                          self.y[net])
+        wanted = [(gx, net, None) for net, xs in self.gate_x.items() for gx in xs]
+        wanted += [(gx, spec, side) for gx, n, p in self.split_x
+                   for spec, side in ((n, "n"), (p, "p"))]
+        for gx, net, side in wanted:
+            dx = 0.0
+            for ox in out_cols:
+                if abs(gx - ox) < self.pitch:
+                    keep = cnt + R.rule("M1_b") + cnt + R.rule("M1_c1")
+                    dx = snap((keep - abs(gx - ox)) * (1 if gx > ox else -1))
+            geo, gl = self.gate_geo[gx]
+            y = self.track_y(net)
+            self.pads.setdefault(net, []).append(c.poly_contact(gx, y, dx, gl))
+            x0, x1 = snap(gx - gl / 2), snap(gx + gl / 2)
+            if side == "n" or (side is None and geo.p_act is None):
+                # no PMOS gate joined above: the NMOS gate's poly runs on up to its pad
+                c.box("GatPoly.drawing", x0, geo.n_act[3], x1, y)
+            elif side == "p":
+                c.box("GatPoly.drawing", x0, y, x1, geo.p_act[1])
+        for gx, n, p in self.split_x:
+            pad = R.rule("Cnt_a") / 2 + R.rule("Cnt_d")
+            if self.track_y(p) - self.track_y(n) < 2 * pad + R.rule("Gat_b") - 1e-9:
+                raise RuleError(f"split gate at {gx}: the PMOS pad ({p}) must lie above the NMOS "
+                                f"pad ({n}) by two pads and Gat.b")
         return self.pads
 
     def wire(self, net, xs):
@@ -116,12 +146,13 @@ class StripCell:
         y = self.y[net]
         self.c.metal1(min(xs) - half, y - cnt, max(xs) + half, y + cnt)
 
-    def track_pins(self, nets, reach=1, away=()):
+    def track_pins(self, nets, reach=1, away=(), within=None):
         """Each net's wire along its track as its pin, with Via1 landings on Metal2 tracks that
         the cell's own Metal2 leaves open to the top or the bottom edge; a wire may run on past
         its last pad by up to `reach` sites to reach one, and keeps M1.b from the columns of the
-        outputs `away`, which cross the gap on Metal1. Each pin takes one track in turn, the pin
-        with the fewest first, then a second where one is left."""
+        outputs `away`, which cross the gap on Metal1. within: net -> (x0, x1), where its
+        landings must lie, for a track that other nets share. Each pin takes one track in turn,
+        the pin with the fewest first, then a second where one is left."""
         R, c, y = self.R, self.c, self.y
         cnt, land = R.rule("Cnt_a") / 2, R.v1_end / 2
         half = cnt + R.rule("M1_c1")
@@ -130,7 +161,9 @@ class StripCell:
         free = {net: [k for k in range(c.sites)
                       if lo - reach * R.site_w <= R.m2_track(k) <= hi + reach * R.site_w
                       and open_track(R, c.m2_boxes, R.m2_track(k), y[net])
-                      and between(R.m2_track(k), lo, hi, out_cols, land + cnt + R.rule("M1_b"))]
+                      and between(R.m2_track(k), lo, hi, out_cols, land + cnt + R.rule("M1_b"))
+                      and (within is None or net not in within
+                           or within[net][0] <= R.m2_track(k) <= within[net][1])]
                 for net, (lo, hi) in span.items()}
         picks = {net: [] for net in span}
         for _ in range(2):

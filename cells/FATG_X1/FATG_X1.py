@@ -1,0 +1,218 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "pcells"))
+from kubaf.cellkit import out_path  # noqa: E402
+from kubaf.rules import snap  # noqa: E402
+from kubaf.strips import Space, StripCell  # noqa: E402
+
+# (NMOS width, PMOS width, column nets, gate nets); reports/FATG_X1_sizing.md
+# A column written (N, P) carries one net in the NMOS row and another in the PMOS row: the mux
+# needs no split gate that way. A gate written (N, P) is split, its NMOS poly up to a pad on a low
+# track and its PMOS poly down to one on track 7.
+STRIPS = [
+    (0.47, 0.35, ["S", "VSS"], ["SUM_b"]),
+    (0.80, 0.60, [("H", "H_b"), "SUM_b"], ["CI_b"]),
+    Space(0),
+    (0.30, 0.40, ["SUM_b", "CI_b"], [("H:4", "H_b:7")]),
+    Space(0),
+    (0.30, 0.45, ["CI_b", "VSS"], ["CI"]),
+    Space(1),
+    (0.915, 0.60, ["H_b", "VSS"], ["H"]),
+    Space(0, um=0.0),                   # set by aligned(): CO's column onto a Metal2 track
+    (0.30, 0.515, ["CO", "VSS"], ["CO_b"]),
+    (0.915, 0.30, [("B_b", "CI_b"), "CO_b", ("CI_b", "B_b")], ["H", "H_b"]),
+    (0.595, 0.39, ["B_b", "VSS"], ["B"]),
+    Space(0),
+    (0.915, 1.15, ["VSS", "B1"], ["B_b"]),
+    (0.915, 0.895, [("B_b", "B1"), "H", "A_b"], ["A_b", ("B_b:5", "B1:7")]),
+    Space(0),
+    (0.71, 0.66, ["A_b", "VSS"], ["A"]),
+]
+# the four tracks of the gap each carry several nets along the row
+#   4: H from the second module to the XNOR module
+#   5: CI_b from the second module to the mux, B_b from the B inverter to the XNOR module, A
+#   6: SUM_b, CI, CO_b, B, A_b
+#   7: H_b from the second module to the mux, B1
+TRACK = {"H": 4, "CI_b": 5, "B_b": 5, "A": 5, "SUM_b": 6, "CI": 6, "CO_b": 6, "B": 6, "A_b": 6,
+         "H_b": 7}
+
+
+class Router:
+    """Wires of the gap on the strip cell s, by column index k (a break counts as a column)."""
+
+    def __init__(self, s):
+        self.s, self.c, self.R = s, s.c, s.R
+        R = self.R
+        self.cnt = R.rule("Cnt_a") / 2
+        self.w2 = R.rule("Mn_a") / 2
+        self.geo, self.nets = {}, {}
+        for side in ("n", "p"):
+            for net, where in s.side_x[side].items():
+                for cx, g in where:
+                    self.geo[cx] = g
+                    self.nets.setdefault(cx, {})[side] = net
+        self.cols = sorted(self.geo)
+
+    def x(self, k):
+        return self.cols[k]
+
+    def t(self, track):
+        return self.R.m1_track(track)
+
+    def col(self, k, net=None, side=None):
+        """Column k's x and row; net: the net it must carry (on side, or on both)."""
+        x = self.x(k)
+        have = self.nets[x]
+        if net is not None and any(have[sd] != net for sd in ((side,) if side else ("n", "p"))):
+            raise ValueError(f"column {k} carries {have}, not {net}")
+        return x, self.geo[x]
+
+    def ext(self, k, net, side, track):
+        """A column's Metal1 drawn on to the nearest track of the gap on its side."""
+        x, g = self.col(k, net, side)
+        y = self.t(track)
+        if side == "n":
+            self.c.metal1(x - self.cnt, g.n_act[3] - 0.1, x + self.cnt, y + self.cnt)
+        else:
+            self.c.metal1(x - self.cnt, y - self.cnt, x + self.cnt, g.p_act[1] + 0.1)
+
+    def narrow(self, k, side):
+        g = self.col(k)[1]
+        a = g.n_act if side == "n" else g.p_act
+        return (a[3] - a[1]) * self.R.rule("Cnt_a") < self.R.rule("M1_d")
+
+    def levels(self, k):
+        n, p = self.s.levels([self.col(k)[1]], both=False)
+        return n, p
+
+    def join(self, k, net, track=None, rails=False):
+        """Metal2 from the NMOS to the PMOS column across the gap; a Via1 onto a track. rails: the
+        Metal2 runs on to the rail-level lines on both sides, which end on it."""
+        x, _ = self.col(k, net)
+        n, p = self.levels(k)
+        self.c.via1(x, n["gap"], m1="v", m2="v", island=self.narrow(k, "n"))
+        self.c.via1(x, p["gap"], m1="v", m2="v", island=self.narrow(k, "p"))
+        lo, hi = (n["rail"] - self.w2, p["rail"] + self.w2) if rails else (n["gap"], p["gap"])
+        self.c.metal2(x - self.w2, lo, x + self.w2, hi)
+        if track is not None:
+            self.c.via1(x, self.t(track), m1="h", m2="v")
+
+    def stub(self, k, net, side, track):
+        """Metal2 from one side's column into the gap, with a Via1 onto a track."""
+        x, _ = self.col(k, net, side)
+        n, p = self.levels(k)
+        y0 = n["gap"] if side == "n" else p["gap"]
+        y1 = self.t(track)
+        self.c.via1(x, y0, m1="v", m2="v", island=self.narrow(k, side))
+        self.c.metal2(x - self.w2, min(y0, y1), x + self.w2, max(y0, y1))
+        self.c.via1(x, y1, m1="h", m2="v")
+
+    def wire(self, track, x0, x1):
+        half = self.cnt + self.R.rule("M1_c1")
+        y = self.t(track)
+        self.c.metal1(min(x0, x1) - half, y - self.cnt, max(x0, x1) + half, y + self.cnt)
+
+    def rail_line(self, net, side, ks, bare=()):
+        """Metal2 at the rail level over one side's columns ks, with a Via1 on each but those in
+        bare (a join's Metal2 that runs on to the line)."""
+        land = self.R.v1_end / 2
+        i = 0 if side == "n" else 1
+        xs = [self.col(k, net, side)[0] for k in ks]
+        y = self.levels(ks[0])[i]["rail"]
+        for k, x in zip(ks, xs):
+            if self.levels(k)[i]["rail"] != y:
+                raise ValueError(f"rail level differs at k={k}")
+            if k not in bare and self.narrow(k, side):
+                # on a narrow row the landing lies along the row, clear of the rail, and the
+                # column's Metal1 runs on into the gap for the least Metal1 area
+                g = self.col(k)[1]
+                end = g.n_act[3] + 0.2 if side == "n" else g.p_act[1] - 0.2
+                self.c.metal1(x - self.cnt, min(y, end), x + self.cnt, max(y, end))
+                self.c.via1(x, y, m1="h", m2="h")
+            elif k not in bare:
+                self.c.via1(x, y, m1="v", m2="h")
+        self.c.metal2(min(xs) - land, y - self.w2, max(xs) + land, y + self.w2)
+
+
+def aligned(strips, net):
+    """strips with the Space before net's strip lengthened so that net's column lies on a Metal2
+    track (a router's Via1 then lands on the column itself)."""
+    where = next(i for i, st in enumerate(strips) if not isinstance(st, Space) and net in st[2])
+    if not isinstance(strips[where - 1], Space):
+        raise ValueError(f"no Space before the strip of {net}")
+    probe = StripCell("probe", strips, TRACK)
+    R, ((x, _),) = probe.R, probe.col_x[net]
+    um = snap((R.m2_offset - x) % R.m2_pitch)
+    out = list(strips)
+    out[where - 1] = Space(strips[where - 1].tracks, um=snap(strips[where - 1].um + um))
+    return out
+
+
+def build():
+    s = StripCell("FATG_X1", aligned(STRIPS, "CO"), TRACK)
+    c, R = s.c, s.R
+    pads = s.gate_contacts(away=("S", "CO"))
+    r = Router(s)
+    x, t = r.x, r.t
+    g = pads
+
+    # columns k, left to right: 0 S, 1 VSS, 2 H/H_b, 3 SUM_b, 4 SUM_b, 5 CI_b, 6 CI_b, 7 VSS, 8 H_b,
+    # 9 VSS, 10 CO, 11 VSS, 12 B_b/CI_b, 13 CO_b, 14 CI_b/B_b, 15 B_b, 16 VSS, 17 VSS, 18 B1,
+    # 19 B_b/B1, 20 H, 21 A_b, 22 A_b, 23 VSS
+    r.join(3, "SUM_b", 6)
+    r.join(4, "SUM_b", 6)
+    r.wire(6, x(4), min(g["SUM_b"]))
+    r.join(5, "CI_b", 5)
+    r.join(6, "CI_b", 5)
+    r.stub(12, "CI_b", "p", 5)            # the mux's PMOS side
+    r.stub(14, "CI_b", "n", 5)            # the mux's NMOS side
+    r.wire(5, min(g["CI_b"]), x(14))
+    r.ext(2, "H", "n", 4)                 # H: the second module's NMOS source ...
+    r.ext(20, "H", "n", 4)                # ... and the XNOR module's drain
+    r.join(20, "H")
+    r.wire(4, x(2), x(20))
+    r.ext(2, "H_b", "p", 7)               # H_b: the second module's PMOS source ...
+    r.ext(8, "H_b", "p", 7)               # ... and the H_b inverter's drain
+    r.join(8, "H_b")
+    r.wire(7, x(2), max(g["H_b"]))
+    r.join(13, "CO_b", 6)
+    r.wire(6, min(g["CO_b"]), x(13))
+    # CO: the NMOS drain, drawn up towards track 4, is the pin; a router's Via1 reaches it from
+    # below on the Metal2 track over the column, clear of the join's Via1 near track 4
+    co_top = snap(t(4) - r.cnt - R.rule("M1_b"))
+    co_via = snap(co_top - R.v1_end / 2)
+    cx, geo = r.col(10, "CO")
+    r.c.metal1(cx - R.v1_side / 2, geo.n_act[1], cx + R.v1_side / 2, co_top)
+    r.c.via1(cx, co_via, m1="v", m2="v")
+    n, p = r.levels(10)
+    r.c.via1(cx, p["gap"], m1="v", m2="v", island=r.narrow(10, "p"))
+    r.c.metal2(cx - r.w2, co_via, cx + r.w2, p["gap"])
+    # B_b: the B inverter's drain to the mux near the rails, and to the B1 inverter and the XNOR
+    # module on track 5
+    r.rail_line("B_b", "n", [12, 15, 19], bare=(15,))
+    r.rail_line("B_b", "p", [14, 15], bare=(15,))
+    r.join(15, "B_b", 5, rails=True)
+    r.wire(5, x(15), max(g["B_b:5"]))
+    r.join(18, "B1", 7)
+    r.ext(19, "B1", "p", 7)
+    r.wire(7, x(18), max(g["B1:7"]))
+    r.join(21, "A_b", 6)
+    r.join(22, "A_b", 6)
+    r.wire(6, min(g["A_b"]), x(22))
+
+    # each input's landing stays between the wires that share its track
+    m1b = R.v1_end / 2 + R.rule("M1_b") + r.cnt + R.rule("M1_c1")
+    s.track_pins(("CI", "B", "A"), reach=4, away=("S", "CO"),
+                 within={"CI": (x(4) + m1b, min(g["CO_b"]) - m1b),
+                         "B": (x(13) + m1b, min(g["A_b"]) - m1b),
+                         "A": (x(22) + m1b, c.width)})
+    s.edge_pin("S", -1)
+    c.pin("CO", cx - R.v1_side / 2, geo.n_act[1], cx + R.v1_side / 2, co_top, draw=False)
+    c.label("H", x(20), t(4))
+    c.rail_pins()
+    return c
+
+
+if __name__ == "__main__" or "out" in globals():
+    build().write(out_path(globals(), "FATG_X1"))

@@ -1,0 +1,80 @@
+"""benches/fatg_side_driver.sp: FATG_X1's A arcs do not depend on the driver of the steady pin B
+(second review, case 3), within 2 % against an ideal source."""
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import kitcompare  # noqa: E402
+
+BENCH = os.path.join(ROOT, "benches", "fatg_side_driver.sp")
+PLAN_FORM = os.path.join(ROOT, "tests", "cases", "side", "FATG_X1_plan_form.sp")
+LIMIT = 2.0
+
+
+def extracted(*cells):
+    paths = [f"build/extracted/{c}.spice" for c in cells]
+    built = subprocess.run(["make", "--no-print-directory"] + paths, cwd=ROOT,
+                           capture_output=True, text=True, timeout=600)
+    assert built.returncode == 0, built.stdout + built.stderr
+    return [os.path.join(ROOT, p) for p in paths]
+
+
+def side(tmp_path, corner_name, cell_lines, delays=None):
+    """(side_inv1_pct, side_r5k_pct) of the bench with the given lines standing for FATG_X1;
+    delays, a dict, takes each delay it printed."""
+    inv, = extracted("INV_X1")
+    corner = kitcompare.sim.corners()[corner_name]
+    lines = [f"* KUBAF side-driver bench at {corner['name']}"] + kitcompare.sim.model_lines(corner)
+    lines += [f".param vdd={float(corner['vdd']):.6g}", f".include {inv}"] + cell_lines
+    deck = "\n".join(lines) + "\n*" + open(BENCH).read()
+    log = kitcompare.run(deck, str(tmp_path), "side-driver bench")
+    got = []
+    for name in ("side_inv1_pct", "side_r5k_pct"):
+        found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+        assert len(found) == 1, log[-2000:]
+        got.append(float(found[0]))
+    found = dict(re.findall(r"^(delay_b\d_\w+) = (\S+)$", log, re.M))
+    assert len(found) == 18, log[-2000:]
+    if delays is not None:
+        delays.update({k: float(v) for k, v in found.items()})
+    return tuple(got)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_fatg_a_arcs_ignore_the_driver_of_b(tmp_path, corner):
+    cell, = extracted("FATG_X1")
+    inv1, r5k = side(tmp_path, corner, [f".include {cell}"])
+    assert inv1 <= LIMIT and r5k <= LIMIT, (inv1, r5k)
+
+
+def test_delays_against_the_matched_delay_bench(tmp_path):
+    # a second simulation: with B held by an INV_X1 the bench is the matched-delay bench's first
+    # two transitions (A rising, then falling, with B = CI = 0: only S moves)
+    cell, = extracted("FATG_X1")
+    mine = {}
+    side(tmp_path / "side", "tt", [f".include {cell}"], mine)
+    corner = kitcompare.sim.corners()["tt"]
+    deck = kitcompare.bench_deck("FATG_X1", corner)
+    assert deck.count("while k lt 24") == 1
+    log = kitcompare.run(deck.replace("while k lt 24", "while k lt 2"), str(tmp_path),
+                         "FATG_X1 at tt")
+    for edge in ("rise", "fall"):
+        theirs = float(re.findall(rf"^delay_a_{edge}_b0ci0_s = (\S+)$", log, re.M)[0])
+        assert mine[f"delay_b0_{edge}_s_inv1"] == pytest.approx(theirs, rel=0.02), edge
+
+
+def test_a_pin_on_a_diffusion_is_seen(tmp_path):
+    # the plan's first form puts B's driver in series with the A arcs: past the limit
+    inv1, r5k = side(tmp_path, "tt", [f".include {PLAN_FORM}"])
+    assert inv1 > LIMIT and r5k > inv1, (inv1, r5k)
+
+
+def test_a_missing_cell_fails(tmp_path):
+    with pytest.raises(kitcompare.CompareError):
+        side(tmp_path, "tt", [])

@@ -8,10 +8,10 @@ cells come from the reference papers, re-sized for the kit's 1.2 V sg13_lv devic
 Built so far: the row template (`tech/template.toml`), the KLayout PCell library `KUBAF`
 (`pcells/`), the characteriser (`char/`), the template check, the first row's eight cells
 (INV_X1, INV_X4, BUF_X2, TIEHI, TIELO, TAP, FILL1, FILL4), the full adders FA28_X1 (the
-28-transistor mirror adder) and FAMJ_X1 (the bridge majority adder), and the bridge majority-not
-MAJN3B_X1, each through layout, LEF, extraction, Liberty at tt and ss, Verilog with specify
-delays, and sign-off; the matched-delay bench that judges the full adders and FAMJ_X1's hold
-bench; the arc
+28-transistor mirror adder), FAMJ_X1 (the bridge majority adder) and FATG_X1 (the hybrid
+transmission-gate adder), and the bridge majority-not MAJN3B_X1, each through layout, LEF,
+extraction, Liberty at tt and ss, Verilog with specify delays, and sign-off; the matched-delay
+bench that judges the full adders, FAMJ_X1's hold bench and FATG_X1's level bench; the arc
 table beside the kit's own cells (`reports/kit_compare.md`); and a demonstrator block of every row
 cell placed and routed by OpenROAD-flow-scripts, whose DRC and LVS signoff checks. Everything the
 plan still asks for, and every specification row a cell misses, is listed in `signoff/pending`.
@@ -59,10 +59,13 @@ Tools the project needs, all on the machine and none copied into this repository
     signoff/             kubaf.toml (configuration), kubaf.limits.toml (the locked specification), pending
     block/               demonstrator: kubaf_demo.v (structural), SDC, ORFS config.mk, the platform
                          overlay (platform/config.mk, gen_platform.py) and the Icarus test (tb/)
-    benches/             match_FA28_X1.sp and match_FAMJ_X1.sp (the matched-delay benches that
-                         signoff runs; one deck, the cell's name changed) and matched.py (their
-                         figures: skew_pct, spread_edge_pct, spread_pct, worst_ps); famj_hold.sp
-                         (S and CO against their rails with each input state held)
+    benches/             match_FA28_X1.sp, match_FAMJ_X1.sp and match_FATG_X1.sp (the matched-delay
+                         benches that signoff runs; one deck, the cell's name changed) and
+                         matched.py (their figures: skew_pct, spread_edge_pct, spread_pct,
+                         worst_ps); famj_hold.sp (S and CO against their rails with each input
+                         state held); fatg_level.sp (FATG_X1's XNOR node H against its rail);
+                         fatg_side_driver.sp (FATG_X1's A arcs with pin B held by an ideal source,
+                         an INV_X1 or 5 kohm; tests/test_side_driver.py runs it)
     benches/study/       small ngspice studies behind design choices; reports/ holds their figures
     tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
@@ -86,11 +89,14 @@ netlists, logs and the sign-off's output stay in `build/`, which is never commit
    library through `kubaf.cellkit.CellBuilder`, draws its Metal1 wiring, and gives every port a
    Metal1 pin shape and a Metal1 text in the top cell. Pins hold a Metal1 track x Metal2 track
    crossing where a Via1 lands; `make template` holds every cell to the rule file. A cell of many
-   devices (FA28_X1, MAJN3B_X1, FAMJ_X1) is a row of strips through `kubaf.strips.StripCell`: its
-   inputs run on Metal1 tracks between the rows, and the nets that cross those tracks go on Metal2.
-   A bridge network interleaves two internal nodes along its strip, so each row carries two Metal2
-   straps (`strap`, near the rail and near the gap) and the output crosses the gap on Metal2
-   (`cross`); `Space` leaves open Metal2 tracks where the pins' Via1 can land.
+   devices (FA28_X1, MAJN3B_X1, FAMJ_X1, FATG_X1) is a row of strips through
+   `kubaf.strips.StripCell`: its inputs run on Metal1 tracks between the rows, and the nets that
+   cross those tracks go on Metal2. A bridge network interleaves two internal nodes along its
+   strip, so each row carries two Metal2 straps (`strap`, near the rail and near the gap) and the
+   output crosses the gap on Metal2 (`cross`); `Space` leaves open Metal2 tracks where the pins'
+   Via1 can land. A column may carry one net in the NMOS row and another in the PMOS row, and a
+   gate may be split, its NMOS and PMOS poly on pads of their own (FATG_X1's transmission gates).
+   A text on an inner net (FATG_X1's H) is a probe for a bench, never a pin.
 2. `cells/CELL/CELL.cdl`, written by hand, never from the layout, with a `*.PININFO` line; a tapless
    cell ties its bodies to VDD and VSS. `cells/CELL/CELL.v`, the Verilog model.
 3. Describe its pins and function in `char/char.toml`. Add the cell to `CELLS` in the Makefile and

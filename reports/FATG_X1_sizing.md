@@ -7,9 +7,49 @@ inverter gives B1 = !B_b, a controlled inverter with gates on A_b passes B1 (PMO
 to H, and the level-restoring pair, gated by B_b (NMOS) and B1 (PMOS), passes A_b to H where
 B_b = 1. A second module gives SUM_b = XNOR(CI_b, H), its inverter giving H_b. The TG mux gives
 CO_b = B_b where H = 1, else CI_b, and output inverters give S and CO. The cell has 26 devices.
+Its sizing aims at the specification's matched-delay rows, judged by the bench match_fatg
+(benches/match_FATG_X1.sp, the FA28_X1 bench with the cell's name changed, and
+benches/matched.py): skew_pct at most 25 and spread_edge_pct at most 30 at tt and ss, with
+stretch rows at 10 and 15 %, spread_pct at most 30 and worst_ps at most 159 ps (tt) and 251 ps
+(ss).
 
-The cell has no layout yet. This page records the schematic study that precedes it. Its sizes must
-be checked again after extraction, where wiring and shared diffusion will move the figures.
+## The layout
+
+One row of kit device strips (cells/FATG_X1/FATG_X1.py), left to right:
+
+| strip | columns (NMOS/PMOS where they differ) | gates |
+|---|---|---|
+| S inverter | S, VSS | SUM_b |
+| second module, controlled inverter | H/H_b, SUM_b | CI_b |
+| second module, pass pair | SUM_b, CI_b | H (NMOS) / H_b (PMOS), split |
+| CI inverter | CI_b, VSS | CI |
+| H_b inverter (after one open Metal2 track for CI's pin) | H_b, VSS | H |
+| CO inverter | CO, VSS | CO_b |
+| carry mux | B_b/CI_b, CO_b, CI_b/B_b | H, H_b |
+| B inverter | B_b, VSS | B |
+| B1 inverter | VSS, B1 | B_b |
+| XNOR module | B_b/B1, H, A_b | A_b, then B_b (NMOS) / B1 (PMOS), split |
+| A inverter | A_b, VSS | A |
+
+The mux needs no split gate: each of its end columns carries one net in the NMOS row and the other
+in the PMOS row, so that H gates MN9 (B_b to CO_b) and MP10 (CI_b to CO_b) on one poly column,
+and H_b gates MN10 and MP9 on the other. The level-restoring pair and the second module's pass
+pair are split gates: the NMOS poly runs up to a pad on track 4 or 5, the PMOS poly down to a pad
+on track 7, two pads and Gat.b apart.
+
+The gap carries four Metal1 tracks, each shared by several nets along the row: track 4 carries H
+from the second module to the XNOR module; track 5 CI_b from the second module to the mux, then
+B_b to the XNOR module, then A; track 6 SUM_b, CI, CO_b, B and A_b; track 7 H_b to the mux, then
+B1. A column with one net on both sides joins them on Metal2 across the gap, with a Via1 onto its
+net's track. B_b reaches the mux's two sides on Metal2 near the rails. CO's pin is its NMOS drain,
+drawn up towards track 4 and placed on a Metal2 track (a Space of a set length before the CO
+inverter), so that a router's Via1 lands on the column itself. H is labelled on Metal1 over track
+4, a probe for the level bench and no pin: the LEF writer and the template check accept a text of
+a CDL's inner net only on Metal1 off every pin shape.
+
+The cell is 27 sites wide (12.96 um, 65.3 um2); the goal is 28 um2. Every device is a contacted
+kit PCell, the strips of other widths stand a diffusion break apart, and CI's pin needs one open
+Metal2 track between two joins.
 
 ## Schematic study
 
@@ -18,74 +58,113 @@ clones (2026-12-20), with FATG_X1 added to [library] there and match_fatg as the
 the cell's name changed. The kit's device models give each device as = ad = w x 0.34 um and
 ps = pd = 2 (w + 0.34 um) where the netlist leaves them out. Widths were held to the strip limits,
 0.30 to 0.915 um NMOS and 0.30 to 1.36 um PMOS, single fingers, l = 0.13 um. A search over the
-size groups (A and B input inverters together, the CI inverter, each module's devices, the mux as
-one NMOS and one PMOS width, both output inverters) took the larger of skew / 25 and
-spread_edge / 30 as its objective. It ran 424 runs in 48 minutes, in steps of 15 %, and stopped
-at its time limit before the 8 % steps. The runs were kept in /tmp/kubaf/fatgw, which does not
-persist.
+size groups took the larger of skew / 25 and spread_edge / 30 as its objective. It ran 424 runs in
+48 minutes. The runs were kept in /tmp/kubaf/fatgw, which does not persist.
 
 | run | corner | skew % | spread_edge % | spread % | worst ps | skew from | spread_edge from |
 |---|---|---|---|---|---|---|---|
 | draft (inverters 0.40/0.60, module 0.60/0.80) | tt | 58.3 | 53.7 | 69.4 | 390.5 | b_fall_10 | B -> CO fall |
-| first sweep | tt | 40.1 | 48.2 | 51.8 | 391.3 | ci_rise_01 | B -> CO fall |
-| second sweep | tt | 36.2 | 43.8 | 49.6 | 399.0 | ci_rise_01 | B -> CO fall |
 | by hand: strong module devices, mux 0.30/0.30, CI inverter 0.30/0.45 | tt | 24.6 | 36.3 | 35.9 | 359.9 | b_fall_10 | B -> CO fall |
-| by hand: then mux NMOS 0.915 | tt | 20.8 | 33.4 | 37.8 | 401.1 | b_fall_10 | B -> CO fall |
-| by hand: then mux NMOS 0.915 | ss | 20.2 | 33.0 | 36.5 | 642.2 | a_fall_01 | B -> CO fall |
-| search from there, second best | tt | 23.0 | 27.3 | 49.0 | 419.1 | b_rise_01 | B -> CO fall |
-| search from there, second best | ss | 22.5 | 28.3 | 48.4 | 672.2 | b_rise_01 | A -> S rise |
-| search from there, best | tt | 22.5 | 27.5 | 44.5 | 417.7 | b_rise_01 | B -> CO fall |
-| search from there, best | ss | 22.1 | 27.6 | 43.5 | 669.3 | b_rise_01 | CI -> S fall |
+| search, best | tt | 22.5 | 27.5 | 44.5 | 417.7 | b_rise_01 | B -> CO fall |
+| search, best | ss | 22.1 | 27.6 | 43.5 | 669.3 | b_rise_01 | CI -> S fall |
 
-The best sizing meets both binding rows on the schematic, with 2.5 points (spread) and 2.5 to 2.9
-points (skew) to spare, and misses every stretch row:
+The binding arc is B to CO. With A = 1 and CI = 0, CO_b follows B_b through the mux, which is
+already open. With A = 0 and CI = 1, CO_b waits for B1, H and H_b to switch the mux, and until H_b
+falls it fights the device still passing CI_b. A weak CI_b driver, a wide mux NMOS beside a narrow
+mux PMOS, and strong B1, H_b and restoring devices narrow that gap, and make every output slower,
+so that the gap is a smaller share of a longer delay.
 
-| device group | CDL devices | NMOS / PMOS width (um) |
+## Extracted attempts
+
+Each attempt was built by the layout script, extracted by `signoff extract signoff/kubaf.toml
+FATG_X1` and measured by `signoff sim signoff/kubaf.toml match_fatg` (extracted netlists), on
+2026-12-20. The searches changed one strip's NMOS or PMOS width at a time by a step (20 %, then
+12 %, 6 %), each round from the best so far, and combined the moves that helped; each run
+rebuilt the layout, so the wiring and the diffusion moved with the widths. Their run records were
+kept in /tmp/kubaf/search, which does not persist; the figures below are copied from them. A
+further 22 runs of a restarted search measured nothing (signoff refused them, a killed run's
+folder being still marked busy) and are not counted.
+
+| attempt | runs | tt skew / spread_edge / spread / worst | ss skew / spread_edge / spread / worst |
+|---|---|---|---|
+| 1. second module and CI inverter in one strip of 0.60/0.55 um, the schematic study's widths elsewhere | 2 | 35.4 / 47.7 / 52.1 / 494.7 ps | 36.7 / 47.6 / 51.2 / 805.9 ps |
+| 2. search from 1 at tt, one round | 41 | 27.4 / 36.9 / - / - (best: that strip 0.48/0.66 um) | not run |
+| 3. the second module split into three strips (controlled inverter, pass pair, CI inverter), the schematic study's widths | 1 | 28.0 / 31.9 / 48.6 / 509.9 ps | not run |
+| 4. search from 3 at tt | 122 | 24.8 / 29.9 / 45.8 / 495.0 ps | 25.0 / 29.2 / 44.5 / 802.4 ps (skew missed by 0.01) |
+| 5. search from 4, judged on the worse of tt and ss, stopped after seven rounds | 281 | 22.6 / 28.1 / 48.4 / 484.7 ps | 22.0 / 27.5 / 47.1 / 787.4 ps |
+
+Attempt 1 missed both rows by far: the CI inverter, the controlled inverter and the pass pair of
+the second module shared one width, while the schematic study had them at 0.30/0.45, 0.795/0.605
+and 0.34/0.455 um. Splitting them cost two diffusion breaks (one site) and brought both rows within
+reach. Searching at tt alone (attempt 4) left the ss skew just past its row, so the last search
+judged each sizing by the worse corner.
+
+## The cell as built
+
+| strip | CDL devices | NMOS / PMOS width (um) |
 |---|---|---|
-| A and B input inverters | MN0, MP0, MN1, MP1 | 0.530 / 0.390 |
-| CI input inverter | MN2, MP2 | 0.300 / 0.450 |
-| module inverter (B1) | MN3, MP3 | 0.915 / 1.150 |
-| controlled inverter | MN4, MP4 | 0.690 / 0.570 |
-| restoring pair | MN5, MP5 | 0.915 / 1.030 |
-| H_b inverter | MN6, MP6 | 0.915 / 0.605 |
-| second module, gates on CI_b | MN7, MP7 | 0.795 / 0.605 |
-| second module, pass pair | MN8, MP8 | 0.340 / 0.455 |
-| mux | MN9, MN10 / MP9, MP10 | 0.915 / 0.300 |
-| S inverter | MN11, MP11 | 0.350 / 0.450 |
-| CO inverter | MN12, MP12 | 0.300 / 0.515 |
+| S inverter | MN11, MP11 | 0.47 / 0.35 |
+| second module, controlled inverter | MN7, MP7 | 0.80 / 0.60 |
+| second module, pass pair | MN8, MP8 | 0.30 / 0.40 |
+| CI inverter | MN2, MP2 | 0.30 / 0.45 |
+| H_b inverter | MN6, MP6 | 0.915 / 0.60 |
+| CO inverter | MN12, MP12 | 0.30 / 0.515 |
+| mux | MN9, MN10, MP9, MP10 | 0.915 / 0.30 |
+| B inverter | MN1, MP1 | 0.595 / 0.39 |
+| B1 inverter | MN3, MP3 | 0.915 / 1.15 |
+| XNOR module (controlled inverter and restoring pair) | MN4, MN5, MP4, MP5 | 0.915 / 0.895 |
+| A inverter | MN0, MP0 | 0.71 / 0.66 |
 
-The binding arc is B to CO with CO falling. With A = 1 and CI = 0, CO_b follows B_b through the
-mux, which is already open. With A = 0 and CI = 1, CO_b waits for B1, H and H_b to switch the mux,
-and until H_b falls it fights the device still passing CI_b. At an intermediate sizing, probes at
-tt put CO_b at 143 ps on the direct path and 273 ps through the chain. The sizing narrows that
-gap (a weak CI_b driver, a wide mux NMOS beside a narrow mux PMOS, strong B1, H_b and restoring
-devices) and makes every output slower, so that the gap is a smaller share of a longer delay.
-Larger input inverters made it worse, since they speed the direct path more than the chain.
-That is why the worst arc is 418 ps at tt and 669 ps at ss.
+All gates are 0.13 um long, one finger each. From `signoff run signoff/kubaf.toml` (spec check,
+signoff 1.6c) on the extracted cell, in this change's working tree on 2026-12-20:
 
-## Level row and the planned fault
+| figure | tt | ss | row |
+|---|---|---|---|
+| skew_pct | 22.648 | 22.001 | at most 25 (met); stretch 10 (missed) |
+| spread_edge_pct | 28.137 | 27.462 | at most 30 (met); stretch 15 (missed) |
+| spread_pct | 48.360 | 47.145 | stretch 30 (missed) |
+| worst_ps | 484.680 | 787.392 | stretch 159 at tt, 251 at ss (missed) |
+| h_error_pct (fatg_level) | 5.6e-5 | 4.4e-4 | at most 10 (met) |
+| area | 65.318 um2 (27 sites) | | goal 28 um2 (missed) |
 
-A schematic deck in the form of FAMJ_X1's hold bench (`.op` in each input state, INV_X1 drivers
-and loads) prints h_error_pct, the worst distance of H from its rail, as a share of VDD:
+The binding rows hold with 2.4 points (skew) and 1.9 points (spread per edge) to spare. The
+spread per edge comes from B to CO with CO falling, as on the schematic; the skew from CI rising
+with A = 1 and B = 0. The worst arc, B to CO falling with A = 0 and CI = 1, is the one that waits
+for H and H_b to switch the mux.
 
-| run | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | h_error_pct | row (10 %) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| best, tt | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 7.1e-5 | met |
-| best, ss | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 5.1e-4 | met |
-| best, restoring pair cut, tt | 12.01 | 15.79 | 0 | 0 | 18.37 | 12.77 | 0 | 0 | 18.4 | fails |
-| best, restoring pair cut, ss | 7.78 | 15.82 | 0 | 0 | 20.20 | 13.35 | 0 | 0 | 20.2 | fails |
+The arc table beside the kit's composition (reports/kit_compare.md) holds the cell's arcs. Its
+A arcs do not depend on the driver of B: benches/fatg_side_driver.sp, with B held by an ideal
+source, an INV_X1 or 5 kohm, moved no A arc by more than 0.013 % (INV_X1) and 0.048 % (5 kohm) at
+tt, and 0.013 % and 0.029 % at ss (tests/test_side_driver.py, which holds them to 2 %). The same
+bench on the plan's first form, pin B on the controlled inverter's NMOS source
+(tests/cases/side), moved them by 25.2 % and 99.6 % at tt.
 
-With the pair cut, only the states with B = 0 fall short: H high passes through MN4 alone (states
-000 and 001) and H low through MP4 alone (states 100 and 101). State 000 alone does not fail the
-row at ss (7.78 %), so the fault is caught through states 001, 100 and 101. The intact cell holds
-H at the rails in every state, since both the controlled inverter and the restoring pair pass
-full levels where they conduct.
+## Level row and the planted fault
+
+The bench fatg_level (benches/fatg_level.sp) sets each of the eight input states from the
+operating point and prints h_error_pct, the worst distance of H (the Metal1 text over track 4)
+from its rail, as a share of VDD. On the cell as built it gives 5.6e-5 % at tt and 4.4e-4 % at
+ss: the controlled inverter and the restoring pair each pass a full level where they conduct.
+
+The planted fault fatg_feedback (tests/faults/fatg_feedback.patch) cuts the restoring pair from
+A_b in the layout script and the CDL alike. In a scratch copy with the patch applied,
+`signoff sim signoff/kubaf.toml fatg_level --corner tt,ss` gave (% of VDD):
+
+| state (A B CI) | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | h_error_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.56 | 15.34 | 0 | 0 | 17.47 | 13.84 | 0 | 0 | 17.47 |
+| ss | 7.20 | 13.82 | 0 | 0 | 19.62 | 16.61 | 0 | 0 | 19.62 |
+
+Only the states with B = 0 fall short: there H high passes through MN4 alone (states 000 and 001)
+and H low through MP4 alone (states 100 and 101). State 000 at ss stays inside the row. The
+`faults` check of `signoff run` applies the patch to a copy, remakes only FATG_X1's GDS and
+netlist, and reports the fault caught by spec:fatg_level (19.62 % at ss).
 
 ## Not done
 
-- No layout, extraction, characterisation or logic check of FATG_X1 yet. The TG devices need a
-  different NMOS and PMOS gate on one poly column (the restoring pair, the second module's pass
-  pair) and separate NMOS and PMOS column nets, which the strip helpers do not draw yet.
-- No mismatch run, and ss only for the sizings in the table.
-- The design review quotes 11.2 to 18.0 % of VDD for the cut pair, and this deck gives up to
-  20.4 % at ss on the draft. The difference was not looked into.
+- No mismatch run and no skewed corner (sf, fs) of the matched-delay bench.
+- The stretch rows are missed by far: the sizing makes every output slower so that the gaps
+  between side states are a smaller share of the delay, and the worst arc is about twice the kit
+  composition's.
+- The design review quotes 11.2 to 18.0 % of VDD for the cut pair; the schematic deck gave up to
+  20.4 % at ss on the draft sizing. The difference was not looked into.
