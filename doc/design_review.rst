@@ -30,9 +30,9 @@ procedure is at stake.
      - high
      - The cell works on inverted operands from input inverters, with output inverters. Its CDL
        header tabulates all eight rows.
-     - signoff logic on FATG_X1 at tt and ss, in ``signoff run signoff/kubaf.toml`` on this
-       change's tree (2026-12-20): the extracted cell does what its Verilog model and its
-       Liberty function say for S and CO at both corners (8 items of 49 passed). The CDL header
+     - signoff logic on FATG_X1 at tt and ss, in ``signoff run signoff/kubaf.toml`` on tree
+       4ae283f (2026-12-20): the extracted cell does what its Verilog model and its
+       Liberty function say for S and CO at both corners (its 8 items of the 49 passed). The CDL header
        gives H, CI_b, SUM_b, CO_b, S and CO for the eight input states.
      - answered for FATG_X1
    * - R3. FAMJ_X1's floating node started low from ``.op``, so S never switched and the measure
@@ -94,7 +94,7 @@ procedure is at stake.
      - medium
      - The row fatg_level holds H (labelled in the top cell) in the eight input states. The fault
        build remakes only the GDS and netlist.
-     - fatg_level and faults in ``signoff run signoff/kubaf.toml`` on this change's tree
+     - fatg_level and faults in ``signoff run signoff/kubaf.toml`` on tree 4ae283f
        (2026-12-20): h_error_pct 5.6e-5 % at tt and 4.4e-4 % at ss on the cell as built;
        fatg_feedback (the restoring pair cut from A_b in the layout script and the CDL) caught by
        spec:fatg_level at 19.62 % (ss), through states 001, 100 and 101 (and 000 at tt), while
@@ -116,8 +116,8 @@ procedure is at stake.
      - fa28_skew and fa28_spread in ``signoff run signoff/kubaf.toml``: 23.7 % and 29.8 % at tt,
        23.0 % and 29.7 % at ss. The stretch rows at 10 % and 15 % are missed (plan:FA28_X1:stretch).
        For FAMJ_X1: famj_skew 18.1 % at tt and 17.9 % at ss (met), famj_spread 121.4 % and
-       120.5 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1 sizing"). For FATG_X1 on this
-       change's tree: fatg_skew 22.6 % at tt and 22.0 % at ss, fatg_spread 28.1 % and 27.5 % (met);
+       120.5 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1 sizing"). For FATG_X1 on tree
+       4ae283f: fatg_skew 22.6 % at tt and 22.0 % at ss, fatg_spread 28.1 % and 27.5 % (met);
        the stretch rows are missed (plan:FATG_X1:stretch).
      - answered for FA28_X1, FAMJ_X1 and FATG_X1
    * - R11. Characterisation alone would take about 36 minutes on 2 cores (126 runs of about
@@ -132,7 +132,7 @@ procedure is at stake.
        FAMJ_X1 (``make char``, 4 workers): 13 runs and 600 transients per corner, 277,154 points
        and 247.7 s of runs at tt, 398,875 points and 313.8 s at ss. MAJN3B_X1 (2 workers): 7 runs
        and 300 transients per corner, 66.0 s at tt and 77.7 s at ss. FATG_X1 (``make all``, 8
-       workers, this change): 13 runs and 600 transients per corner, 358,079 points and 424.3 s
+       workers, tree 4ae283f's sizing): 13 runs and 600 transients per corner, 358,079 points and 424.3 s
        of runs at tt, 527,508 points and 510.4 s at ss.
      - answered for FA28_X1, FAMJ_X1 and FATG_X1
    * - R12. The spread mixed both edges, which even the kit's single gates miss (xor2_1 A arc

@@ -116,7 +116,7 @@ judged each sizing by the worse corner.
 | A inverter | MN0, MP0 | 0.71 / 0.66 |
 
 All gates are 0.13 um long, one finger each. From `signoff run signoff/kubaf.toml` (spec check,
-signoff 1.6c) on the extracted cell, in this change's working tree on 2026-12-20:
+signoff 1.6c) on the extracted cell, on tree 4ae283f (2026-12-20):
 
 | figure | tt | ss | row |
 |---|---|---|---|
