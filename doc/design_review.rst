@@ -78,15 +78,16 @@ procedure is at stake.
      - low
      - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
        also timed under ``taskset -c 0,1``.
-     - Each step of ``make test`` timed as a whole process, median of two runs, from a clean
-       clone of 223b800 on the 8-core development machine on 2026-12-20 (make without -j, as CI
-       runs it), with FA28_X1, MAJN3B_X1 and FAMJ_X1 in the library and the three FAMJC study
-       cells. Serial part 180.3 s: pytest 75.2 s (nothing built), lef 4.3 s, verilog 13.4 s,
-       template 0.6 s, block 86.7 s, block-sim 0.1 s. Parallel part 445.9 s: gds 43.0 s, extract
-       21.0 s, char and lib 259.5 s (1,400 core-seconds), the study cells' drc, lvs and pex 30.9 s
-       (the run that built their GDS), signoff 91.5 s. S + 4 P = 1,964 s (32.7 minutes) against
-       the 50-minute bar. The whole ``.ci/run`` on a clean clone took 502 s for ``make test`` on
-       the same machine, under 12 minutes, so no ``taskset -c 0,1`` run was made.
+     - Each step of ``make test`` timed as a whole process (farm-bench), median of two runs, from
+       a clean clone of 69140a9 on the 8-core development machine on 2026-12-20 (make without
+       -j, as CI runs it), with FA28_X1, MAJN3B_X1, FAMJ_X1 and FATG_X1 in the library and the
+       three FAMJC study cells. Serial part 165.6 s: pytest 90.6 s (nothing built), lef 3.0 s,
+       verilog 12.4 s, template 0.6 s, block 58.9 s, block-sim 0.1 s. Parallel part 398.4 s: gds
+       43.5 s, extract 16.4 s, char and lib 260.9 s (1,463 core-seconds), the study cells' drc,
+       lvs and pex 14.6 s (the run that built their GDS), signoff 63.0 s. S + 4 P = 1,759 s
+       (29.3 minutes) against the 50-minute bar. The whole ``.ci/run`` on a clean clone of
+       69140a9 took 592 s for ``make test`` on the same machine, under 12 minutes, so no
+       ``taskset -c 0,1`` run was made.
      - answered for the library and the block as they stand on 2026-12-20. Each change
        re-measures it.
    * - R8. Output inverters restore a cut XNOR feedback, so the fault could pass logic and fail
@@ -131,9 +132,9 @@ procedure is at stake.
        (report "Characterisation window: time points and the Liberty it gives").
        FAMJ_X1 (``make char``, 4 workers): 13 runs and 600 transients per corner, 277,154 points
        and 247.7 s of runs at tt, 398,875 points and 313.8 s at ss. MAJN3B_X1 (2 workers): 7 runs
-       and 300 transients per corner, 66.0 s at tt and 77.7 s at ss. FATG_X1 (``make all``, 8
-       workers, tree 4ae283f's sizing): 13 runs and 600 transients per corner, 358,079 points and 424.3 s
-       of runs at tt, 527,508 points and 510.4 s at ss.
+       and 300 transients per corner, 66.0 s at tt and 77.7 s at ss. FATG_X1 (``make lib``
+       in the timed clean clone of 69140a9, 8 workers): 13 runs and 600 transients per corner,
+       358,079 points and 163.5 s of runs at tt, 527,508 points and 304.8 s at ss.
      - answered for FA28_X1, FAMJ_X1 and FATG_X1
    * - R12. The spread mixed both edges, which even the kit's single gates miss (xor2_1 A arc
        39 %).

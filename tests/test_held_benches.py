@@ -1,7 +1,7 @@
 """The benches of held input states, famj_hold (S and CO of FAMJ_X1) and fatg_level (H of
 FATG_X1), run at tt with the INV_X1 drivers and loads extracted and a stub standing for the cell:
-each stub is an ideal source of the cell's function, moved by off x VDD in state A=0 B=1 CI=1, or
-with an output's sense inverted."""
+each stub is an ideal source of the cell's function, moved by off x VDD in state A=0 B=1 CI=1 and
+by early x VDD in state A=0 B=0 CI=1, or with an output's sense inverted."""
 import os
 import re
 import sys
@@ -38,9 +38,9 @@ def held(tmp_path, name, cell_lines):
     return float(found[0])
 
 
-def stub(name, off=0.0, flip=None):
+def stub(name, off=0.0, flip=None, early=0.0):
     _, _, path, flips = BENCHES[name]
-    params = [f"off={off}"] + [f"{f}={int(f == flip)}" for f in flips]
+    params = [f"off={off}", f"early={early}"] + [f"{f}={int(f == flip)}" for f in flips]
     return [f".include {path}", ".param " + " ".join(params)]
 
 
@@ -49,6 +49,14 @@ def stub(name, off=0.0, flip=None):
 def test_one_state_off_by_a_share_of_vdd(tmp_path, name, off):
     # the output in state 011 sits off x VDD from its rail: just inside and just past the 10 % row
     assert held(tmp_path, name, stub(name, off=off)) == pytest.approx(off * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("name", BENCHES)
+@pytest.mark.parametrize("early, off", [(0.05, 0.08), (0.08, 0.05)])
+def test_the_worst_of_two_states_in_either_order(tmp_path, name, early, off):
+    # state 001 (early in the bench's loop) and state 011 (later) off by unequal shares
+    got = held(tmp_path, name, stub(name, off=off, early=early))
+    assert got == pytest.approx(max(early, off) * 100, abs=0.01)
 
 
 @pytest.mark.parametrize("name", BENCHES)
