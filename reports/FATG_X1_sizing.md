@@ -91,7 +91,7 @@ folder being still marked busy) and are not counted.
 | 2. search from 1 at tt, one round | 41 | 27.4 / 36.9 / - / - (best: that strip 0.48/0.66 um) | not run |
 | 3. the second module split into three strips (controlled inverter, pass pair, CI inverter), the schematic study's widths | 1 | 28.0 / 31.9 / 48.6 / 509.9 ps | not run |
 | 4. search from 3 at tt | 122 | 24.8 / 29.9 / 45.8 / 495.0 ps | 25.0 / 29.2 / 44.5 / 802.4 ps (skew missed by 0.01) |
-| 5. search from 4, judged on the worse of tt and ss, stopped after seven rounds | 281 | 22.6 / 28.1 / 48.4 / 484.7 ps | 22.0 / 27.5 / 47.1 / 787.4 ps |
+| 5. search from 4, judged on the worse of tt and ss, stopped in its eighth round, the best run taken | 281 | 22.6 / 28.1 / 48.4 / 484.7 ps | 22.0 / 27.5 / 47.1 / 787.4 ps |
 
 Attempt 1 missed both rows by far: the CI inverter, the controlled inverter and the pass pair of
 the second module shared one width, while the schematic study had them at 0.30/0.45, 0.795/0.605
