@@ -71,7 +71,8 @@ procedure is at stake.
        of their rails, tt and ss), with no assumed start value.
      - famj_hold in ``signoff run signoff/kubaf.toml`` (2026-12-20): hold_error_pct at most
        9.6e-5 % over tt and ss. The bench's tests hold it to a stub cell 9.9 % and 10.1 % off in
-       one state, and to swapped senses of S and CO (100 %).
+       one state, to two states off by 5 % and 8 % in either order, and to swapped senses of S
+       and CO (100 %).
      - answered for FAMJ_X1 (the bridge form). The capacitive form is open
        (plan:FAMJ_capacitive_16T).
    * - R7. The CI budget did not scale from 8 cores to 2 (19 minutes on 8 cores become 67 on 2).
@@ -96,11 +97,11 @@ procedure is at stake.
      - The row fatg_level holds H (labelled in the top cell) in the eight input states. The fault
        build remakes only the GDS and netlist.
      - fatg_level and faults in ``signoff run signoff/kubaf.toml`` on tree 4ae283f
-       (2026-12-20): h_error_pct 5.6e-5 % at tt and 4.4e-4 % at ss on the cell as built;
-       fatg_feedback (the restoring pair cut from A_b in the layout script and the CDL) caught by
-       spec:fatg_level at 19.62 % (ss), through states 001, 100 and 101 (and 000 at tt), while
-       logic still passes on it. The bench's tests hold it to a stub 9.9 % and 10.1 % off in one
-       state and to a swapped sense (100 %).
+       (2026-12-20): h_error_pct 5.6e-5 % at tt and 4.4e-4 % at ss on the cell as built. The
+       fault fatg_feedback (the restoring pair cut from A_b in the layout script and the CDL) is
+       caught by spec:fatg_level at 19.62 % (ss), through states 001, 100 and 101 (and 000 at
+       tt). The bench's tests hold it to a stub 9.9 % and 10.1 % off in one state, to two states
+       off by 5 % and 8 % in either order, and to a swapped sense (100 %).
      - answered for FATG_X1 (report "FATG_X1 sizing")
    * - R9. Halving the IBIAS mirror ratio moved the diode-load voltage by about 8 %, less than
        the corners move it.
@@ -118,8 +119,8 @@ procedure is at stake.
        23.0 % and 29.7 % at ss. The stretch rows at 10 % and 15 % are missed (plan:FA28_X1:stretch).
        For FAMJ_X1: famj_skew 18.1 % at tt and 17.9 % at ss (met), famj_spread 121.4 % and
        120.5 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1 sizing"). For FATG_X1 on tree
-       4ae283f: fatg_skew 22.6 % at tt and 22.0 % at ss, fatg_spread 28.1 % and 27.5 % (met);
-       the stretch rows are missed (plan:FATG_X1:stretch).
+       4ae283f: fatg_skew 22.6 % at tt and 22.0 % at ss, fatg_spread 28.1 % and 27.5 % (met),
+       and the stretch rows are missed (plan:FATG_X1:stretch).
      - answered for FA28_X1, FAMJ_X1 and FATG_X1
    * - R11. Characterisation alone would take about 36 minutes on 2 cores (126 runs of about
        37 s).
@@ -181,7 +182,7 @@ procedure is at stake.
      - One set of binding rows for every FA cell. Each FA cell records its sizing attempts.
      - the report "FA28_X1 sizing": the first extracted sizing gave skew 45.4 % and spread per edge
        55.1 % at tt, the one built gives 23.7 % and 29.8 %, with each attempt between. The report
-       "FATG_X1 sizing": the first extracted sizing gave 35.4 % and 47.7 % at tt; splitting the
+       "FATG_X1 sizing": the first extracted sizing gave 35.4 % and 47.7 % at tt, and splitting the
        second module into three strips and two searches (447 runs after extraction, 281 of them
        at both corners) gave 22.6 % and 28.1 % at tt, 22.0 % and 27.5 % at ss
      - answered for FA28_X1 and FATG_X1

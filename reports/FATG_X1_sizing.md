@@ -8,8 +8,8 @@ to H, and the level-restoring pair, gated by B_b (NMOS) and B1 (PMOS), passes A_
 B_b = 1. A second module gives SUM_b = XNOR(CI_b, H), its inverter giving H_b. The TG mux gives
 CO_b = B_b where H = 1, else CI_b, and output inverters give S and CO. The cell has 26 devices.
 Its sizing aims at the specification's matched-delay rows, judged by the bench match_fatg
-(benches/match_FATG_X1.sp, the FA28_X1 bench with the cell's name changed, and
-benches/matched.py): skew_pct at most 25 and spread_edge_pct at most 30 at tt and ss, with
+(benches/match_FATG_X1.sp, the FA28_X1 bench with the cell's name changed, and benches/matched.py).
+Its binding rows hold skew_pct to at most 25 and spread_edge_pct at most 30 at tt and ss, with
 stretch rows at 10 and 15 %, spread_pct at most 30 and worst_ps at most 159 ps (tt) and 251 ps
 (ss).
 
@@ -31,25 +31,31 @@ One row of kit device strips (cells/FATG_X1/FATG_X1.py), left to right:
 | XNOR module | B_b/B1, H, A_b | A_b, then B_b (NMOS) / B1 (PMOS), split |
 | A inverter | A_b, VSS | A |
 
-The mux needs no split gate: each of its end columns carries one net in the NMOS row and the other
-in the PMOS row, so that H gates MN9 (B_b to CO_b) and MP10 (CI_b to CO_b) on one poly column,
-and H_b gates MN10 and MP9 on the other. The level-restoring pair and the second module's pass
-pair are split gates: the NMOS poly runs up to a pad on track 4 or 5, the PMOS poly down to a pad
-on track 7, two pads and Gat.b apart.
+The mux needs no split gate, because each of its end columns carries one net in the NMOS row and
+the other in the PMOS row, so that H gates MN9 (B_b to CO_b) and MP10 (CI_b to CO_b) on one poly
+column, and H_b gates MN10 and MP9 on the other. The level-restoring pair and the second module's
+pass pair are split gates. The NMOS poly runs up to a pad on track 4 or 5, and the PMOS poly down
+to a pad on track 7, two pads and Gat.b apart.
 
-The gap carries four Metal1 tracks, each shared by several nets along the row: track 4 carries H
-from the second module to the XNOR module; track 5 CI_b from the second module to the mux, then
-B_b to the XNOR module, then A; track 6 SUM_b, CI, CO_b, B and A_b; track 7 H_b to the mux, then
-B1. A column with one net on both sides joins them on Metal2 across the gap, with a Via1 onto its
+The gap carries four Metal1 tracks, each shared by several nets along the row:
+
+| track | nets, left to right |
+|---|---|
+| 4 | H, from the second module to the XNOR module |
+| 5 | CI_b from the second module to the mux, B_b from the B inverter to the XNOR module, A |
+| 6 | SUM_b, CI, CO_b, B, A_b |
+| 7 | H_b from the second module to the mux, B1 |
+
+A column with one net on both sides joins them on Metal2 across the gap, with a Via1 onto its
 net's track. B_b reaches the mux's two sides on Metal2 near the rails. CO's pin is its NMOS drain,
 drawn up towards track 4 and placed on a Metal2 track (a Space of a set length before the CO
 inverter), so that a router's Via1 lands on the column itself. H is labelled on Metal1 over track
-4, a probe for the level bench and no pin: the LEF writer and the template check accept a text of
-a CDL's inner net only on Metal1 off every pin shape.
+4 as a probe for the level bench, not as a pin. The LEF writer and the template check accept a
+text of a CDL's inner net only on Metal1 and off every pin shape.
 
-The cell is 27 sites wide (12.96 um, 65.3 um2); the goal is 28 um2. Every device is a contacted
-kit PCell, the strips of other widths stand a diffusion break apart, and CI's pin needs one open
-Metal2 track between two joins.
+The cell is 27 sites wide (12.96 um, 65.3 um2), against a goal of 28 um2. Every device is a
+contacted kit PCell, the strips of other widths stand a diffusion break apart, and CI's pin needs
+one open Metal2 track between two joins.
 
 ## Schematic study
 
@@ -79,9 +85,9 @@ so that the gap is a smaller share of a longer delay.
 Each attempt was built by the layout script, extracted by `signoff extract signoff/kubaf.toml
 FATG_X1` and measured by `signoff sim signoff/kubaf.toml match_fatg` (extracted netlists), on
 2026-12-20. The searches changed one strip's NMOS or PMOS width at a time by a step (20 %, then
-12 %, 6 %), each round from the best so far, and combined the moves that helped; each run
+12 %, 6 %), each round from the best so far, and combined the moves that helped. Each run
 rebuilt the layout, so the wiring and the diffusion moved with the widths. Their run records were
-kept in /tmp/kubaf/search, which does not persist; the figures below are copied from them. A
+kept in /tmp/kubaf/search, which does not persist, and the figures below are copied from them. A
 further 22 runs of a restarted search measured nothing (signoff refused them, a killed run's
 folder being still marked busy) and are not counted.
 
@@ -93,7 +99,7 @@ folder being still marked busy) and are not counted.
 | 4. search from 3 at tt | 122 | 24.8 / 29.9 / 45.8 / 495.0 ps | 25.0 / 29.2 / 44.5 / 802.4 ps (skew missed by 0.01) |
 | 5. search from 4, judged on the worse of tt and ss, stopped in its eighth round, the best run taken | 281 | 22.6 / 28.1 / 48.4 / 484.7 ps | 22.0 / 27.5 / 47.1 / 787.4 ps |
 
-Attempt 1 missed both rows by far: the CI inverter, the controlled inverter and the pass pair of
+Attempt 1 missed both rows by far, because the CI inverter, the controlled inverter and the pass pair of
 the second module shared one width, while the schematic study had them at 0.30/0.45, 0.795/0.605
 and 0.34/0.455 um. Splitting them cost two diffusion breaks (one site) and brought both rows within
 reach. Searching at tt alone (attempt 4) left the ss skew just past its row, so the last search
@@ -120,20 +126,20 @@ signoff 1.6c) on the extracted cell, on tree 4ae283f (2026-12-20):
 
 | figure | tt | ss | row |
 |---|---|---|---|
-| skew_pct | 22.648 | 22.001 | at most 25 (met); stretch 10 (missed) |
-| spread_edge_pct | 28.137 | 27.462 | at most 30 (met); stretch 15 (missed) |
+| skew_pct | 22.648 | 22.001 | at most 25 (met), stretch 10 (missed) |
+| spread_edge_pct | 28.137 | 27.462 | at most 30 (met), stretch 15 (missed) |
 | spread_pct | 48.360 | 47.145 | stretch 30 (missed) |
 | worst_ps | 484.680 | 787.392 | stretch 159 at tt, 251 at ss (missed) |
 | h_error_pct (fatg_level) | 5.6e-5 | 4.4e-4 | at most 10 (met) |
 | area | 65.318 um2 (27 sites) | | goal 28 um2 (missed) |
 
 The binding rows hold with 2.4 points (skew) and 1.9 points (spread per edge) to spare. The
-spread per edge comes from B to CO with CO falling, as on the schematic; the skew from CI rising
+spread per edge comes from B to CO with CO falling, as on the schematic, and the skew from CI rising
 with A = 1 and B = 0. The worst arc, B to CO falling with A = 0 and CI = 1, is the one that waits
 for H and H_b to switch the mux.
 
 The arc table beside the kit's composition (reports/kit_compare.md) holds the cell's arcs. Its
-A arcs do not depend on the driver of B: benches/fatg_side_driver.sp, with B held by an ideal
+A arcs do not depend on the driver of B. benches/fatg_side_driver.sp, with B held by an ideal
 source, an INV_X1 or 5 kohm, moved no A arc by more than 0.013 % (INV_X1) and 0.048 % (5 kohm) at
 tt, and 0.013 % and 0.029 % at ss (tests/test_side_driver.py, which holds them to 2 %). The same
 bench on the plan's first form, pin B on the controlled inverter's NMOS source
@@ -144,7 +150,8 @@ bench on the plan's first form, pin B on the controlled inverter's NMOS source
 The bench fatg_level (benches/fatg_level.sp) sets each of the eight input states from the
 operating point and prints h_error_pct, the worst distance of H (the Metal1 text over track 4)
 from its rail, as a share of VDD. On the cell as built it gives 5.6e-5 % at tt and 4.4e-4 % at
-ss: the controlled inverter and the restoring pair each pass a full level where they conduct.
+ss, because the controlled inverter and the restoring pair each pass a full level where they
+conduct.
 
 The planted fault fatg_feedback (tests/faults/fatg_feedback.patch) cuts the restoring pair from
 A_b in the layout script and the CDL alike. In a scratch copy with the patch applied,
@@ -152,10 +159,10 @@ A_b in the layout script and the CDL alike. In a scratch copy with the patch app
 
 | state (A B CI) | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | h_error_pct |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.56 | 15.34 | 0 | 0 | 17.47 | 13.84 | 0 | 0 | 17.47 |
-| ss | 7.20 | 13.82 | 0 | 0 | 19.62 | 16.61 | 0 | 0 | 19.62 |
+| tt | 12.56 | 15.34 | 0.00 | 0.00 | 17.47 | 13.84 | 0.00 | 0.00 | 17.47 |
+| ss | 7.20 | 13.82 | 0.00 | 0.00 | 19.62 | 16.61 | 0.00 | 0.00 | 19.62 |
 
-Only the states with B = 0 fall short: there H high passes through MN4 alone (states 000 and 001)
+Only the states with B = 0 fall short. There H high passes through MN4 alone (states 000 and 001)
 and H low through MP4 alone (states 100 and 101). State 000 at ss stays inside the row. The
 `faults` check of `signoff run` applies the patch to a copy, remakes only FATG_X1's GDS and
 netlist, and reports the fault caught by spec:fatg_level (19.62 % at ss).
@@ -163,8 +170,8 @@ netlist, and reports the fault caught by spec:fatg_level (19.62 % at ss).
 ## Not done
 
 - No mismatch run and no skewed corner (sf, fs) of the matched-delay bench.
-- The stretch rows are missed by far: the sizing makes every output slower so that the gaps
-  between side states are a smaller share of the delay, and the worst arc is about twice the kit
-  composition's.
-- The design review quotes 11.2 to 18.0 % of VDD for the cut pair; the schematic deck gave up to
-  20.4 % at ss on the draft sizing. The difference was not looked into.
+- The stretch rows are missed by far. The sizing makes every output slower so that the gaps
+  between side states are a smaller share of the delay, and the worst arc is about 1.8 times the
+  kit composition's (484.7 against 273.9 ps at tt, reports/kit_compare.md).
+- The design review quotes 11.2 to 18.0 % of VDD for the cut pair, and the schematic deck gave
+  up to 20.4 % at ss on the draft sizing. The difference was not looked into.
