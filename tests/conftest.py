@@ -37,6 +37,16 @@ def run(cmd):
     return p
 
 
+def extracted(*cells):
+    """Paths of the cells' netlists from `signoff extract`, made through make (a no-op when up to
+    date)."""
+    paths = [f"build/extracted/{c}.spice" for c in cells]
+    built = subprocess.run(["make", "--no-print-directory"] + paths, cwd=ROOT,
+                           capture_output=True, text=True, timeout=600)
+    assert built.returncode == 0, built.stdout + built.stderr
+    return [os.path.join(ROOT, p) for p in paths]
+
+
 def build_python(cell, out):
     run([sys.executable, f"cells/{cell}/{cell}.py", str(out)])
     assert os.path.getsize(out) > 0, f"{cell}: no GDS written"

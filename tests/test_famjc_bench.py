@@ -3,26 +3,21 @@ of a lone inverter of the detector's size, and its margins and hold error beside
 lines it prints."""
 import os
 import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, extracted
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import kitcompare  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "famjc_hold.sp")
-NETLISTS = [os.path.join(ROOT, "build", "extracted", f"{c}.spice") for c in ("FAMJC_X1", "INV_X1")]
 
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    targets = [os.path.relpath(p, ROOT) for p in NETLISTS]
-    built = subprocess.run(["make", "--no-print-directory"] + targets, cwd=ROOT,
-                           capture_output=True, text=True, timeout=600)
-    assert built.returncode == 0, built.stdout + built.stderr
+    extracted("FAMJC_X1", "INV_X1")
     corner = kitcompare.sim.corners()["tt"]
     lines = kitcompare.header("FAMJC_X1", corner, "hold bench test")
     deck = "\n".join(lines) + "\n*" + open(BENCH).read()

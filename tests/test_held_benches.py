@@ -8,12 +8,11 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, extracted
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import kitcompare  # noqa: E402
 
-INV = os.path.join(ROOT, "build", "extracted", "INV_X1.spice")
 CASES = os.path.join(ROOT, "tests", "cases")
 # bench, its figure, the stub, and the stub's parameters that invert an output's sense
 BENCHES = {
@@ -26,11 +25,10 @@ BENCHES = {
 
 def held(tmp_path, name, cell_lines):
     bench, figure, _, _ = BENCHES[name]
-    if not os.path.isfile(INV):
-        pytest.fail(f"{INV} is missing: run `make extract`")
+    inv, = extracted("INV_X1")
     corner = kitcompare.sim.corners()["tt"]
     lines = [f"* KUBAF {name} bench test at {corner['name']}"] + kitcompare.sim.model_lines(corner)
-    lines += [f".param vdd={float(corner['vdd']):.6g}", f".include {INV}"] + cell_lines
+    lines += [f".param vdd={float(corner['vdd']):.6g}", f".include {inv}"] + cell_lines
     deck = "\n".join(lines) + "\n*" + open(os.path.join(ROOT, "benches", bench)).read()
     log = kitcompare.run(deck, str(tmp_path), f"{name} bench")
     found = re.findall(rf"^{figure} = (\S+)$", log, re.M)

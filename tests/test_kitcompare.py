@@ -5,7 +5,7 @@ import sys
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import ROOT
+from conftest import ROOT, extracted
 from test_matched import log
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -93,10 +93,7 @@ def test_main_without_cells_prints_usage():
 # a second simulation: leakage from the comparison's deck against the Liberty's
 
 def test_leakage_against_the_liberty(tmp_path):
-    built = subprocess.run(["make", "--no-print-directory", "build/extracted/FA28_X1.spice",
-                            "build/extracted/INV_X1.spice"], cwd=ROOT, capture_output=True,
-                           text=True, timeout=600)
-    assert built.returncode == 0, built.stdout + built.stderr
+    extracted("FA28_X1", "INV_X1")
     corner = kitcompare.sim.corners()["tt"]
     log = kitcompare.run(kitcompare.leak_deck("FA28_X1", corner), str(tmp_path), "FA28_X1 at tt")
     mine = kitcompare.values(log, "leak_", 8, "FA28_X1 at tt")

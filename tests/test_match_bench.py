@@ -1,11 +1,10 @@
 import os
-import subprocess
 import sys
 
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import ROOT
+from conftest import ROOT, extracted
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import kitcompare  # noqa: E402
@@ -31,10 +30,7 @@ def bilinear(group, name, x, y):
 def bench(tmp_path_factory):
     """The matched-delay bench on FA28_X1 at tt, cut to its first two transitions: A rising and
     falling with B = CI = 0, where only S moves."""
-    built = subprocess.run(["make", "--no-print-directory", "build/extracted/FA28_X1.spice",
-                            "build/extracted/INV_X1.spice"], cwd=ROOT, capture_output=True,
-                           text=True, timeout=600)
-    assert built.returncode == 0, built.stdout + built.stderr
+    extracted("FA28_X1", "INV_X1")
     corner = kitcompare.sim.corners()["tt"]
     deck = kitcompare.bench_deck("FA28_X1", corner)
     assert deck.count("while k lt 24") == 1

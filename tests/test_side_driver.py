@@ -2,12 +2,11 @@
 (second review, case 3), within 2 % against an ideal source."""
 import os
 import re
-import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, extracted
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import kitcompare  # noqa: E402
@@ -15,14 +14,6 @@ import kitcompare  # noqa: E402
 BENCH = os.path.join(ROOT, "benches", "fatg_side_driver.sp")
 PLAN_FORM = os.path.join(ROOT, "tests", "cases", "side", "FATG_X1_plan_form.sp")
 LIMIT = 2.0
-
-
-def extracted(*cells):
-    paths = [f"build/extracted/{c}.spice" for c in cells]
-    built = subprocess.run(["make", "--no-print-directory"] + paths, cwd=ROOT,
-                           capture_output=True, text=True, timeout=600)
-    assert built.returncode == 0, built.stdout + built.stderr
-    return [os.path.join(ROOT, p) for p in paths]
 
 
 def side(tmp_path, corner_name, cell_lines, delays=None):
