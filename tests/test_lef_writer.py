@@ -143,9 +143,11 @@ def inner_text(R, ly, top, where):
     top.shapes(layer(R, ly, "Metal1.text")).insert(db.Text("n1", db.Trans(p)))
 
 
-def test_text_of_an_inner_net_is_no_pin(lw, R, gds, gds_variant):
+@pytest.mark.parametrize("schematic", ["INV_X1_inner.cdl", "INV_X1_inner_x.cdl"])
+def test_text_of_an_inner_net_is_no_pin(lw, R, gds, gds_variant, schematic):
+    # n1 is a resistor's node in one CDL, a subcircuit instance's third node in the other
     path = gds_variant(gds["INV_X1"], lambda ly, top: inner_text(R, ly, top, "free"))
-    text = lw.cell_lef(R, path, case("INV_X1_inner.cdl"))
+    text = lw.cell_lef(R, path, case(schematic))
     assert pin_names(text) == ["A", "Y", "VDD", "VSS"]
     obs = text[text.index("  OBS"):]
     assert "LAYER Metal1 ;" in obs

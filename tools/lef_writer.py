@@ -89,8 +89,9 @@ def read_cdl(path, cell):
                 info[m.group(1)] = m.group(2)
         elif inside and not line.startswith("*") and key[0] in "MXRCDQ":
             devices += 1
-            terminals = 4 if key[0] == "M" else (3 if key[0] == "Q" else 2)
-            nets.update(w for w in words[1:1 + terminals] if "=" not in w)
+            nodes = [w for w in words[1:] if "=" not in w]
+            # an instance's nodes come before its subcircuit's name
+            nets.update(nodes[:-1] if key[0] == "X" else nodes[:{"M": 4, "Q": 3}.get(key[0], 2)])
     if not found:
         raise LefError(f"{cell}: no .SUBCKT {cell} in {path}")
     if inside:
