@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "pcells"))
 from kubaf.cellkit import out_path  # noqa: E402
 from kubaf.rules import snap  # noqa: E402
-from kubaf.strips import Space, StripCell  # noqa: E402
+from kubaf.strips import Space, StripCell, narrow  # noqa: E402
 
 # (NMOS width, PMOS width, column nets, gate nets); reports/FATG_X1_sizing.md
 # A column written (N, P) carries one net in the NMOS row and another in the PMOS row: the mux
@@ -79,8 +79,7 @@ class Router:
 
     def narrow(self, k, side):
         g = self.col(k)[1]
-        a = g.n_act if side == "n" else g.p_act
-        return (a[3] - a[1]) * self.R.rule("Cnt_a") < self.R.rule("M1_d")
+        return narrow(self.R, g.n_act if side == "n" else g.p_act)
 
     def levels(self, k):
         n, p = self.s.levels([self.col(k)[1]], both=False)

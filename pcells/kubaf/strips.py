@@ -210,9 +210,8 @@ class StripCell:
             if not xs:
                 continue
             for cx, a in xs:
-                # a narrow device's column Metal1 is short: its landing makes up the least area
-                narrow = (a[3] - a[1]) * R.rule("Cnt_a") < R.rule("M1_d")
-                c.via1(cx, y, m1="h" if narrow else "v", m2="h", island=narrow)
+                thin = narrow(R, a)
+                c.via1(cx, y, m1="h" if thin else "v", m2="h", island=thin)
             c.metal2(min(x for x, _ in xs) - land, y - R.rule("Mn_a") / 2,
                      max(x for x, _ in xs) + land, y + R.rule("Mn_a") / 2)
 
@@ -243,6 +242,12 @@ class StripCell:
         tx = R.m2_track(int(k) + (1 if side > 0 else 0))
         self.c.pin(net, min(cx - cnt, tx - land), geo.n_act[1], max(cx + cnt, tx + land),
                    geo.p_act[3])
+
+
+def narrow(R, act):
+    """A device of this Activ has a column Metal1 too short for the kit's least Metal1 area, so
+    a Via1 landing on it must make up the area."""
+    return (act[3] - act[1]) * R.rule("Cnt_a") < R.rule("M1_d")
 
 
 def between(x, lo, hi, cols, keep):
