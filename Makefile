@@ -55,9 +55,11 @@ char: $(CHARS)
 lib: $(LIBS)
 verilog: $(VERILOG)
 
+# The kit's PCell library writes its preprocessed modules to TMPDIR and deletes them after loading,
+# so each run gets a folder of its own: under make -j, runs sharing /tmp removed each other's files.
 build/gds/%.gds: cells/$$*/$$*.py $(PCELLS) $(RULES) | tools
-	@mkdir -p $(@D)
-	$(KLAYOUT) -zz -r $< -rd out=$@
+	@mkdir -p $(@D) build/tmp/gds-$*
+	TMPDIR=$(CURDIR)/build/tmp/gds-$* $(KLAYOUT) -zz -r $< -rd out=$@
 	@test -s $@ || { echo "error: $< wrote no $@"; exit 1; }
 
 build/lef/$(SITE).lef: tools/lef_writer.py $(RULES) pcells/kubaf/rules.py | tools
@@ -95,7 +97,7 @@ $(KIT_EXTRACTED): $(CONFIG) | tools
 	$(SIGNOFF) extract $(CONFIG) $(basename $(@F))
 	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
 
-build/kitcompare/kit_compare.md: tools/kitcompare.py benches/match_FA28_X1.sp benches/matched.py \
+build/kitcompare/kit_compare.md: tools/kitcompare.py benches/match_FA28_X1.sp benches/matched.py benches/walk.py \
   $(KIT_EXTRACTED) $(FA_CELLS:%=build/extracted/%.spice) build/extracted/INV_X1.spice \
   $(FA_CELLS:%=build/lef/%.lef) char/sim.py signoff/kubaf.limits.toml | tools
 	@mkdir -p $(@D)
@@ -164,7 +166,7 @@ template: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) tools/template_check.
 	$(PYTHON) tools/template_check.py --schematics cells $(GDS)
 
 pytest: | tools
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 pending:
 	@echo "== signoff/pending: open items (no release while this holds a row) =="

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Matched-delay figures of a full adder from its bench's log.
+"""Matched-delay figures of a full adder from its bench's log, over the 72 timed edges of the walk.
 
     matched.py [LOG]     (default: $SIGNOFF_DIR/run.log)
 """
@@ -7,103 +7,115 @@ import os
 import re
 import sys
 
-PINS = ("a", "b", "ci")
+import walk
+
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^delay_(\S*?)\s*=\s*(\S*)\s*$")
-NAME = re.compile(r"^(a|b|ci)_(rise|fall)_([a-z]+)([01])([a-z]+)([01])_(s|co)$")
+TRANSITION = r"(a|b|ci)_(rise|fall)_([a-z]+)([01])([a-z]+)([01])"
+LINE = re.compile(r"^(delay|outslew)_(\S*?)\s*=\s*(\S*)\s*$")
+NAME = re.compile(rf"^{TRANSITION}_after_{TRANSITION}_(s|co)$")
+FIGURES = ("skew_pct", "spread_edge_pct", "spread_pct", "worst_ps", "out_slew_ps")
 
 
 class BenchError(Exception):
     pass
 
 
-def others(pin):
-    return [p for p in PINS if p != pin]
+def transition(groups, line):
+    pin, edge, n1, s1, n0, s0 = groups
+    if [n1, n0] != walk.others(pin):
+        raise BenchError(f"side inputs of {pin} must be {' and '.join(walk.others(pin))}: {line!r}")
+    return (pin, edge, int(s1), int(s0))
 
 
-def transitions():
-    """Every single-input transition: (pin, edge, s1, s0) with the outputs it toggles."""
-    out = []
-    for pin in PINS:
-        for s1 in (0, 1):
-            for s0 in (0, 1):
-                for edge in ("rise", "fall"):
-                    outs = ["s"] + (["co"] if s1 != s0 else [])
-                    out.append(((pin, edge, s1, s0), outs))
-    return out
-
-
-def direction(pin_edge, s1, s0, out):
-    """The output's edge: S follows the parity of the three inputs after the edge; CO toggles only
-    where the side inputs differ, and then follows the input."""
-    after = 1 if pin_edge == "rise" else 0
-    if out == "co":
-        return pin_edge
-    return "rise" if after ^ s1 ^ s0 else "fall"
+def expected():
+    """Every (predecessor, transition, output) that the walk times."""
+    return {(p, t, o) for p, t in walk.pairs() for o in walk.outputs(t)}
 
 
 def read(text):
-    """{(pin, edge, s1, s0, out): ps} from a bench log; every expected delay exactly once."""
-    got = {}
+    """({(p, t, out): delay ps}, {(p, t, out): output slew ps}) from a bench log; every edge of
+    the walk exactly once in each."""
+    got = {"delay": {}, "outslew": {}}
     for line in text.splitlines():
-        if not line.startswith("delay_"):
+        if not line.startswith(("delay_", "outslew_")):
             continue
         m = LINE.match(line)
-        if not m or not re.fullmatch(NUM, m.group(2)):
-            raise BenchError(f"garbled delay line: {line!r}")
-        n = NAME.match(m.group(1))
+        if not m or not re.fullmatch(NUM, m.group(3)):
+            raise BenchError(f"garbled line: {line!r}")
+        n = NAME.match(m.group(2))
         if not n:
             raise BenchError(f"unknown transition in line: {line!r}")
-        pin, edge, n1, s1, n0, s0, out = n.groups()
-        if [n1, n0] != others(pin):
-            raise BenchError(f"side inputs of {pin} must be {' and '.join(others(pin))}: {line!r}")
-        key = (pin, edge, int(s1), int(s0), out)
-        if key in got:
-            raise BenchError(f"delay given twice: {line!r}")
-        value = float(m.group(2))
+        t = transition(n.groups()[0:6], line)
+        p = transition(n.groups()[6:12], line)
+        if not walk.follows(p, t):
+            raise BenchError(f"{walk.name(t)} cannot follow {walk.name(p)}: {line!r}")
+        key = (p, t, n.group(13))
+        table = got[m.group(1)]
+        if key in table:
+            raise BenchError(f"given twice: {line!r}")
+        value = float(m.group(3))
         if value <= 0:
-            raise BenchError(f"delay not positive: {line!r}")
-        got[key] = value
-    want = {t + (o,) for t, outs in transitions() for o in outs}
-    missing = sorted(want - set(got))
-    if missing:
-        raise BenchError(f"{len(missing)} of {len(want)} delays missing, first "
-                         f"{name(missing[0])}")
-    extra = sorted(set(got) - want)
-    if extra:
-        raise BenchError(f"delay of an output that does not toggle: {name(extra[0])}")
-    return got
+            raise BenchError(f"not positive: {line!r}")
+        table[key] = value
+    want = expected()
+    for kind, table in got.items():
+        missing = sorted(want - set(table))
+        if missing:
+            raise BenchError(f"{len(missing)} of {len(want)} {kind} lines missing, first "
+                             f"{kind}_{name(missing[0])}")
+        extra = sorted(set(table) - want)
+        if extra:
+            raise BenchError(f"{kind} of an output that does not toggle: {kind}_{name(extra[0])}")
+    return got["delay"], got["outslew"]
 
 
 def name(key):
-    pin, edge, s1, s0, out = key
-    n1, n0 = others(pin)
-    return f"{pin}_{edge}_{n1}{s1}{n0}{s0}_{out}"
+    p, t, out = key
+    return f"{walk.name(t)}_after_{walk.name(p)}_{out}"
+
+
+def edge(key):
+    """An edge and the transition before it, for a reader."""
+    p, t, out = key
+    return f"{walk.name(t)} after {walk.name(p)}"
 
 
 def spread(values):
     return (max(values) - min(values)) / (sum(values) / len(values)) * 100
 
 
-def figures(d):
-    """skew_pct, spread_edge_pct, spread_pct, worst_ps, each with the transition or arc it came
-    from."""
+def spread_of(label, items):
+    """(spread %, words naming the slowest and the fastest edge) over [(ps, key)]."""
+    hi, lo = max(items), min(items)
+    where = (f"{label}: {hi[0]:.1f} ps at {edge(hi[1])}, {lo[0]:.1f} ps at {edge(lo[1])}, "
+             f"{len(items)} edges")
+    return spread([v for v, _ in items]), where
+
+
+def figures(delays, slews):
+    """Each figure with the words that name where it came from."""
     skew = []
-    for (pin, edge, s1, s0), outs in transitions():
-        if "co" in outs:
-            ts, tc = d[(pin, edge, s1, s0, "s")], d[(pin, edge, s1, s0, "co")]
-            skew.append((abs(ts - tc) / ((ts + tc) / 2) * 100, f"{pin}_{edge}_{s1}{s0}"))
+    for p, t in walk.pairs():
+        if "co" in walk.outputs(t):
+            ts, tc = delays[(p, t, "s")], delays[(p, t, "co")]
+            skew.append((abs(ts - tc) / ((ts + tc) / 2) * 100,
+                         f"{edge((p, t, 's'))}: S {ts:.1f} ps, CO {tc:.1f} ps"))
     per_edge, both = [], []
-    for pin in PINS:
+    for pin in walk.PINS:
         for out in ("s", "co"):
-            arc = {k: v for k, v in d.items() if k[0] == pin and k[4] == out}
-            both.append((spread(list(arc.values())), f"{pin}->{out}"))
-            for od in ("rise", "fall"):
-                vals = [v for (p, e, s1, s0, o), v in arc.items() if direction(e, s1, s0, o) == od]
-                per_edge.append((spread(vals), f"{pin}->{out} {od}"))
-    worst = max((v, name(k)) for k, v in d.items())
-    return {"skew_pct": max(skew), "spread_edge_pct": max(per_edge),
-            "spread_pct": max(both), "worst_ps": worst}
+            arc = [(v, k) for k, v in delays.items() if k[1][0] == pin and k[2] == out]
+            both.append(spread_of(f"{pin}->{out}", arc))
+            for od in walk.EDGES:
+                per_edge.append(spread_of(f"{pin}->{out} {od}",
+                                          [(v, k) for v, k in arc
+                                           if walk.direction(k[1], out) == od]))
+    worst = max((v, k) for k, v in delays.items())
+    slowest = max((v, k) for k, v in slews.items())
+    return {"skew_pct": max(skew), "spread_edge_pct": max(per_edge), "spread_pct": max(both),
+            "worst_ps": (worst[0], f"{worst[1][2].upper()} at {edge(worst[1])}"),
+            "out_slew_ps": (slowest[0], f"{slowest[1][2].upper()} "
+                                        f"{walk.direction(slowest[1][1], slowest[1][2])} at "
+                                        f"{edge(slowest[1])}")}
 
 
 def main(argv):
@@ -112,11 +124,11 @@ def main(argv):
     try:
         if not os.path.isfile(path):
             raise BenchError(f"no bench log: {path}")
-        f = figures(read(open(path).read()))
+        f = figures(*read(open(path).read()))
     except BenchError as e:
         print(f"matched: error: {e}", file=sys.stderr)
         return 1
-    for key in ("skew_pct", "spread_edge_pct", "spread_pct", "worst_ps"):
+    for key in FIGURES:
         value, where = f[key]
         print(f"{key} = {value:.3f}")
         print(f"  ({key} from {where})")

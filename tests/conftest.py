@@ -16,6 +16,8 @@ CASES = os.path.join(ROOT, "tests", "cases")
 CELLS = ["INV_X1", "TAP", "FILL1"]
 
 sys.path.insert(0, os.path.join(ROOT, "pcells"))
+sys.path.insert(0, ROOT)
+from char import sim  # noqa: E402
 from kubaf.rules import Rules  # noqa: E402
 
 
@@ -106,3 +108,40 @@ def case(name):
     path = os.path.join(CASES, name)
     assert os.path.isfile(path), f"test input missing: {path}"
     return path
+
+
+def full_deck(corner, title, netlists, body):
+    """A bench body behind the corner's models, vdd and netlists; its title line becomes a
+    comment."""
+    lines = [f"* KUBAF {title} at {corner['name']}"] + sim.model_lines(corner)
+    lines.append(f".param vdd={float(corner['vdd']):.6g}")
+    lines += [f".include {p}" for p in netlists]
+    return "\n".join(lines) + "\n*" + body
+
+
+def bilinear(group, name, x, y):
+    """A Liberty table at (input slew x, load y), between its grid points."""
+    t = group.get_groups(name)[0]
+    xs = [float(v) for v in t.get_array("index_1")[0]]
+    ys = [float(v) for v in t.get_array("index_2")[0]]
+    z = [[float(v) for v in row] for row in t.get_array("values")]
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= x or k == 0)
+    j = max(k for k in range(len(ys) - 1) if ys[k] <= y or k == 0)
+    fx, fy = (x - xs[i]) / (xs[i + 1] - xs[i]), (y - ys[j]) / (ys[j + 1] - ys[j])
+    assert 0 <= fx <= 1 and 0 <= fy <= 1, (x, y)
+    return ((1 - fx) * (1 - fy) * z[i][j] + fx * (1 - fy) * z[i + 1][j]
+            + (1 - fx) * fy * z[i][j + 1] + fx * fy * z[i + 1][j + 1])
+
+
+def timing(lib, cell, pin, related, when, kind):
+    out = lib.get_groups("cell", cell)[0].get_groups("pin", pin)[0]
+    groups = [g for g in out.get_groups(kind)
+              if str(g["related_pin"]).strip('"') == related and
+              str(g["when"] if "when" in g else "").strip('"') == when]
+    assert len(groups) == 1, (pin, related, when, kind)
+    return groups[0]
+
+
+def load_pf(lib):
+    inv = lib.get_groups("cell", "INV_X1")[0].get_groups("pin", "A")[0]
+    return 4 * float(inv["capacitance"])

@@ -60,7 +60,7 @@ def test_summary_counts_the_runs_that_held_and_those_without_figures():
 def test_deck_replaces_the_instance_only(tmp_path):
     text = st.deck(st.MATCH_DECK, "FA28_X1", "FAMJCM_X1")
     assert "xdut a b ci s co vdut vss FAMJCM_X1" in text
-    assert "FA28_X1 from INV_X1" in text        # the title keeps its words
+    assert "FA28_X1 on a walk of 72" in text     # the title keeps its words
 
 
 def test_deck_without_the_instance_fails():

@@ -6,38 +6,168 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import ROOT, extracted
-from test_matched import log
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import kitcompare  # noqa: E402
 import matched  # noqa: E402
+import walk  # noqa: E402
 from kitcompare import CompareError  # noqa: E402
 
+BASE = {"delay_": 100.0, "outslew_": 50.0, "slew_": 40.0, "energy_": 30.0}
+LEAK = "".join(f"leak_{k:03b} = 1e-10\n" for k in range(8))
 
-def delays(values=None):
-    return matched.read(log(values))
+
+def log(changes=None):
+    """A bench log of the whole walk, every line at its BASE value, with `changes`
+    {line name: value} changed."""
+    changes = dict(changes or {})
+    lines = []
+    for p, t in walk.pairs():
+        tag = f"{walk.name(t)}_after_{walk.name(p)}"
+        names = [f"{kind}{tag}_{o}" for o in walk.outputs(t) for kind in ("delay_", "outslew_")]
+        names += [f"slew_{tag}", f"energy_{tag}"]
+        for n in names:
+            lines.append(f"{n} = {changes.pop(n, BASE[n[:n.index('_') + 1]])}")
+    assert not changes, f"names not in the bench: {changes}"
+    return "\n".join(lines) + "\n"
+
+
+def delays(changes=None):
+    return matched.read(log(changes))[0]
+
+
+def measured(monkeypatch, text, leak=LEAK):
+    monkeypatch.setattr(kitcompare, "bench_deck", lambda n, c: "bench")
+    monkeypatch.setattr(kitcompare, "leak_deck", lambda n, c: "leak")
+    monkeypatch.setattr(kitcompare, "run",
+                        lambda deck, folder, what: text if deck == "bench" else leak)
+    return kitcompare.measure("FA28_X1", {"name": "tt"}, "unused")
 
 
 # the arc table's picks
 
+# A -> S rising over two side states (A rising with B = CI = 0, A falling with B = 1, CI = 0), and
+# over two of the three predecessors of one transition (A rising with B = CI = 0)
+PICKS = [("a_rise_b0ci0_after_b_fall_a0ci0", "b0ci0 after b_fall_a0ci0",
+          "a_fall_b1ci0_after_ci_fall_a1b1", "b1ci0 after ci_fall_a1b1"),
+         ("a_rise_b0ci0_after_a_fall_b0ci0", "b0ci0 after a_fall_b0ci0",
+          "a_rise_b0ci0_after_ci_fall_a0b0", "b0ci0 after ci_fall_a0b0")]
+
+
+@pytest.mark.parametrize("one, one_where, other, other_where", PICKS)
 @pytest.mark.parametrize("slow, fast", [(150.0, 90.0), (90.0, 150.0)])
-def test_arc_edges_slowest_and_fastest_in_both_orders(slow, fast):
-    # A -> S rising: A rise at (B, CI) = 00 and 11, A fall at 01 and 10
-    t = kitcompare.arc_edges(delays({"a_rise_b0ci0_s": slow, "a_fall_b1ci0_s": fast}))
+def test_arc_edges_slowest_and_fastest_in_both_orders(one, one_where, other, other_where, slow,
+                                                      fast):
+    t = kitcompare.arc_edges(delays({f"delay_{one}_s": slow, f"delay_{other}_s": fast}))
     hi, hs, lo, ls = t[("a", "s", "rise")]
     assert (hi, lo) == (max(slow, fast), min(slow, fast))
-    assert hs == ("b0ci0" if slow > fast else "b1ci0")
-    assert ls == ("b1ci0" if slow > fast else "b0ci0")
+    assert (hs, ls) == ((one_where, other_where) if slow > fast else (other_where, one_where))
 
 
 def test_arc_edges_keeps_edges_apart():
-    t = kitcompare.arc_edges(delays({"ci_rise_a0b1_co": 130.0, "ci_fall_a1b0_co": 70.0}))
+    t = kitcompare.arc_edges(delays({"delay_ci_rise_a0b1_after_b_rise_a0ci0_co": 130.0,
+                                     "delay_ci_fall_a1b0_after_ci_rise_a1b0_co": 70.0}))
     assert t[("ci", "co", "rise")][0] == 130.0 and t[("ci", "co", "rise")][2] == 100.0
     assert t[("ci", "co", "fall")][0] == 100.0 and t[("ci", "co", "fall")][2] == 70.0
+    # S moves the other way on both edges and is untouched
+    assert t[("ci", "s", "fall")][0] == t[("ci", "s", "fall")][2] == 100.0
+
+
+def test_arc_edges_without_an_arc_fails():
+    d = {k: v for k, v in delays().items() if not (k[1][0] == "b" and k[2] == "co")}
+    with pytest.raises(CompareError, match="no delay of b -> co"):
+        kitcompare.arc_edges(d)
+
+
+# hand calculation of the figures table
+
+@pytest.mark.parametrize("first, second", [(102.0, 66.0), (66.0, 102.0)])
+def test_summary_by_hand(monkeypatch, first, second):
+    changes = {
+        # CI rising with A = 0, B = 1: S falls in 150 ps, CO rises in 100 ps
+        "delay_ci_rise_a0b1_after_b_rise_a0ci0_s": 150.0,
+        "outslew_a_rise_b0ci0_after_a_fall_b0ci0_s": 80.0 if first > second else 60.0,
+        "outslew_b_fall_a1ci0_after_ci_fall_a1b1_co": 60.0 if first > second else 80.0,
+        "energy_a_rise_b0ci0_after_a_fall_b0ci0": first,
+        "energy_ci_fall_a1b0_after_b_fall_a1ci1": second}
+    leak = LEAK.replace("leak_101 = 1e-10", "leak_101 = 9e-10")
+    s = kitcompare.summary(measured(monkeypatch, log(changes), leak))
+    # skew: 50 / 125; CI -> S falling: 12 edges, 11 at 100 ps and one at 150 ps, 50 / 104.1667;
+    # both edges: 24 edges, 50 / 102.0833
+    assert s["skew_pct"] == pytest.approx(40.0, abs=1e-9)
+    assert s["spread_edge_pct"] == pytest.approx(48.0, abs=1e-9)
+    assert s["spread_pct"] == pytest.approx(48.97959, abs=1e-4)
+    assert s["worst_ps"] == 150.0
+    assert s["out_slew_ps"] == 80.0
+    # (70 x 30 + 102 + 66) / 72 fJ; (7 x 0.1 + 0.9) / 8 nW
+    assert s["energy_mean_fj"] == pytest.approx(31.5, abs=1e-9)
+    assert s["energy_max_fj"] == 102.0
+    assert s["leak_mean_nw"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_report_names_each_edge_and_its_predecessor(monkeypatch):
+    m = measured(monkeypatch, log({"delay_a_rise_b0ci0_after_b_fall_a0ci0_s": 150.0,
+                                   "delay_a_fall_b1ci0_after_ci_fall_a1b1_s": 90.0,
+                                   "outslew_a_rise_b0ci0_after_a_fall_b0ci0_s": 80.0}))
+    corners = {"tt": {"name": "tt", "vdd": 1.2, "temp": 25}}
+    text = kitcompare.report({("tt", "FA28_X1"): m}, ["FA28_X1"], {"FA28_X1": 30.0}, corners,
+                             "abc")
+    assert ("| A -> S | rise | 150.0 (b0ci0 after b_fall_a0ci0) | "
+            "90.0 (b1ci0 after ci_fall_a1b1) |") in text
+    assert "| output slew, slowest (ps) | 80.0 |" in text
+    assert "| energy per timed edge, mean of 72 (fJ) | 30.0 |" in text
+    assert "walks 72 timed single-input edges" in text
 
 
 # the lines it reads
+
+def test_measure_reads_the_whole_walk(monkeypatch):
+    m = measured(monkeypatch, log())
+    assert (len(m["delays"]), len(m["outslews"]), len(m["slews"]), len(m["energy"]),
+            len(m["leak"])) == (108, 108, 72, 72, 8)
+    assert set(m["energy"]) == set(kitcompare.TAGS)
+    assert m["outslews"][(("a", "fall", 0, 0), ("a", "rise", 0, 0), "s")] == 50.0
+
+
+def drop(text, start):
+    lines = text.splitlines(keepends=True)
+    i = next(k for k, l in enumerate(lines) if l.startswith(start))
+    return "".join(lines[:i] + lines[i + 1:])
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda t: drop(t, "energy_"), "71 lines 'energy_...', expected 72"),
+    (lambda t: drop(t, "slew_"), "71 lines 'slew_...', expected 72"),
+    (lambda t: drop(t, "delay_"), "delay lines missing"),
+    (lambda t: drop(t, "outslew_"), "outslew lines missing"),
+    (lambda t: t.replace("energy_a_rise_b0ci0_after_a_fall_b0ci0 = 30.0",
+                         "energy_a_rise_b0ci0_after_a_fall_b0ci0 ="), "garbled line"),
+    (lambda t: t.replace("slew_b_rise_a0ci0_after_a_fall_b0ci0 = 40.0",
+                         "slew_b_rise_a0ci0_after_a_fall_b0ci0 = 4e1ps"), "garbled line"),
+    (lambda t: t.replace("energy_a_rise_b0ci0_after_a_fall_b0ci0 =",
+                         "energy_a_rise_b0ci0_after_a_rise_b0ci0 ="), "no edge of the walk"),
+    (lambda t: t.replace("delay_a_rise_b0ci0_after_a_fall_b0ci0_s = 100.0",
+                         "delay_a_rise_b0ci0_after_a_fall_b0ci0_s = nan"), "garbled line"),
+    (lambda t: "", "bench: .*missing"),
+])
+def test_measure_missing_or_garbled_fails(monkeypatch, change, words):
+    with pytest.raises(CompareError, match=words):
+        measured(monkeypatch, change(log()))
+
+
+def test_measure_without_a_leakage_state_fails(monkeypatch):
+    with pytest.raises(CompareError, match="leakage: 7 lines 'leak_...', expected 8"):
+        measured(monkeypatch, log(), drop(LEAK, "leak_011"))
+
+
+def test_the_bench_prints_one_slew_and_one_energy_per_timed_edge():
+    deck = open(kitcompare.BENCH).read()
+    for prefix in ("slew_", "energy_"):
+        got = [l.split()[1][len(prefix):] for l in deck.splitlines()
+               if l.startswith(f"echo {prefix}")]
+        assert sorted(got) == sorted(kitcompare.TAGS), prefix
+
 
 @pytest.mark.parametrize("text, words", [
     ("energy_a = 1\nenergy_b = 2\n", "2 lines 'energy_...', expected 3"),

@@ -9,6 +9,8 @@ import pytest
 from conftest import ROOT, extracted
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import gen_match  # noqa: E402
 import kitcompare  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "fatg_side_driver.sp")
@@ -45,19 +47,23 @@ def test_fatg_a_arcs_ignore_the_driver_of_b(tmp_path, corner):
 
 
 def test_delays_against_the_matched_delay_bench(tmp_path):
-    # a second simulation: with B held by an INV_X1 the bench is the matched-delay bench's first
-    # two transitions (A rising, then falling, with B = CI = 0: only S moves)
+    # a second simulation: with B held by an INV_X1 the side-driver bench is the matched-delay
+    # bench on a walk of A rising, falling and rising again with B = CI = 0 (only S moves); the
+    # side-driver bench starts each edge 2 ns after the one before, the walk 3 ns
     cell, = extracted("FATG_X1")
     mine = {}
     side(tmp_path / "side", "tt", [f".include {cell}"], mine)
     corner = kitcompare.sim.corners()["tt"]
-    deck = kitcompare.bench_deck("FATG_X1", corner)
-    assert deck.count("while k lt 24") == 1
-    log = kitcompare.run(deck.replace("while k lt 24", "while k lt 2"), str(tmp_path),
-                         "FATG_X1 at tt")
-    for edge in ("rise", "fall"):
-        theirs = float(re.findall(rf"^delay_a_{edge}_b0ci0_s = (\S+)$", log, re.M)[0])
-        assert mine[f"delay_b0_{edge}_s_inv1"] == pytest.approx(theirs, rel=0.02), edge
+    rise, fall = ("a", "rise", 0, 0), ("a", "fall", 0, 0)
+    text = kitcompare.sim.swap_instance(gen_match.deck("FA28_X1", [rise, fall, rise]),
+                                        "FA28_X1", "FATG_X1")
+    deck = "\n".join(kitcompare.header("FATG_X1", corner, "walk of three edges")) + "\n*" + text
+    log = kitcompare.run(deck, str(tmp_path), "FATG_X1 at tt")
+    for edge, tag in (("rise", "a_rise_b0ci0_after_a_fall_b0ci0"),
+                      ("fall", "a_fall_b0ci0_after_a_rise_b0ci0")):
+        theirs = re.findall(rf"^delay_{tag}_s = (\S+)$", log, re.M)
+        assert len(theirs) == 1, log[-2000:]
+        assert mine[f"delay_b0_{edge}_s_inv1"] == pytest.approx(float(theirs[0]), rel=0.02), edge
 
 
 def test_a_pin_on_a_diffusion_is_seen(tmp_path):

@@ -60,9 +60,11 @@ Tools the project needs, all on the machine and none copied into this repository
     block/               demonstrator: kubaf_demo.v (structural), SDC, ORFS config.mk, the platform
                          overlay (platform/config.mk, gen_platform.py) and the Icarus test (tb/)
     benches/             match_FA28_X1.sp, match_FAMJ_X1.sp and match_FATG_X1.sp (the matched-delay
-                         benches that signoff runs; one deck, the cell's name changed) and
-                         matched.py (their figures: skew_pct, spread_edge_pct, spread_pct,
-                         worst_ps); famj_hold.sp (S and CO against their rails with each input
+                         benches that signoff runs; one deck, the cell's name changed, written by
+                         gen_match.py from the walk in walk.py: 72 timed single-input edges, each
+                         transition after each of its three possible predecessors once) and
+                         matched.py (their figures over the walk: skew_pct, spread_edge_pct,
+                         spread_pct, worst_ps and out_slew_ps); famj_hold.sp (S and CO against their rails with each input
                          state held); fatg_level.sp (FATG_X1's XNOR node H against its rail);
                          fatg_side_driver.sp (FATG_X1's A arcs with pin B held by an ideal source,
                          an INV_X1 or 5 kohm; tests/test_side_driver.py runs it)
