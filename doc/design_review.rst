@@ -2,7 +2,7 @@
 KUBAF design review table
 =========================
 
-The table gives each finding of the plan's design review (R1 to R22) and each case of the second
+The table gives each finding of the plan's design review (R1 to R26) and each case of the second
 review of the plan (cases 1 to 4, whose figures and commands are in the report "Second review of
 the plan: measured figures"), with its severity, its fix, and the test or run that covers it with
 its state.
@@ -79,16 +79,19 @@ procedure is at stake.
      - low
      - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
        also timed under ``taskset -c 0,1``.
-     - Each step of ``make test`` timed as a whole process (farm-bench), median of two runs, from
-       a clean clone of 69140a9 on the 8-core development machine on 2026-12-20 (make without
-       -j, as CI runs it), with FA28_X1, MAJN3B_X1, FAMJ_X1 and FATG_X1 in the library and the
-       three FAMJC study cells. Serial part 165.6 s: pytest 90.6 s (nothing built), lef 3.0 s,
-       verilog 12.4 s, template 0.6 s, block 58.9 s, block-sim 0.1 s. Parallel part 398.4 s: gds
-       43.5 s, extract 16.4 s, char and lib 260.9 s (1,463 core-seconds), the study cells' drc,
-       lvs and pex 14.6 s (the run that built their GDS), signoff 63.0 s. S + 4 P = 1,759 s
-       (29.3 minutes) against the 50-minute bar. The whole ``.ci/run`` on a clean clone of
-       69140a9 took 592 s for ``make test`` on the same machine, under 12 minutes, so no
-       ``taskset -c 0,1`` run was made.
+     - Each step of ``make test`` timed as a whole process, the mean of two runs, each from a
+       clean clone of e15acbd (the matched bench on the walk), on the development machine on
+       2026-12-20, make without -j as CI runs it, pinned to six of its eight cores
+       (``taskset -c 2-7``, so the parallel steps ran six workers) while the two-core run below
+       held the other two. Serial part 227.3 s: pytest 134.5 s, lef 2.9 s, verilog 16.5 s,
+       template 0.8 s, block 72.5 s, block-sim 0.1 s. Parallel part 644.1 s: gds 29.8 s,
+       extract 11.5 s, char and lib 405.6 s, the study cells' drc, lvs and pex 23.1 s, signoff
+       174.1 s (its spec check runs the three matched benches at two corners, 81 to 113 s each
+       in the 8-core ``.ci/run``). S + 4 P = 2,804 s (46.7 minutes) against the 50-minute bar,
+       from six-core figures. The 8-core ``.ci/run`` on a clean clone of e15acbd took 793 s
+       for ``make test``, over 12 minutes, so ``.ci/run`` was also run under ``taskset -c 0,1``
+       on another clean clone of e15acbd: ``make test`` took 1,726 s and the whole run 28.8
+       minutes, under the 60-minute limit.
      - answered for the library and the block as they stand on 2026-12-20. Each change
        re-measures it.
    * - R8. Output inverters restore a cut XNOR feedback, so the fault could pass logic and fail
@@ -109,19 +112,20 @@ procedure is at stake.
      - CMAJ_X1's swing is an output current (the eight-state gap of case 2). The TERM_IV voltage
        is reported.
      - signoff faults (ibias_ratio must fail the CMAJ swing row)
-     - open (plan:CMAJ_X1, plan:IBIAS, plan:spec:cmaj_swing, plan:fault:ibias_ratio)
+     - open (plan:CMAJ_X1, plan:IBIAS, kubaf:spec:cmaj_swing, plan:fault:ibias_ratio)
    * - R10. A 10 % skew target could not close for FA28_X1 or FAMJ_X1 (about 40 % estimated at
        FO4).
      - medium
      - Binding rows of skew <= 25 % and spread per edge <= 30 % for every FA cell, with stretch
        rows at 10 % and 15 %.
-     - fa28_skew and fa28_spread in ``signoff run signoff/kubaf.toml``: 23.7 % and 29.8 % at tt,
-       23.0 % and 29.7 % at ss. The stretch rows at 10 % and 15 % are missed (plan:FA28_X1:stretch).
-       For FAMJ_X1: famj_skew 18.1 % at tt and 17.9 % at ss (met), famj_spread 121.4 % and
-       120.5 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1 sizing"). For FATG_X1 on tree
-       4ae283f: fatg_skew 22.6 % at tt and 22.0 % at ss, fatg_spread 28.1 % and 27.5 % (met),
-       and the stretch rows are missed (plan:FATG_X1:stretch).
-     - answered for FA28_X1, FAMJ_X1 and FATG_X1
+     - the skew and spread rows in ``signoff run signoff/kubaf.toml`` on the walk of R26 (tree
+       e15acbd), at tt and ss. FA28_X1: fa28_skew 24.6 % and 23.8 % (met), fa28_spread 32.7 % and
+       32.2 % (missed, kubaf:spec:fa28_spread). FAMJ_X1: famj_skew 17.1 % and 16.6 % (met),
+       famj_spread 133.0 % and 132.7 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1
+       sizing"). FATG_X1: fatg_skew 22.6 % and 22.0 %, fatg_spread 28.1 % and 27.5 % (met). The
+       stretch rows at 10 % and 15 % are missed by all three (plan:FA28_X1:stretch and the two
+       others).
+     - answered for FATG_X1. FA28_X1 and FAMJ_X1 miss their spread rows.
    * - R11. Characterisation alone would take about 36 minutes on 2 cores (126 runs of about
        37 s).
      - low
@@ -142,9 +146,10 @@ procedure is at stake.
      - medium
      - Spread per edge (spread_edge_pct) is the binding figure, and both edges together
        (spread_pct) a stretch figure.
-     - fa28_spread in signoff spec: FA28_X1's spread per edge is 29.8 % at tt, while both edges
-       together give 45.6 %. The characteriser keeps each edge apart (in the committed tt Liberty,
-       INV_X1 with 0.09 ns slew and 13 fF rises in 78.6 ps and falls in 78.0 ps).
+     - fa28_spread in signoff spec on the walk (tree e15acbd): FA28_X1's spread per edge is
+       32.7 % at tt, while both edges together give 47.8 %. The characteriser keeps each edge
+       apart (in the committed tt Liberty, INV_X1 with 0.09 ns slew and 13 fF rises in 78.6 ps
+       and falls in 78.0 ps).
      - answered for FA28_X1
    * - R13. The first step was about five times the size of one change.
      - low
@@ -211,9 +216,10 @@ procedure is at stake.
      - medium
      - The bench's point is fixed (INV_X1 drivers from a 40 ps ramp, four INV_X1 loads), so the
        stretch rows are 159 ps at tt and 251 ps at ss.
-     - reports/kit_compare.md: the composition's worst arc in the same bench (INV_X1 drivers and
-       loads) is 273.9 ps at tt and 433.0 ps at ss, beside the 264.6 and 418.8 ps with the kit's
-       inv_1. FA28_X1's worst arc, 281.1 ps at tt and 453.2 ps at ss, misses the stretch rows
+     - reports/kit_compare.md (``make kit-compare`` on tree e15acbd, the walk of R26): the
+       composition's worst arc in the same bench (INV_X1 drivers and loads) is 274.8 ps at tt and
+       434.5 ps at ss, beside the 264.6 and 418.8 ps with the kit's inv_1 that the plan gives.
+       FA28_X1's worst arc, 277.8 ps at tt and 449.2 ps at ss, misses the stretch rows
        (plan:FA28_X1:stretch).
      - answered for FA28_X1
    * - R21. The capacitive study had no route to sf, fs and mismatch outside the library's run.
@@ -227,11 +233,79 @@ procedure is at stake.
    * - R22. spread_pct was undefined for the carry arcs, which toggle CO in four transitions,
        not eight.
      - medium
-     - spread_pct is taken over every transition that toggles the arc's output (eight for S,
-       four for CO). The post script's tests cover both counts.
-     - tests/test_matched.py (test_spread_all_over_four_co_transitions and
-       test_spread_all_over_eight_s_transitions) and the FA28_X1 bench in signoff spec
+     - spread_pct is taken over every timed edge that toggles the arc's output. On the walk of
+       R26 that is 24 edges for an arc to S and 12 for an arc to CO. The post script's tests
+       cover both counts.
+     - tests/test_matched.py (test_spread_all_over_twelve_co_edges and
+       test_spread_all_over_twenty_four_s_edges) and the FA28_X1 bench in signoff spec
      - answered
+   * - R23. The drive bound allowed 1.10 times INV_X1, not 1.35 times, because it was taken from
+       the Liberty's slew into a lumped 14.5 fF and not from INV_X1 in the matched bench.
+     - high
+     - Each FA cell's slowest output slew in the matched bench (out_slew_ps) is held to 98 ps at
+       tt and 148 ps at ss, 1.35 times INV_X1's own slew in that bench (rows fa28_drive_tt and
+       fa28_drive_ss, and the same for FAMJ_X1 and FATG_X1).
+     - tests/test_drive_bound.py runs INV_X1 as the device of the bench form
+       (tests/cases/match/INV_X1_drive.sp) on the extracted INV_X1: its slowest slew is 72.7 ps
+       at tt and 109.8 ps at ss (the output rising), and 1.35 times each gives the locked 98 and
+       148 ps within 1 ps. tests/test_match_bench.py holds FA28_X1's S slew in the bench to the
+       Liberty's transition, scaled by INV_X1's own bench-to-Liberty ratio on that edge, within
+       10 %. The drive rows in ``signoff run signoff/kubaf.toml`` (``.ci/run`` on a clean clone
+       of e15acbd): out_slew_ps 262.5 and 407.6 ps for FA28_X1 (CO rising), 270.5 and 420.1 ps
+       for FAMJ_X1 (CO rising), 239.5 and 369.0 ps for FATG_X1 (S rising), at tt and ss. In the
+       same bench the kit's composition slews 168.9 ps at tt and 255.3 ps at ss, from xor2_1's S
+       (reports/kit_compare.md).
+     - open: all six drive rows are missed (kubaf:spec:fa28_drive_tt and the five others)
+   * - R24. TERM_IV's rows passed a termination whose low level sits above INV_X1's trip point,
+       and whose output recovers only after 162 ns.
+     - high
+     - VOUT at the unit current is at most 0.55 V (tt) and 0.49 V (ss) and at least 0.35 V, and
+       2 ns after the current stops it is at least 0.70 V (rows term_low_tt, term_low_ss,
+       term_headroom and term_recover, locked).
+     - the benches term_dc and term_step on the extracted TERM_IV
+     - open (plan:TERM_IV, kubaf:spec:term_low_tt and the three other term rows)
+   * - R25. IBIAS sinks its current, but CMAJ_X1's NMOS branches need a sourced reference, so
+       the eight-state gap was 0.
+     - high
+     - CMAJ_X1 takes IB in a diode-connected PMOS and mirrors it into its NMOS reference. IBIAS's
+       current row is measured into 0.4 V (rows ibias_current and ibias_supply, locked).
+     - the benches ibias_dc and cmaj_swing on the extracted cells
+     - open (plan:IBIAS, plan:CMAJ_X1, kubaf:spec:ibias_current, kubaf:spec:ibias_supply,
+       kubaf:spec:cmaj_swing)
+   * - R26. The matched bench started every transition from the operating point, so charge left
+       by the transition before was in no figure.
+     - medium
+     - The bench walks 73 transitions 3 ns apart, and times the 72 that follow another, in which
+       each of the 24 transitions comes after each of its three possible predecessors once (an
+       Euler circuit of the transitions' successor graph). benches/gen_match.py writes the three
+       decks from the walk in benches/walk.py, and benches/matched.py takes every figure over the
+       72 edges, naming the edge and its predecessor for each worst.
+     - tests/test_walk.py holds the walk to its definition (73 transitions, the 72 pairs once
+       each, every transition three times, one input changing per step) and the committed decks
+       to the generator. tests/test_matched.py holds the figures to a hand calculation on the
+       log of a walk (tests/cases/match/FA28_X1_walk_tt.txt). Figures before (the bench of 24
+       transitions from the operating point, as signoff/pending at a3e0b41 lists them from the
+       ``signoff run`` of each cell as built) and after (the walk, ``.ci/run`` on a clean clone of
+       e15acbd), tt / ss:
+
+       - FA28_X1: skew 23.7 / 23.0 % before, 24.6 / 23.8 % after. Spread per edge 29.8 / 29.7 %
+         before, 32.7 / 32.2 % after. Spread over both edges 45.6 / 45.3 % before, 47.8 / 47.3 %
+         after. Worst arc 281.1 / 453.2 ps before, 277.8 / 449.2 ps after.
+       - FAMJ_X1: skew 18.1 / 17.9 % before, 17.1 / 16.6 % after. Spread per edge 121.4 / 120.5 %
+         before, 133.0 / 132.7 % after. Spread over both edges 115.6 / 114.3 % before,
+         125.8 / 125.4 % after. Worst arc 344.3 / 543.0 ps before, 358.2 / 569.7 ps after.
+       - FATG_X1: skew 22.6 / 22.0 %, spread per edge 28.1 / 27.5 %, spread over both edges
+         48.4 / 47.1 % and worst arc 484.7 / 787.4 ps, before and after alike to the printed
+         0.001.
+
+       tests/test_match_bench.py sets the walk's delays beside a hand-written deck of the same
+       edges (tests/cases/match/FA28_X1_two_edges.sp, within 0.5 ps) and beside the tt Liberty.
+       FA28_X1's A -> S delays after the edge before are 5.7 % (S rising) and 5.3 % (S falling)
+       below its Liberty, which starts every arc from the operating point. That comparison is a
+       listed miss of the test (marked xfail with both figures), not a pass.
+     - answered for the bench. FA28_X1 now misses fa28_spread (kubaf:spec:fa28_spread), and
+       FAMJ_X1's miss of famj_spread grew (kubaf:spec:famj_spread). The Liberty's arcs do not
+       carry the history that the walk shows (the listed miss above).
    * - Case 1. The locked specification held no spec row, so signoff's spec check was N/A and a
        run could pass an FA cell with any skew.
      - high

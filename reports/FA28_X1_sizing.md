@@ -38,6 +38,25 @@ The binding rows hold with 1.3 points (skew) and 0.2 points (spread) to spare. T
 by the B arcs to S, whose direct side states (B rising with A = CI = 0) are fast and whose side
 states that wait for COUT_b are slow.
 
+## On the walk
+
+The matched bench walks 72 timed single-input edges, each after the one before it
+(benches/gen_match.py), and also prints the slowest output slew. From `signoff run
+signoff/kubaf.toml` (spec check, signoff 1.6c) on tree e15acbd:
+
+| figure | tt | ss | row |
+|---|---|---|---|
+| skew_pct | 24.615 | 23.847 | at most 25 (met) |
+| spread_edge_pct | 32.698 | 32.225 | at most 30 (missed) |
+| spread_pct | 47.793 | 47.345 | stretch 30 (missed) |
+| worst_ps | 277.809 | 449.165 | stretch 159 at tt, 251 at ss (missed) |
+| out_slew_ps | 262.525 | 407.597 | at most 98 at tt, 148 at ss (missed) |
+
+The spread per edge now comes from CI to S falling: 268.6 ps for CI rising with A = 0 and B = 1
+after A fell, 191.2 ps for CI falling with A = B = 1 after CI rose (tt). The slowest output slew is
+CO rising, from the 0.30 / 0.30 um CO inverter. The figures above this section came from the bench
+of 24 transitions, each from the operating point.
+
 ## Schematic search without layout limits
 
 The schematic study sizes the CDL with estimated diffusion (0.34 um beside each finger, as in the

@@ -63,6 +63,25 @@ through A and COUT_b), 341 ps for A falling with B = 1 and CI = 0 (COUT_b rises 
 A in series, then SUM_b falls through COUT_b, B and COUT_b in series). The CO arcs of A and B alone
 spread by 35 % (rising) and 51 to 52 % (falling) at tt, and the CI arcs to CO by 1.3 % at most.
 
+## On the walk
+
+The matched bench walks 72 timed single-input edges, each after the one before it
+(benches/gen_match.py), and also prints the slowest output slew. From `signoff run
+signoff/kubaf.toml` (spec check, signoff 1.6c) on tree e15acbd:
+
+| figure | tt | ss | row |
+|---|---|---|---|
+| skew_pct | 17.074 | 16.589 | at most 25 (met) |
+| spread_edge_pct | 132.959 | 132.693 | at most 30 (missed) |
+| spread_pct | 125.820 | 125.435 | stretch 30 (missed) |
+| worst_ps | 358.181 | 569.669 | stretch 159 at tt, 251 at ss (missed) |
+| out_slew_ps | 270.487 | 420.063 | at most 98 at tt, 148 at ss (missed) |
+
+The spread per edge still comes from A to S rising: 358.2 ps for A falling with B = 1 and CI = 0
+after CI fell, 107.2 ps for A rising with B = CI = 0 after A fell (tt). The slowest output slew is
+CO rising, from the 0.30 / 0.30 um CO inverter. The figures above this section came from the bench
+of 24 transitions, each from the operating point.
+
 ## Attempts
 
 Schematic runs use `signoff sim signoff/kubaf.toml match_famj --corner tt --schematic` on the CDL

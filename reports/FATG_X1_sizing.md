@@ -145,6 +145,23 @@ tt, and 0.013 % and 0.029 % at ss (tests/test_side_driver.py, which holds them t
 bench on the plan's first form, pin B on the controlled inverter's NMOS source
 (tests/cases/side), moved them by 25.2 % and 99.6 % at tt.
 
+## On the walk
+
+The matched bench walks 72 timed single-input edges, each after the one before it
+(benches/gen_match.py), and also prints the slowest output slew. From `signoff run
+signoff/kubaf.toml` (spec check, signoff 1.6c) on tree e15acbd:
+
+| figure | tt | ss | row |
+|---|---|---|---|
+| skew_pct | 22.648 | 22.001 | at most 25 (met) |
+| spread_edge_pct | 28.137 | 27.462 | at most 30 (met) |
+| spread_pct | 48.360 | 47.145 | stretch 30 (missed) |
+| worst_ps | 484.680 | 787.392 | stretch 159 at tt, 251 at ss (missed) |
+| out_slew_ps | 239.463 | 368.967 | at most 98 at tt, 148 at ss (missed) |
+
+The skew, spread and worst arc are those of the bench of 24 transitions from the operating point, to
+the printed 0.001. The slowest output slew is S rising, from the 0.47 / 0.35 um S inverter.
+
 ## Level row and the planted fault
 
 The bench fatg_level (benches/fatg_level.sp) sets each of the eight input states from the
