@@ -30,11 +30,9 @@ def source(pin, steps):
     for k, t in enumerate(steps):
         if t[0] != pin:
             continue
-        before, after = walk.levels(t, False)[pin], walk.levels(t, True)[pin]
-        if before != level:
-            raise ValueError(f"step {k}: {walk.name(t)} starts with {pin} at {before}")
+        after = walk.levels(t, True)[pin]
         at = edge_ns(k)
-        points += [f"{at}n {volts(1 - before)}", f"{{{at}n+ramp}} {volts(1 - after)}"]
+        points += [f"{at}n {volts(1 - level)}", f"{{{at}n+ramp}} {volts(1 - after)}"]
         level = after
     lines, line = [], f"v{pin} n{pin} 0 pwl("
     for p in points:
@@ -51,7 +49,7 @@ def measures(k, p, t):
     pin, edge = t[0], t[1]
     lo, hi = edge_ns(k), edge_ns(k + 1)
     win = f"from={lo}n to={hi}n"
-    tag = f"{walk.name(t)}_after_{walk.name(p)}"
+    tag = walk.tag(p, t)
     out = [f"* step {k}: {walk.name(t)} after {walk.name(p)}"]
     for o in walk.outputs(t):
         out += [f"meas tran d trig v({pin}) val=$&h {edge}=1 td={lo}n "

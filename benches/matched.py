@@ -71,7 +71,7 @@ def read(text):
 
 def name(key):
     p, t, out = key
-    return f"{walk.name(t)}_after_{walk.name(p)}_{out}"
+    return f"{walk.tag(p, t)}_{out}"
 
 
 def edge(key):

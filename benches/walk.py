@@ -48,6 +48,11 @@ def name(t):
     return f"{pin}_{edge}_{n1}{s1}{n0}{s0}"
 
 
+def tag(p, t):
+    """A timed edge's name: the transition and the one before it."""
+    return f"{name(t)}_after_{name(p)}"
+
+
 def follows(p, t):
     """True where transition t can come right after p."""
     return levels(p, True) == levels(t, False)

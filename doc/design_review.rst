@@ -301,8 +301,9 @@ procedure is at stake.
        tests/test_match_bench.py sets the walk's delays beside a hand-written deck of the same
        edges (tests/cases/match/FA28_X1_two_edges.sp, within 0.5 ps) and beside the tt Liberty.
        FA28_X1's A -> S delays after the edge before are 5.7 % (S rising) and 5.3 % (S falling)
-       below its Liberty, which starts every arc from the operating point. That comparison is a
-       listed miss of the test (marked xfail with both figures), not a pass.
+       below its Liberty, which starts every arc from the operating point. The 5 % comparison is
+       a listed miss of the test (marked xfail with both figures), not a pass. The test still
+       fails past 10 %, which a swapped edge (18 % or more here) or a factor of 2 would reach.
      - answered for the bench. FA28_X1 now misses fa28_spread (kubaf:spec:fa28_spread), and
        FAMJ_X1's miss of famj_spread grew (kubaf:spec:famj_spread). The Liberty's arcs do not
        carry the history that the walk shows (the listed miss above).

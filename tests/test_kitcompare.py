@@ -24,7 +24,7 @@ def log(changes=None):
     changes = dict(changes or {})
     lines = []
     for p, t in walk.pairs():
-        tag = f"{walk.name(t)}_after_{walk.name(p)}"
+        tag = walk.tag(p, t)
         names = [f"{kind}{tag}_{o}" for o in walk.outputs(t) for kind in ("delay_", "outslew_")]
         names += [f"slew_{tag}", f"energy_{tag}"]
         for n in names:

@@ -17,15 +17,15 @@ LIB = os.path.join(ROOT, "lib", "kubaf_tt_1p20V_25C.lib")
 RISE, FALL = ("a", "rise", 0, 0), ("a", "fall", 0, 0)
 # A falling after A rising, then A rising after A falling, with B = CI = 0: only S moves
 STEPS = [RISE, FALL, RISE]
-TAGS = {"rise": f"{walk.name(RISE)}_after_{walk.name(FALL)}",
-        "fall": f"{walk.name(FALL)}_after_{walk.name(RISE)}"}
+TAGS = {"rise": walk.tag(FALL, RISE), "fall": walk.tag(RISE, FALL)}
 OTHER = {"rise": "fall", "fall": "rise"}
+CELL = "FA28_X1"
 
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    """The walk bench on FA28_X1 at tt over STEPS: (cell, {name: value})."""
-    cell = "FA28_X1"
+    """The walk bench on FA28_X1 at tt over STEPS: {name: value}."""
+    cell = CELL
     netlists = extracted("INV_X1", cell)
     corner = kitcompare.sim.corners()["tt"]
     text = kitcompare.sim.swap_instance(gen_match.deck("FA28_X1", STEPS), "FA28_X1", cell)
@@ -37,7 +37,7 @@ def bench(tmp_path_factory):
             log, prefix, 2, f"{cell} at tt").items()})
     assert set(got) == {f"{p}{TAGS[e]}{s}" for e in TAGS for p, s in
                         (("delay_", "_s"), ("outslew_", "_s"), ("slew_", ""), ("energy_", ""))}
-    return cell, got
+    return got
 
 
 @pytest.fixture(scope="module")
@@ -57,18 +57,21 @@ def inv_ratio(tmp_path_factory, lib):
 def test_bench_delay_against_the_liberty(bench, lib, edge):
     """The bench's A -> S delay, per edge, beside the Liberty's table at the pin's own slew and
     four INV_X1 inputs. A swapped edge differs by 10 % or more here, a factor of 2 by far more."""
-    cell, got = bench
+    cell, got = CELL, bench
     slew_ns = got[f"slew_{TAGS[edge]}"] / 1000
     g = timing(lib, cell, "S", "A", "!B&!CI", "timing")
     want = bilinear(g, f"cell_{edge}", slew_ns, load_pf(lib)) * 1000
     other = bilinear(g, f"cell_{OTHER[edge]}", slew_ns, load_pf(lib)) * 1000
     delay = got[f"delay_{TAGS[edge]}_s"]
     assert abs(other - delay) / delay > 0.1, "the edges do not differ here: a swap would pass"
+    # a swapped edge or a factor of 2 fails here, before the listed miss below can mark it
+    assert delay == pytest.approx(want, rel=0.10), (delay, want)
     if abs(delay - want) > 0.05 * want:
         # listed miss: the Liberty starts each arc from the operating point, and FA28_X1's stack
         # nodes keep what the edge before left them (design review R26)
         pytest.xfail(f"listed miss: {cell} A -> S {edge}: {delay:.1f} ps after the edge before, "
                      f"{want:.1f} ps in the Liberty")
+    assert delay == pytest.approx(want, rel=0.05), (delay, want)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -77,7 +80,7 @@ def test_bench_output_slew_against_the_liberty(bench, lib, inv_ratio, edge):
     INV_X1 inputs, scaled by INV_X1's own bench/Liberty factor on that edge."""
     # real INV_X1 loads slew slower than their lumped pin capacitance (about 1.25 x on INV_X1 at
     # tt); S's output stage sees the same loads, so it is held to INV_X1's factor within 10 %
-    cell, got = bench
+    cell, got = CELL, bench
     slew_ns = got[f"slew_{TAGS[edge]}"] / 1000
     g = timing(lib, cell, "S", "A", "!B&!CI", "timing")
     want = bilinear(g, f"{edge}_transition", slew_ns, load_pf(lib)) * 1000 * inv_ratio[edge]
@@ -92,7 +95,7 @@ def test_bench_output_slew_against_the_liberty(bench, lib, inv_ratio, edge):
 def test_bench_energy_against_the_liberty(bench, lib, edge):
     """The energy the cell drew over the edge: the Liberty's internal energy plus, where S rises,
     C x VDD^2 of its load."""
-    cell, got = bench
+    cell, got = CELL, bench
     slew_ns = got[f"slew_{TAGS[edge]}"] / 1000
     c = load_pf(lib)
     g = timing(lib, cell, "S", "A", "!B&!CI", "internal_power")
@@ -118,7 +121,7 @@ def test_bench_delay_and_slew_against_a_hand_written_deck(bench, hand, edge):
     """The generated deck's delay and output slew of each timed edge, beside a second deck that
     finds the same crossings another way. The two edges differ by 50 ps in delay and 36 ps in
     slew, so a swapped edge or a factor of 2 fails by far."""
-    _, got = bench
+    got = bench
     assert got[f"delay_{TAGS[edge]}_s"] == pytest.approx(hand[f"delay_{edge}"], abs=0.5)
     assert got[f"outslew_{TAGS[edge]}_s"] == pytest.approx(hand[f"outslew_{edge}"], abs=0.5)
     assert abs(hand["delay_rise"] - hand["delay_fall"]) > 20

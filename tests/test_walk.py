@@ -110,7 +110,7 @@ def test_each_step_is_timed_in_its_own_window():
     assert f"tran 3p {gen_match.edge_ns(73)}n 0 3p" in deck
     for k in (1, 40, 72):
         p, t = w[k - 1], w[k]
-        tag = f"{walk.name(t)}_after_{walk.name(p)}"
+        tag = walk.tag(p, t)
         block = deck.split(f"* step {k}: ")[1].split("* step")[0]
         lo, hi = gen_match.edge_ns(k), gen_match.edge_ns(k + 1)
         for o in walk.outputs(t):

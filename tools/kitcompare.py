@@ -30,7 +30,7 @@ xc CO P CI G VDD VSS sg13g2_a21o_1
 """
 PORTS = "A B CI S CO VDD VSS"
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-TAGS = [f"{walk.name(t)}_after_{walk.name(p)}" for p, t in walk.pairs()]
+TAGS = [walk.tag(p, t) for p, t in walk.pairs()]
 
 
 class CompareError(Exception):
