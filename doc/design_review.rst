@@ -118,9 +118,11 @@ procedure is at stake.
      - medium
      - Binding rows of skew <= 25 % and spread per edge <= 30 % for every FA cell, with stretch
        rows at 10 % and 15 %.
-     - the skew and spread rows in ``signoff run signoff/kubaf.toml`` on the walk of R26 (tree
-       e15acbd), at tt and ss. FA28_X1: fa28_skew 24.6 % and 23.8 % (met), fa28_spread 32.7 % and
-       32.2 % (missed, kubaf:spec:fa28_spread). FAMJ_X1: famj_skew 17.1 % and 16.6 % (met),
+     - the skew and spread rows in ``signoff run signoff/kubaf.toml`` on the walk of R26, at tt
+       and ss. FA28_X1 at X1 drive (tree TREE, report "FA28_X1 sizing"): fa28_skew 13.1 % and
+       12.5 % (met), fa28_spread 42.0 % and 41.4 % (missed, kubaf:spec:fa28_spread, five recorded
+       attempts; before the re-sizing, on tree e15acbd, 24.6/23.8 % and 32.7/32.2 %). On tree
+       e15acbd, FAMJ_X1: famj_skew 17.1 % and 16.6 % (met),
        famj_spread 133.0 % and 132.7 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1
        sizing"). FATG_X1: fatg_skew 22.6 % and 22.0 %, fatg_spread 28.1 % and 27.5 % (met). The
        stretch rows at 10 % and 15 % are missed by all three (plan:FA28_X1:stretch and the two
@@ -254,8 +256,10 @@ procedure is at stake.
        of e15acbd): out_slew_ps 262.5 and 407.6 ps for FA28_X1 (CO rising), 270.5 and 420.1 ps
        for FAMJ_X1 (CO rising), 239.5 and 369.0 ps for FATG_X1 (S rising), at tt and ss. In the
        same bench the kit's composition slews 168.9 ps at tt and 255.3 ps at ss, from xor2_1's S
-       (reports/kit_compare.md).
-     - open: all six drive rows are missed (kubaf:spec:fa28_drive_tt and the five others)
+       (reports/kit_compare.md). FA28_X1 re-sized with CO through three inverters (tree TREE):
+       88.9 and 136.8 ps (S rising).
+     - answered for FA28_X1. FAMJ_X1 and FATG_X1 miss theirs (kubaf:spec:famj_drive_tt and the
+       three others).
    * - R24. TERM_IV's rows passed a termination whose low level sits above INV_X1's trip point,
        and whose output recovers only after 162 ns.
      - high

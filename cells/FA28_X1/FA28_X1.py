@@ -1,68 +1,98 @@
-# FA28_X1: the 28-transistor mirror adder on one row of kit device strips.
-#   strips: CO inverter | carry (n1 A VSS B n1 CI COUT_b B n2 A VSS) | sum parallel group (VSS A n3
-#   B VSS CI n3) | sum COUT_b pair (n3 COUT_b SUM_b) | sum series chain (SUM_b CI n5 B n4 A VSS) |
-#   S inverter; the P strips mirror the N strips.
-# The gap between the rows carries four Metal1 tracks: COUT_b and SUM_b, A, B, CI. COUT_b and
-# SUM_b cross between the rows on Metal2, and n1, p1, n3 and p3 join their columns on Metal2 over
-# the rows, since Metal1 there would cut the input tracks.
+# FA28_X1: the 28-transistor mirror adder with three inverters from COUT_b to CO, on one row of
+# kit device strips:
+#   out: CO VSS x2 (the last two CO inverters) | par: x1 VSS n3 VSS n3 (the first CO inverter,
+#   then the sum stage's parallel group) | carry: n1 VSS n1 COUT_b n2 VSS | ser: n3 SUM_b n5 n4
+#   VSS S (the sum stage's COUT_b pair and series chain, then the S inverter); the PMOS strips
+#   mirror the NMOS strips.
+# The gap between the rows carries four Metal1 tracks: 4 COUT_b and SUM_b, 5 x1 and A, 6 B,
+# 7 x2 and CI. Inner outputs cross between the rows on Metal2, so the tracks pass under them;
+# n3 crosses the carry strip on Metal2 near the rails, n1 joins its columns nearer the gap.
 # Run: klayout -zz -r cells/FA28_X1/FA28_X1.py -rd out=build/gds/FA28_X1.gds
+#   [-rd sizes=FILE.json]   widths of tools/fa28_sizing.py's form row22c, for the sizing study
+import json
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "pcells"))
 from kubaf.cellkit import out_path  # noqa: E402
-from kubaf.rules import snap  # noqa: E402
-from kubaf.strips import StripCell, rows_y  # noqa: E402
+from kubaf.rules import RuleError, snap  # noqa: E402
+from kubaf.strips import Router, StripCell  # noqa: E402
 
-# (NMOS width, PMOS width, column nets on the NMOS side, gate nets); reports/FA28_X1_sizing.md
-STRIPS = [
-    (0.30, 0.30, ["CO", "VSS"], ["COUT_b"]),
-    (0.78, 1.36, ["n1", "VSS", "n1", "COUT_b", "n2", "VSS"], ["A", "B", "CI", "B", "A"]),
-    (0.40, 0.60, ["VSS", "n3", "VSS", "n3"], ["A", "B", "CI"]),
-    (0.91, 0.51, ["n3", "SUM_b"], ["COUT_b"]),
-    (0.60, 0.80, ["SUM_b", "n5", "n4", "VSS"], ["CI", "B", "A"]),
-    (0.62, 0.66, ["VSS", "S"], ["SUM_b"]),
+# NMOS / PMOS width of each strip (um); reports/FA28_X1_sizing.md
+SIZES = {"out": (0.915, 1.36), "par": (0.375, 1.04), "carry": (0.73, 1.36), "ser": (0.73, 1.29)}
+FORM = [
+    ("out", ["CO", "VSS", "x2"], ["x2", "x1"]),
+    ("par", ["x1", "VSS", "n3", "VSS", "n3"], ["COUT_b", "A", "B", "CI"]),
+    ("carry", ["n1", "VSS", "n1", "COUT_b", "n2", "VSS"], ["A", "B", "CI", "B", "A"]),
+    ("ser", ["n3", "SUM_b", "n5", "n4", "VSS", "S"], ["COUT_b", "CI", "B", "A", "SUM_b"]),
 ]
-TRACK = {"COUT_b": 4, "SUM_b": 4, "A": 5, "B": 6, "CI": 7}     # Metal1 track of each gate net
+TRACK = {"COUT_b": 4, "SUM_b": 4, "x1": 5, "A": 5, "B": 6, "x2": 7, "CI": 7}
+
+
+def given_sizes():
+    path = globals().get("sizes")
+    if not path:
+        return SIZES
+    with open(path) as f:
+        given = json.load(f)
+    if given.get("form") != "row22c" or set(given.get("sizes", {})) != set(SIZES):
+        raise RuleError(f"{path}: widths of form row22c for {', '.join(SIZES)} expected")
+    return {g: tuple(w) for g, w in given["sizes"].items()}
+
+
+def low_pin(r, net, k, side):
+    """An output's NMOS drain, drawn up to below track 4 and out to the nearest Metal2 track on
+    the cell's edge side, is its pin; its PMOS drain comes down on Metal2 to a Via1 on the pin.
+    The pin leaves the gap's tracks free, so the pads beside it keep their gates' x."""
+    c, R = r.c, r.R
+    cx, geo = r.col(k, net)
+    top = r.t(4) - r.cnt - R.rule("M1_b")
+    via = top - R.v1_end / 2
+    land = R.v1_side / 2
+    tx = R.m2_track(int((cx - R.m2_offset) / R.m2_pitch) + (1 if side > 0 else 0))
+    c.pin(net, min(cx - land, tx - land), geo.n_act[1], max(cx + land, tx + land), top)
+    c.via1(cx, via, m1="v", m2="v")
+    _, p = r.levels(k)
+    c.via1(cx, p["gap"], m1="v", m2="v", island=r.narrow(k, "p"))
+    c.metal2(cx - r.w2, via, cx + r.w2, p["gap"])
 
 
 def build():
-    s = StripCell("FA28_X1", STRIPS, TRACK)
-    c, R, y = s.c, s.R, s.y
-    pads = s.gate_contacts(away=("CO", "S"))
-    land, w2 = R.v1_end / 2, R.rule("Mn_a") / 2
+    widths = given_sizes()
+    s = StripCell("FA28_X1", [widths[g] + (cols, gates) for g, cols, gates in FORM], TRACK)
+    c, R = s.c, s.R
+    g = s.gate_contacts()
+    r = Router(s)
+    x = r.x
 
-    # internal nets on two or more columns: Metal2 over each row, at a height inside every row
-    # they join
-    for net, where in s.col_x.items():
-        if net in ("VSS", "CO", "S") or len(where) < 2:
-            continue
-        xs = [cx for cx, _ in where]
-        for ym in rows_y(R, [g for _, g in where]):
-            for cx in xs:
-                c.via1(cx, ym, m1="v", m2="h", island=True)
-            c.metal2(min(xs) - land, ym - w2, max(xs) + land, ym + w2)
+    # columns k, left to right: 0 CO, 1 VSS, 2 x2, 3 x1, 4 VSS, 5 n3, 6 VSS, 7 n3, 8 n1, 9 VSS,
+    # 10 n1, 11 COUT_b, 12 n2, 13 VSS, 14 n3, 15 SUM_b, 16 n5, 17 n4, 18 VSS, 19 S
+    s.strap("n3", "rail", both=False)
+    s.strap("n1", "gap")
 
-    # COUT_b and SUM_b: Metal2 from the NMOS column to the PMOS column, a Via1 onto the track
-    for net in ("COUT_b", "SUM_b"):
-        cx, _ = s.col_x[net][0]
-        yn, yp = rows_y(R, [g for _, g in s.col_x[net]])
-        c.via1(cx, yn, m1="v", m2="v", island=True)
-        c.via1(cx, yp, m1="v", m2="v", island=True)
-        c.metal2(cx - w2, yn, cx + w2, yp)
-    # SUM_b lands on its track beside the sum's COUT_b gate: shift it clear of that pad
-    sum_x = s.col_x["SUM_b"][0][0]
-    sum_land = snap(sum_x + s.pitch / 2)
-    c.metal2(sum_x - w2, y["SUM_b"] - w2, sum_land, y["SUM_b"] + w2)
-    c.via1(sum_land, y["SUM_b"], m1="h", m2="h")
-    cout_x = s.col_x["COUT_b"][0][0]
-    c.via1(cout_x, y["COUT_b"], m1="h", m2="v")
-    s.wire("COUT_b", pads["COUT_b"] + [cout_x])
-    s.wire("SUM_b", pads["SUM_b"] + [sum_land])
+    # CO chain: x2 and x1 cross on Metal2, x1's wire passes under x2's column
+    r.join(2, "x2", TRACK["x2"])
+    r.wire(TRACK["x2"], min(g["x2"]), x(2))
+    r.join(3, "x1", TRACK["x1"])
+    r.wire(TRACK["x1"], min(g["x1"]), x(3))
 
-    s.track_pins(("A", "B", "CI"))
-    s.edge_pin("CO", -1)
-    s.edge_pin("S", 1)
+    # COUT_b: the carry's drain to the first CO inverter and the sum's COUT_b pair
+    r.join(11, "COUT_b", TRACK["COUT_b"])
+    r.wire(TRACK["COUT_b"], min(g["COUT_b"]), max(g["COUT_b"]))
+
+    # SUM_b lands on track 4 half a pitch along, clear of the COUT_b pair's pad
+    r.join(15, "SUM_b")
+    y4, land = r.t(TRACK["SUM_b"]), snap(x(15) + s.pitch / 2)
+    c.metal2(x(15) - r.w2, y4 - r.w2, land, y4 + r.w2)
+    c.via1(land, y4, m1="h", m2="h")
+    r.wire(TRACK["SUM_b"], land, max(g["SUM_b"]))
+
+    # each input's landing stays clear of the wires that share its track
+    keep = R.v1_end / 2 + R.rule("M1_b") + r.cnt + R.rule("M1_c1")
+    s.track_pins(("A", "B", "CI"), reach=2,
+                 within={"A": (x(3) + keep, c.width), "CI": (x(2) + keep, c.width)})
+    low_pin(r, "CO", 0, -1)
+    low_pin(r, "S", 19, 1)
     c.rail_pins()
     return c
 

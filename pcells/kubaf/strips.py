@@ -244,6 +244,116 @@ class StripCell:
                    geo.p_act[3])
 
 
+class Router:
+    """Wires of the gap on the strip cell s, by column index k (a break counts as a column)."""
+
+    def __init__(self, s):
+        self.s, self.c, self.R = s, s.c, s.R
+        R = self.R
+        self.cnt = R.rule("Cnt_a") / 2
+        self.w2 = R.rule("Mn_a") / 2
+        self.geo, self.nets = {}, {}
+        for side in ("n", "p"):
+            for net, where in s.side_x[side].items():
+                for cx, g in where:
+                    self.geo[cx] = g
+                    self.nets.setdefault(cx, {})[side] = net
+        self.cols = sorted(self.geo)
+
+    def x(self, k):
+        return self.cols[k]
+
+    def t(self, track):
+        return self.R.m1_track(track)
+
+    def col(self, k, net=None, side=None):
+        """Column k's x and row; net: the net it must carry (on side, or on both)."""
+        x = self.x(k)
+        have = self.nets[x]
+        if net is not None and any(have[sd] != net for sd in ((side,) if side else ("n", "p"))):
+            raise ValueError(f"column {k} carries {have}, not {net}")
+        return x, self.geo[x]
+
+    def ext(self, k, net, side, track):
+        """A column's Metal1 drawn on to the nearest track of the gap on its side."""
+        x, g = self.col(k, net, side)
+        y = self.t(track)
+        if side == "n":
+            self.c.metal1(x - self.cnt, g.n_act[3] - 0.1, x + self.cnt, y + self.cnt)
+        else:
+            self.c.metal1(x - self.cnt, y - self.cnt, x + self.cnt, g.p_act[1] + 0.1)
+
+    def narrow(self, k, side):
+        g = self.col(k)[1]
+        return narrow(self.R, g.n_act if side == "n" else g.p_act)
+
+    def levels(self, k):
+        n, p = self.s.levels([self.col(k)[1]], both=False)
+        return n, p
+
+    def join(self, k, net, track=None, rails=False):
+        """Metal2 from the NMOS to the PMOS column across the gap; a Via1 onto a track. rails: the
+        Metal2 runs on to the rail-level lines on both sides, which end on it."""
+        x, _ = self.col(k, net)
+        n, p = self.levels(k)
+        self.c.via1(x, n["gap"], m1="v", m2="v", island=self.narrow(k, "n"))
+        self.c.via1(x, p["gap"], m1="v", m2="v", island=self.narrow(k, "p"))
+        lo, hi = (n["rail"] - self.w2, p["rail"] + self.w2) if rails else (n["gap"], p["gap"])
+        self.c.metal2(x - self.w2, lo, x + self.w2, hi)
+        if track is not None:
+            self.c.via1(x, self.t(track), m1="h", m2="v")
+
+    def stub(self, k, net, side, track):
+        """Metal2 from one side's column into the gap, with a Via1 onto a track."""
+        x, _ = self.col(k, net, side)
+        n, p = self.levels(k)
+        y0 = n["gap"] if side == "n" else p["gap"]
+        y1 = self.t(track)
+        self.c.via1(x, y0, m1="v", m2="v", island=self.narrow(k, side))
+        self.c.metal2(x - self.w2, min(y0, y1), x + self.w2, max(y0, y1))
+        self.c.via1(x, y1, m1="h", m2="v")
+
+    def wire(self, track, x0, x1):
+        half = self.cnt + self.R.rule("M1_c1")
+        y = self.t(track)
+        self.c.metal1(min(x0, x1) - half, y - self.cnt, max(x0, x1) + half, y + self.cnt)
+
+    def rail_line(self, net, side, ks, bare=()):
+        """Metal2 at the rail level over one side's columns ks, with a Via1 on each but those in
+        bare (a join's Metal2 that runs on to the line)."""
+        land = self.R.v1_end / 2
+        i = 0 if side == "n" else 1
+        xs = [self.col(k, net, side)[0] for k in ks]
+        y = self.levels(ks[0])[i]["rail"]
+        for k, x in zip(ks, xs):
+            if self.levels(k)[i]["rail"] != y:
+                raise ValueError(f"rail level differs at k={k}")
+            if k not in bare and self.narrow(k, side):
+                # on a narrow row the landing lies along the row, clear of the rail, and the
+                # column's Metal1 runs on into the gap for the least Metal1 area
+                g = self.col(k)[1]
+                end = g.n_act[3] + 0.2 if side == "n" else g.p_act[1] - 0.2
+                self.c.metal1(x - self.cnt, min(y, end), x + self.cnt, max(y, end))
+                self.c.via1(x, y, m1="h", m2="h")
+            elif k not in bare:
+                self.c.via1(x, y, m1="v", m2="h")
+        self.c.metal2(min(xs) - land, y - self.w2, max(xs) + land, y + self.w2)
+
+
+def aligned(strips, net, tracks):
+    """strips with the Space before net's strip lengthened so that net's column lies on a Metal2
+    track (a router's Via1 then lands on the column itself)."""
+    where = next(i for i, st in enumerate(strips) if not isinstance(st, Space) and net in st[2])
+    if not isinstance(strips[where - 1], Space):
+        raise ValueError(f"no Space before the strip of {net}")
+    probe = StripCell("probe", strips, tracks)
+    R, ((x, _),) = probe.R, probe.col_x[net]
+    um = snap((R.m2_offset - x) % R.m2_pitch)
+    out = list(strips)
+    out[where - 1] = Space(strips[where - 1].tracks, um=snap(strips[where - 1].um + um))
+    return out
+
+
 def narrow(R, act):
     """A device of this Activ has a column Metal1 too short for the kit's least Metal1 area, so
     a Via1 landing on it must make up the area."""

@@ -8,7 +8,7 @@ cells come from the reference papers, re-sized for the kit's 1.2 V sg13_lv devic
 Built so far: the row template (`tech/template.toml`), the KLayout PCell library `KUBAF`
 (`pcells/`), the characteriser (`char/`), the template check, the first row's eight cells
 (INV_X1, INV_X4, BUF_X2, TIEHI, TIELO, TAP, FILL1, FILL4), the full adders FA28_X1 (the
-28-transistor mirror adder), FAMJ_X1 (the bridge majority adder) and FATG_X1 (the hybrid
+28-transistor mirror adder, its carry out through three inverters), FAMJ_X1 (the bridge majority adder) and FATG_X1 (the hybrid
 transmission-gate adder), and the bridge majority-not MAJN3B_X1, each through layout, LEF,
 extraction, Liberty at tt and ss, Verilog with specify delays, and sign-off; the matched-delay
 bench that judges the full adders, FAMJ_X1's hold bench and FATG_X1's level bench; the arc
@@ -68,7 +68,11 @@ Tools the project needs, all on the machine and none copied into this repository
                          state held); fatg_level.sp (FATG_X1's XNOR node H against its rail);
                          fatg_side_driver.sp (FATG_X1's A arcs with pin B held by an ideal source,
                          an INV_X1 or 5 kohm; tests/test_side_driver.py runs it)
-    benches/study/       small ngspice studies behind design choices; reports/ holds their figures
+    benches/study/       small ngspice studies behind design choices, among them fa28_chain.sp
+                         (four FA28_X1 in ripple, CI0 to CO3) and fa28_sizing_runs.md (the record
+                         of tools/fa28_sizing.py's runs); reports/ holds their figures
+    tools/fa28_sizing.py the FA28_X1 sizing study: a form and its widths drawn, extracted and run
+                         in the matched bench and the carry chain, one run or a search
     tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
     signoff/famjc.toml   the capacitive majority adder study (FAMJC_X1 and two variants, corners tt,
