@@ -119,7 +119,7 @@ procedure is at stake.
      - Binding rows of skew <= 25 % and spread per edge <= 30 % for every FA cell, with stretch
        rows at 10 % and 15 %.
      - the skew and spread rows in ``signoff run signoff/kubaf.toml`` on the walk of R26, at tt
-       and ss. FA28_X1 at X1 drive (tree TREE, report "FA28_X1 sizing"): fa28_skew 13.1 % and
+       and ss. FA28_X1 at X1 drive (tree 6350c86, report "FA28_X1 sizing"): fa28_skew 13.1 % and
        12.5 % (met), fa28_spread 42.0 % and 41.4 % (missed, kubaf:spec:fa28_spread, five recorded
        attempts; before the re-sizing, on tree e15acbd, 24.6/23.8 % and 32.7/32.2 %). On tree
        e15acbd, FAMJ_X1: famj_skew 17.1 % and 16.6 % (met),
@@ -256,7 +256,7 @@ procedure is at stake.
        of e15acbd): out_slew_ps 262.5 and 407.6 ps for FA28_X1 (CO rising), 270.5 and 420.1 ps
        for FAMJ_X1 (CO rising), 239.5 and 369.0 ps for FATG_X1 (S rising), at tt and ss. In the
        same bench the kit's composition slews 168.9 ps at tt and 255.3 ps at ss, from xor2_1's S
-       (reports/kit_compare.md). FA28_X1 re-sized with CO through three inverters (tree TREE):
+       (reports/kit_compare.md). FA28_X1 re-sized with CO through three inverters (tree 6350c86):
        88.9 and 136.8 ps (S rising).
      - answered for FA28_X1. FAMJ_X1 and FATG_X1 miss theirs (kubaf:spec:famj_drive_tt and the
        three others).

@@ -37,9 +37,10 @@ the strips' widths are the groups of the sizing search below: the first CO inver
 parallel group's strip and width, and the COUT_b pair, the series chain and the S inverter share
 another.
 
-Figures from `signoff run signoff/kubaf.toml` (spec check, signoff 1.6c) on the cell as built,
-beside the cell before this sizing (tree 07eb5f3, the same check), with the carry chain of four
-cells in ripple from `tools/fa28_sizing.py run` (below):
+Figures from `signoff run signoff/kubaf.toml` (spec check, signoff 1.6c) on the cell as built
+(tree 6350c86), beside the cell before this sizing (tree 07eb5f3, the same check), with the carry
+chain of four cells in ripple from `tools/fa28_sizing.py run` (runs built22 and before in
+benches/study/fa28_sizing_runs.md) and `tools/fa28_sizing.py kit`:
 
 | figure | before, tt | before, ss | as built, tt | as built, ss | row |
 |---|---|---|---|---|---|
