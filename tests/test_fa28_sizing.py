@@ -113,3 +113,13 @@ def test_record_without_runs_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(st, "RUNS", str(tmp_path / "none.jsonl"))
     with pytest.raises(st.StudyError, match="no runs"):
         st.record()
+
+
+@pytest.mark.parametrize("items", [[(1.7, "a"), (1.6, "b")], [(1.6, "b"), (1.7, "a")]])
+def test_cheapest_in_either_order(items):
+    assert st.cheapest(items, lambda x: x[0]) == (1.6, "b")
+
+
+def test_cheapest_of_nothing_fails():
+    with pytest.raises(st.StudyError):
+        st.cheapest([], lambda x: x)

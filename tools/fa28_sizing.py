@@ -287,6 +287,13 @@ def cost(f):
             + 0.05 * f["worst_ps"] / 250)
 
 
+def cheapest(items, price):
+    """The item of least price; of equal prices, the first."""
+    if not items:
+        raise StudyError("nothing to choose from")
+    return min(items, key=price)
+
+
 def bounded(sizes, group, side, factor):
     wn, wp = sizes[group]
     lo, hi = LIMITS[side]
@@ -339,7 +346,7 @@ def search(name, form, start, rounds, workers, schematic, command):
                 c = evaluate((f"{name}_r{r}_all", merged))
                 better.append((c[0], merged))
             if better:
-                c, s = min(better, key=lambda x: x[0])
+                c, s = cheapest(better, lambda x: x[0])
                 best, base = s, done[sizes_text(s)]
                 print(f"round {r}: cost {c:.4f} {sizes_text(best)} {base[1]}", flush=True)
             else:
@@ -379,7 +386,7 @@ def record():
                   "out_slew | chain rise | chain fall |", "|" + "---|" * 11]
         tt = [r for r in runs if "tt" in r["figures"]]
         shown = runs if kind in ("run", "kit") else \
-            [min(tt, key=lambda r: cost(r["figures"]["tt"]))] if tt else []
+            [cheapest(tt, lambda r: cost(r["figures"]["tt"]))] if tt else []
         for r in shown:
             for corner, f in r["figures"].items():
                 lines.append(f"| {r['name']} | {r['mode']} | {corner} | {r['sizes']} | "
