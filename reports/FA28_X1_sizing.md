@@ -40,7 +40,7 @@ another.
 Figures from `signoff run signoff/kubaf.toml` (spec check, signoff 1.6c) on the cell as built
 (tree 6350c86), beside the cell before this sizing (tree 07eb5f3, the same check), with the carry
 chain of four cells in ripple from `tools/fa28_sizing.py run` (runs built22 and before in
-benches/study/fa28_sizing_runs.md) and `tools/fa28_sizing.py kit`:
+benches/study/fa28_sizing_runs.md):
 
 | figure | before, tt | before, ss | as built, tt | as built, ss | row |
 |---|---|---|---|---|---|
@@ -51,7 +51,6 @@ benches/study/fa28_sizing_runs.md) and `tools/fa28_sizing.py kit`:
 | out_slew_ps | 262.525 | 407.597 | 88.869 | 136.849 | at most 98 (tt), 148 (ss) (met) |
 | carry chain, CI0 rise to CO3 (ps) | 884.3 | 1427.1 | 747.7 | 1206.2 | reported |
 | carry chain, CI0 fall to CO3 (ps) | 688.1 | 1124.3 | 853.7 | 1383.0 | reported |
-| kit composition's chain, rise / fall (ps) | 447.8 / 483.5 | 725.4 / 772.9 | | | reported |
 | width | 22 sites | | 22 sites | | |
 
 The slowest output slew is now S rising (A falling with B = 0 and CI = 1, after CI rose), where
@@ -62,8 +61,10 @@ parallel group's CI device and the COUT_b pair (tt).
 
 The carry chain (benches/study/fa28_chain.sp) holds A = 1 and B = 0 at each of four cells, CO of
 one driving CI of the next, and launches a carry at CI0 from an INV_X1. Each S and CO3 carry four
-INV_X1. The rise got faster, since CO now comes from an inverter of the row's widest fingers where
-it came from a 0.30/0.30 um one. The fall got slower, since CI -> CO now passes four stages where
+INV_X1. The kit's xor2_1/and2_1/a21o_1 composition takes 447.8 ps (rise) and 483.5 ps (fall) in
+the same bench at tt, and 725.4 and 772.9 ps at ss (`tools/fa28_sizing.py kit`, run kit).
+The rise got faster, since CO now comes from an inverter of the row's widest fingers where it came
+from a 0.30/0.30 um one. The fall got slower, since CI -> CO now passes four stages where
 it passed two. tests/test_chain_bench.py holds the chain to four times one cell's CI -> CO delay
 in the matched bench's form within 25 %, per edge, and holds it slower at ss than at tt.
 
@@ -110,6 +111,12 @@ finds it.
 | 4 | row22c, schematic search | carry 0.73/1.36, out 0.915/1.36, par 0.375/0.625, ser 0.59/0.83 | 21.7 | 41.5 | 126.1 | 762.7 / 778.3 | s4 (stopped in round 2) |
 | 5, built | row22c, extracted search | carry 0.73/1.36, out 0.915/1.36, par 0.375/1.04, ser 0.73/1.29 | 13.1 | 42.0 | 88.9 | 747.7 / 853.7 | s6 (ended by its step), then built22 |
 | 5, built, ss | | | 12.5 | 41.4 | 136.8 | 1206.2 / 1383.0 | built22 |
+
+Five extracted probes of row22c preceded attempt 5 (e1, e3, e4, v1 and v2 in the record, tt).
+With the series chain, the COUT_b pair and the S inverter at 0.915/1.36 um they met the skew and
+drive bars (skew 12.0 to 16.6 %, out_slew_ps 88.0 to 91.2 ps) at a spread per edge of 51.4 to
+57.3 %, since the arcs through a strong series chain are the fastest. Attempt 5's search started
+from e1.
 
 The searches of attempts 1 to 4 ran with an earlier cost, the largest of skew_pct / 22,
 spread_edge_pct / 27 and out_slew_ps / 88, and were stopped from outside once their form was
