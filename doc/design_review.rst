@@ -79,19 +79,17 @@ procedure is at stake.
      - low
      - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
        also timed under ``taskset -c 0,1``.
-     - Each step of ``make test`` timed as a whole process, the mean of two runs, each from a
-       clean clone of e15acbd (the matched bench on the walk), on the development machine on
-       2026-12-20, make without -j as CI runs it, pinned to six of its eight cores
-       (``taskset -c 2-7``, so the parallel steps ran six workers) while the two-core run below
-       held the other two. Serial part 227.3 s: pytest 134.5 s, lef 2.9 s, verilog 16.5 s,
-       template 0.8 s, block 72.5 s, block-sim 0.1 s. Parallel part 644.1 s: gds 29.8 s,
-       extract 11.5 s, char and lib 405.6 s, the study cells' drc, lvs and pex 23.1 s, signoff
-       174.1 s (its spec check runs the three matched benches at two corners, 81 to 113 s each
-       in the 8-core ``.ci/run``). S + 4 P = 2,804 s (46.7 minutes) against the 50-minute bar,
-       from six-core figures. The 8-core ``.ci/run`` on a clean clone of e15acbd took 793 s
-       for ``make test``, over 12 minutes, so ``.ci/run`` was also run under ``taskset -c 0,1``
-       on another clean clone of e15acbd: ``make test`` took 1,726 s and the whole run 28.8
-       minutes, under the 60-minute limit.
+     - Each step of ``make test`` timed as a whole process (``farm-bench``, one run each) on a
+       clean clone of dbd3fec (FA28_X1 at X1 drive), on the development machine on 2026-12-20,
+       make without -j as CI runs it, pinned to six of its eight cores (cores 2 to 7, so the
+       parallel steps ran six workers) while the two-core run below held the other two. Serial
+       part 253.0 s: pytest 152.7 s, lef 0.1 s (the cells' LEF came with char and lib), verilog
+       17.2 s, template 0.5 s, block 82.4 s, block-sim 0.1 s. Parallel part 651.4 s: gds 46.3 s, extract
+       21.1 s, char and lib 378.2 s, the study cells' drc, lvs and pex 23.8 s, signoff 182.0 s.
+       S + 4 P = 2,859 s (47.6 minutes) against the 50-minute bar, from six-core figures. The
+       same split on e15acbd was S 227.3 s and P 644.1 s (mean of two runs). ``.ci/run`` under
+       ``taskset -c 0,1`` on another clean clone of dbd3fec took 1,593 s for ``make test`` and
+       26.6 minutes in all, under the 60-minute limit.
      - answered for the library and the block as they stand on 2026-12-20. Each change
        re-measures it.
    * - R8. Output inverters restore a cut XNOR feedback, so the fault could pass logic and fail
