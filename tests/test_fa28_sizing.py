@@ -123,3 +123,31 @@ def test_cheapest_in_either_order(items):
 def test_cheapest_of_nothing_fails():
     with pytest.raises(st.StudyError):
         st.cheapest([], lambda x: x)
+
+
+def test_screen_deck_changes_the_step_ceiling_only():
+    text = open(os.path.join(ROOT, "benches", "match_FA28_X1.sp")).read()
+    new = st.screen_text(text)
+    assert new.count("tran 3p 222n 0 10p") == 1 and "tran 3p 222n 0 3p" not in new
+    assert new.replace("tran 3p 222n 0 10p", "tran 3p 222n 0 3p") == text
+
+
+@pytest.mark.parametrize("edit", [lambda t: t.replace("tran 3p 222n 0 3p", "tran 3p 222n"),
+                                  lambda t: t + "tran 3p 222n 0 3p\n"])
+def test_screen_deck_without_one_step_line_fails(edit):
+    text = open(os.path.join(ROOT, "benches", "match_FA28_X1.sp")).read()
+    with pytest.raises(st.StudyError, match="no single line"):
+        st.screen_text(edit(text))
+
+
+def test_kit_body_names_the_four_cells():
+    text = open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read()
+    body = st.kit_body(text, "KIT_FA")
+    assert body.count(" KIT_FA\n") == 4 and " FA28_X1\n" not in body
+
+
+def test_kit_body_of_three_cells_fails():
+    text = open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read()
+    three = "\n".join(l for l in text.splitlines() if not l.startswith("xfa3 "))
+    with pytest.raises(st.StudyError, match="3 FA28_X1 instances"):
+        st.kit_body(three, "KIT_FA")

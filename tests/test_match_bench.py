@@ -32,14 +32,23 @@ CASES = {"a_s": arc("a", (0, 0), "s", "!B&!CI", "match/FA28_X1_two_edges.sp"),
          "ci_co": arc("ci", (1, 0), "co", "A&!B", "match/FA28_X1_ci_co_edges.sp")}
 
 
-def swap_guard(case_name, what, apart, bar):
-    """The case must tell the two edges apart by more than `bar`, or a swapped edge could pass:
-    where it cannot, the comparison above still stands and the swap check is a listed miss."""
-    if apart <= bar:
-        pytest.xfail(f"listed miss: the {case_name} case's edges differ in {what} by {apart:.3g}, "
-                     f"within {bar}, so this case cannot catch a swapped edge; after the X1 "
-                     f"re-sizing FA28_X1's edges are alike on A -> S at B = CI = 0, and CO's "
-                     f"slews at CI with A = 1, B = 0 differ by about 20 ps")
+# where a case's two edges are alike after the X1 re-sizing: the A -> S case in every comparison,
+# and CO's slews in the CI -> CO case (19.9 ps apart against the hand deck's 20 ps guard)
+ALIKE = {("a_s", "delay"), ("a_s", "output slew"), ("a_s", "delay (ps)"),
+         ("ci_co", "output slew (ps)")}
+
+
+def swap_guard(case_name, what, apart, bar, note=""):
+    """The case must tell the two edges apart by more than `bar`, or a swapped edge could pass.
+    A known pair in ALIKE that cannot is a listed miss, its comparison above still standing; any
+    other fails."""
+    if apart > bar:
+        return
+    message = (f"the {case_name} case's edges differ in {what} by {apart:.3g}, within {bar}, so "
+               f"this case cannot catch a swapped edge{note}")
+    if (case_name, what) in ALIKE:
+        pytest.xfail(f"listed miss: {message}")
+    raise AssertionError(message)
 
 
 def run_case(name, folder):
@@ -98,7 +107,8 @@ def test_bench_delay_against_the_liberty(bench, lib, edge):
     delay = got[f"delay_{c['tags'][edge]}_{c['out']}"]
     # a factor of 2 fails here, before the listed misses below can mark it
     assert delay == pytest.approx(want, rel=0.10), (delay, want)
-    swap_guard(name, "delay", abs(other - delay) / delay, 0.1)
+    swap_guard(name, "delay", abs(other - delay) / delay, 0.1,
+               f"; the bench's delay is {(delay - want) / want * 100:+.1f} % from the Liberty")
     if abs(delay - want) > 0.05 * want:
         # listed miss: the Liberty starts each arc from the operating point, and FA28_X1's stack
         # nodes keep what the edge before left them (design review R26)

@@ -143,13 +143,17 @@ def pin_width(form, sizes):
     return out
 
 
-def screen_deck():
-    """The matched bench with a 10 ps step ceiling instead of 3 ps, for the search: on the built
-    cell it ran in 31 s instead of 71 s and moved no delay by more than 0.7 ps."""
-    text = open(os.path.join(ROOT, "benches", "match_FA28_X1.sp")).read()
+def screen_text(text):
     new, n = re.subn(r"^tran 3p 222n 0 3p$", "tran 3p 222n 0 10p", text, flags=re.M)
     if n != 1:
         raise StudyError("benches/match_FA28_X1.sp: no single line 'tran 3p 222n 0 3p'")
+    return new
+
+
+def screen_deck():
+    """The matched bench with a 10 ps step ceiling instead of 3 ps, for the search: on the built
+    cell it ran in 31 s instead of 71 s and moved no delay by more than 0.7 ps."""
+    new = screen_text(open(os.path.join(ROOT, "benches", "match_FA28_X1.sp")).read())
     path = os.path.join(OUT, "screen_match.sp")
     temp = f"{path}.{os.getpid()}.{threading.get_ident()}"
     with open(temp, "w") as f:
@@ -243,15 +247,20 @@ def run(name, form, sizes, corners, schematic, screen=False, from_build=False):
     return out
 
 
+def kit_body(text, cell):
+    """The chain deck with its four FA28_X1 instances naming `cell`."""
+    body, n = re.subn(r"^(xfa\d .*) FA28_X1$", rf"\1 {cell}", text, flags=re.M)
+    if n != 4:
+        raise StudyError(f"benches/study/fa28_chain.sp: {n} FA28_X1 instances, 4 expected")
+    return body
+
+
 def kit_chain(corners):
     """The carry chain on the kit's xor2_1/and2_1/a21o_1 composition (tools/kitcompare.py's
     KIT_FA, on the kit cells' netlists from `signoff extract`): {corner: {figure: value}}."""
     import kitcompare
-    body, n = re.subn(r"^(xfa\d .*) FA28_X1$", rf"\1 {kitcompare.KIT}",
-                      open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read(),
-                      flags=re.M)
-    if n != 4:
-        raise StudyError(f"benches/study/fa28_chain.sp: {n} FA28_X1 instances, 4 expected")
+    body = kit_body(open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read(),
+                    kitcompare.KIT)
     out = {}
     for corner in corners:
         c = sim.corners()[corner]
