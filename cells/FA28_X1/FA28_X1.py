@@ -8,15 +8,14 @@
 # 7 x2 and CI. Inner outputs cross between the rows on Metal2, so the tracks pass under them;
 # n3 crosses the carry strip on Metal2 near the rails, n1 joins its columns nearer the gap.
 # Run: klayout -zz -r cells/FA28_X1/FA28_X1.py -rd out=build/gds/FA28_X1.gds
-#   [-rd sizes=FILE.json]   widths of tools/fa28_sizing.py's form row22c, for the sizing study
-import json
+#   [-rd sizes=FILE.json]   widths of tools/sizing.py's form row22c, for the sizing study
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "pcells"))
 from kubaf.cellkit import out_path  # noqa: E402
-from kubaf.rules import RuleError, snap  # noqa: E402
-from kubaf.strips import Router, StripCell  # noqa: E402
+from kubaf.rules import snap  # noqa: E402
+from kubaf.strips import Router, StripCell, sized  # noqa: E402
 
 # NMOS / PMOS width of each strip (um); reports/FA28_X1_sizing.md
 SIZES = {"out": (0.915, 1.36), "par": (0.375, 1.04), "carry": (0.73, 1.36), "ser": (0.73, 1.29)}
@@ -29,37 +28,8 @@ FORM = [
 TRACK = {"COUT_b": 4, "SUM_b": 4, "x1": 5, "A": 5, "B": 6, "x2": 7, "CI": 7}
 
 
-def given_sizes():
-    path = globals().get("sizes")
-    if not path:
-        return SIZES
-    with open(path) as f:
-        given = json.load(f)
-    if given.get("form") != "row22c" or set(given.get("sizes", {})) != set(SIZES):
-        raise RuleError(f"{path}: widths of form row22c for {', '.join(SIZES)} expected")
-    return {g: tuple(w) for g, w in given["sizes"].items()}
-
-
-def low_pin(r, net, k, side):
-    """An output's NMOS drain, drawn up to below track 4 and out to the nearest Metal2 track on
-    the cell's edge side, is its pin; its PMOS drain comes down on Metal2 to a Via1 on the pin.
-    The pin leaves the gap's tracks free, so the pads beside it keep their gates' x."""
-    c, R = r.c, r.R
-    cx, geo = r.col(k, net)
-    top = r.t(4) - r.cnt - R.rule("M1_b")
-    via = top - R.v1_end / 2
-    land = R.v1_side / 2
-    tx = R.m2_track(int((cx - R.m2_offset) / R.m2_pitch) + (1 if side > 0 else 0))
-    c.pin(net, min(cx - land, tx - land), geo.n_act[1], max(cx + land, tx + land), top)
-    c.via1(cx, via, m1="v", m2="v")
-    _, p = r.levels(k)
-    c.via1(cx, p["gap"], m1="v", m2="v", island=r.narrow(k, "p"))
-    c.metal2(cx - r.w2, via, cx + r.w2, p["gap"])
-
-
 def build():
-    widths = given_sizes()
-    s = StripCell("FA28_X1", [widths[g] + (cols, gates) for g, cols, gates in FORM], TRACK)
+    s = StripCell("FA28_X1", sized(FORM, SIZES, globals().get("sizes"), "row22c"), TRACK)
     c, R = s.c, s.R
     g = s.gate_contacts()
     r = Router(s)
@@ -91,8 +61,8 @@ def build():
     keep = R.v1_end / 2 + R.rule("M1_b") + r.cnt + R.rule("M1_c1")
     s.track_pins(("A", "B", "CI"), reach=2,
                  within={"A": (x(3) + keep, c.width), "CI": (x(2) + keep, c.width)})
-    low_pin(r, "CO", 0, -1)
-    low_pin(r, "S", 19, 1)
+    r.low_pin("CO", 0, -1)
+    r.low_pin("S", 19, 1)
     c.rail_pins()
     return c
 

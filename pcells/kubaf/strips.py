@@ -1,4 +1,6 @@
 """Cells drawn as one row of kit device strips, with Metal1 tracks in the gap between the rows."""
+import json
+
 from .cellkit import CellBuilder
 from .library import load, rules
 from .rules import RuleError, snap
@@ -10,6 +12,19 @@ class Space:
 
     def __init__(self, tracks, um=0.0):
         self.tracks, self.um = tracks, um
+
+
+def sized(form, sizes, given=None, name=""):
+    """The strips of form, each (group, column nets, gate nets) or a Space, at sizes {group:
+    (NMOS width, PMOS width)}. given: a file of tools/sizing.py, {"form": name, "sizes": {...}},
+    whose widths replace sizes, for the sizing study."""
+    if given:
+        with open(given) as f:
+            data = json.load(f)
+        if data.get("form") != name or set(data.get("sizes", {})) != set(sizes):
+            raise RuleError(f"{given}: widths of form {name} for {', '.join(sizes)} expected")
+        sizes = {g: tuple(w) for g, w in data["sizes"].items()}
+    return [st if isinstance(st, Space) else tuple(sizes[st[0]]) + tuple(st[1:]) for st in form]
 
 
 def merge(strips):
@@ -317,6 +332,23 @@ class Router:
         half = self.cnt + self.R.rule("M1_c1")
         y = self.t(track)
         self.c.metal1(min(x0, x1) - half, y - self.cnt, max(x0, x1) + half, y + self.cnt)
+
+    def low_pin(self, net, k, side):
+        """An output's NMOS drain, drawn up to below track 4 and out to the nearest Metal2 track
+        on the cell's edge side (side -1: left, 1: right), is its pin; its PMOS drain comes down
+        on Metal2 to a Via1 on the pin. The pin leaves the gap's tracks free, so the pads beside
+        it keep their gates' x."""
+        c, R = self.c, self.R
+        cx, geo = self.col(k, net)
+        top = self.t(4) - self.cnt - R.rule("M1_b")
+        via = top - R.v1_end / 2
+        land = R.v1_side / 2
+        tx = R.m2_track(int((cx - R.m2_offset) / R.m2_pitch) + (1 if side > 0 else 0))
+        c.pin(net, min(cx - land, tx - land), geo.n_act[1], max(cx + land, tx + land), top)
+        c.via1(cx, via, m1="v", m2="v")
+        _, p = self.levels(k)
+        c.via1(cx, p["gap"], m1="v", m2="v", island=self.narrow(k, "p"))
+        c.metal2(cx - self.w2, via, cx + self.w2, p["gap"])
 
     def rail_line(self, net, side, ks, bare=()):
         """Metal2 at the rail level over one side's columns ks, with a Via1 on each but those in
