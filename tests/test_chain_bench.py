@@ -10,7 +10,7 @@ from conftest import ROOT, extracted, full_deck
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-import fa28_sizing  # noqa: E402
+import sizing  # noqa: E402
 import gen_match  # noqa: E402
 import kitcompare  # noqa: E402
 import walk  # noqa: E402
@@ -26,7 +26,7 @@ def chain(corner, folder):
     body = open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read()
     deck = full_deck(kitcompare.sim.corners()[corner], "carry chain", netlists, body)
     log = kitcompare.run(deck, folder, f"chain at {corner}")
-    got = fa28_sizing.figures(log, fa28_sizing.CHAIN, f"chain at {corner}")
+    got = sizing.figures(log, sizing.CHAIN, f"chain at {corner}")
     return {"rise": got["chain_rise_ps"], "fall": got["chain_fall_ps"]}
 
 

@@ -160,6 +160,33 @@ FATG_FORMS = {
         ("xnor", [("B_b", "B1"), "H", "A_b"], ["A_b", ("B_b:5", "B1:7")]),
         ("ainv", ["A_b", "VSS"], ["A"]),
     ],
+    # the mux takes B_b from an inverter on B1 (B_d), two stages after B_b as H is (no layout)
+    "bd12": [
+        ("sinv", ["S", "VSS"], ["SUM_b"]),
+        ("m2inv", [("H", "H_b"), "SUM_b"], ["CI_b"]),
+        ("m2pass", ["SUM_b", "CI_b"], [("H:4", "H_b:7")]),
+        ("ciinv", ["CI_b", "VSS"], ["CI"]),
+        ("hbinv", ["H_b", "VSS"], ["H"]),
+        ("coinv", ["CO", "VSS"], ["CO_b"]),
+        ("mux", [("B_d", "CI_b"), "CO_b", ("CI_b", "B_d")], ["H", "H_b"]),
+        ("bdinv", ["B_d", "VSS"], ["B1"]),
+        ("binv", ["B_b", "VSS"], ["B"]),
+        ("b1inv", ["VSS", "B1"], ["B_b"]),
+        ("xnor", [("B_b", "B1"), "H", "A_b"], ["A_b", ("B_b:5", "B1:7")]),
+        ("ainv", ["A_b", "VSS"], ["A"]),
+    ],
+    # bd12 in nine strips: inverters in pairs on a shared VSS column, each pair of one width
+    "tg9": [
+        ("m2inv", [("H", "H_b"), "SUM_b"], ["CI_b"]),
+        ("m2pass", ["SUM_b", "CI_b"], [("H:4", "H_b:7")]),
+        ("hbinv", ["H_b", "VSS"], ["H"]),
+        ("outs", ["S", "VSS", "CO"], ["SUM_b", "CO_b"]),
+        ("mux", [("B_d", "CI_b"), "CO_b", ("CI_b", "B_d")], ["H", "H_b"]),
+        ("cibd", ["CI_b", "VSS", "B_d"], ["CI", "B1"]),
+        ("bb1", ["B_b", "VSS", "B1"], ["B", "B_b"]),
+        ("xnor", [("B_b", "B1"), "H", "A_b"], ["A_b", ("B_b:5", "B1:7")]),
+        ("ainv", ["A_b", "VSS"], ["A"]),
+    ],
 }
 
 # search: the binding rows within bars that leave room for wiring, history and the full bench's
@@ -308,10 +335,10 @@ def chain_deck(cell):
     return written(cell, "chain.sp", text.replace("four FA28_X1", f"four {cell}", 1))
 
 
-def config(cell, folder, schematic, screen, name="study"):
+def config(cell, folder, schematic, screen, name="study", decks=None):
     """The study's signoff configuration for one candidate; returns its path from the root. One
-    for the extraction takes no extracted netlist, which signoff would take as the project's
-    own."""
+    for the extraction (name "extract") takes no extracted netlist, which signoff would take as
+    the project's own. decks: [(bench, deck)] instead of the study's benches."""
     corners = sim.corners()
     rel = os.path.relpath(folder, ROOT)
     lines = ["# written by tools/sizing.py", 'kind = "cells"', 'kit = "ihp-sg13g2"',
@@ -320,23 +347,24 @@ def config(cell, folder, schematic, screen, name="study"):
              'lef = ["lef/{cell}.lef", "lef/kubaf12t.lef"]', 'tap = "TAP"', "",
              "[[cell]]", f'name = "{cell}"', f'schematic = "{rel}/{cell}.cdl"',
              f'layout = "{rel}/{cell}.gds"', f'lef = ["lef/{cell}.lef", "lef/kubaf12t.lef"]']
-    if not schematic and name == "study":
+    if not schematic and name != "extract":
         lines.append(f'extracted = "{rel}/{cell}.spice"')
     lines.append("")
     for c in corners.values():
         lines += ["[[corner]]"] + [f'{k} = {json.dumps(c[k])}' for k in
                                    ("name", "process", "vdd", "temp", "res", "cap") if k in c]
         lines.append("")
-    deck = screen_deck(cell) if screen else f"benches/match_{cell}.sp"
-    lines += ["[[bench]]", 'name = "match"', f'deck = "{deck}"',
-              'post = "python3 benches/matched.py"', "",
-              "[[bench]]", 'name = "chain"', f'deck = "{chain_deck(cell)}"', ""]
-    for bench, deck, _ in CELLS[cell]["benches"]:
+    if decks is None:
+        match = screen_deck(cell) if screen else f"benches/match_{cell}.sp"
+        lines += ["[[bench]]", 'name = "match"', f'deck = "{match}"',
+                  'post = "python3 benches/matched.py"', ""]
+        decks = [("chain", chain_deck(cell))] + [(b, d) for b, d, _ in CELLS[cell]["benches"]]
+    for bench, deck in decks:
         lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{deck}"', ""]
-    path_ = os.path.join(folder, f"{name}.toml")
-    with open(path_, "w") as f:
+    config_path = os.path.join(folder, f"{name}.toml")
+    with open(config_path, "w") as f:
         f.write("\n".join(lines))
-    return os.path.relpath(path_, ROOT)
+    return os.path.relpath(config_path, ROOT)
 
 
 def call(cmd, what, env=None):

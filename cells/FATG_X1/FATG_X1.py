@@ -4,30 +4,35 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "pcells"))
 from kubaf.cellkit import out_path  # noqa: E402
 from kubaf.rules import snap  # noqa: E402
-from kubaf.strips import Router, Space, StripCell, aligned  # noqa: E402
+from kubaf.strips import Router, Space, StripCell, aligned, sized  # noqa: E402
 
-# (NMOS width, PMOS width, column nets, gate nets); reports/FATG_X1_sizing.md
-# A column written (N, P) carries one net in the NMOS row and another in the PMOS row: the mux
-# needs no split gate that way. A gate written (N, P) is split, its NMOS poly up to a pad on a low
-# track and its PMOS poly down to one on track 7.
-STRIPS = [
-    (0.47, 0.35, ["S", "VSS"], ["SUM_b"]),
-    (0.80, 0.60, [("H", "H_b"), "SUM_b"], ["CI_b"]),
+# NMOS / PMOS width of each strip (um); reports/FATG_X1_sizing.md
+SIZES = {"sinv": (0.47, 0.35), "m2inv": (0.80, 0.60), "m2pass": (0.30, 0.40),
+         "ciinv": (0.30, 0.45), "hbinv": (0.915, 0.60), "coinv": (0.30, 0.515),
+         "mux": (0.915, 0.30), "binv": (0.595, 0.39), "b1inv": (0.915, 1.15),
+         "xnor": (0.915, 0.895), "ainv": (0.71, 0.66)}
+# (group, column nets, gate nets). A column written (N, P) carries one net in the NMOS row and
+# another in the PMOS row: the mux needs no split gate that way. A gate written (N, P) is split,
+# its NMOS poly up to a pad on a low track and its PMOS poly down to one on track 7. A Space(0)
+# keeps strips that may come to equal widths from sharing a column.
+FORM = [
+    ("sinv", ["S", "VSS"], ["SUM_b"]),
+    ("m2inv", [("H", "H_b"), "SUM_b"], ["CI_b"]),
     Space(0),
-    (0.30, 0.40, ["SUM_b", "CI_b"], [("H:4", "H_b:7")]),
+    ("m2pass", ["SUM_b", "CI_b"], [("H:4", "H_b:7")]),
     Space(0),
-    (0.30, 0.45, ["CI_b", "VSS"], ["CI"]),
+    ("ciinv", ["CI_b", "VSS"], ["CI"]),
     Space(1),
-    (0.915, 0.60, ["H_b", "VSS"], ["H"]),
+    ("hbinv", ["H_b", "VSS"], ["H"]),
     Space(0, um=0.0),                   # set by aligned(): CO's column onto a Metal2 track
-    (0.30, 0.515, ["CO", "VSS"], ["CO_b"]),
-    (0.915, 0.30, [("B_b", "CI_b"), "CO_b", ("CI_b", "B_b")], ["H", "H_b"]),
-    (0.595, 0.39, ["B_b", "VSS"], ["B"]),
+    ("coinv", ["CO", "VSS"], ["CO_b"]),
+    ("mux", [("B_b", "CI_b"), "CO_b", ("CI_b", "B_b")], ["H", "H_b"]),
+    ("binv", ["B_b", "VSS"], ["B"]),
     Space(0),
-    (0.915, 1.15, ["VSS", "B1"], ["B_b"]),
-    (0.915, 0.895, [("B_b", "B1"), "H", "A_b"], ["A_b", ("B_b:5", "B1:7")]),
+    ("b1inv", ["VSS", "B1"], ["B_b"]),
+    ("xnor", [("B_b", "B1"), "H", "A_b"], ["A_b", ("B_b:5", "B1:7")]),
     Space(0),
-    (0.71, 0.66, ["A_b", "VSS"], ["A"]),
+    ("ainv", ["A_b", "VSS"], ["A"]),
 ]
 # the four tracks of the gap each carry several nets along the row
 #   4: H from the second module to the XNOR module
@@ -39,7 +44,8 @@ TRACK = {"H": 4, "CI_b": 5, "B_b": 5, "A": 5, "SUM_b": 6, "CI": 6, "CO_b": 6, "B
 
 
 def build():
-    s = StripCell("FATG_X1", aligned(STRIPS, "CO", TRACK), TRACK)
+    strips = sized(FORM, SIZES, globals().get("sizes"), "strips11")
+    s = StripCell("FATG_X1", aligned(strips, "CO", TRACK), TRACK)
     c, R = s.c, s.R
     pads = s.gate_contacts(away=("S", "CO"))
     r = Router(s)

@@ -9,20 +9,23 @@ import pytest
 from conftest import ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-import fa28_sizing as st  # noqa: E402
+import sizing as st  # noqa: E402
 
 FIGURES = {"skew_pct": 15.0, "spread_edge_pct": 40.0, "spread_pct": 45.0, "worst_ps": 250.0,
            "out_slew_ps": 85.0, "chain_rise_ps": 700.0, "chain_fall_ps": 720.0}
 LOG = "\n".join(f"{k} = {v}" for k, v in FIGURES.items()) + "\n"
 
 
-def cell_script_value(name):
-    """A constant of the layout script, read without klayout."""
-    tree = ast.parse(open(os.path.join(ROOT, "cells", "FA28_X1", "FA28_X1.py")).read())
+def cell_script_value(cell, name):
+    """A constant of the layout script, read without klayout; a Space between strips is left
+    out."""
+    tree = ast.parse(open(os.path.join(ROOT, "cells", cell, f"{cell}.py")).read())
     for node in tree.body:
         if isinstance(node, ast.Assign) and node.targets[0].id == name:
+            if isinstance(node.value, ast.List):
+                node.value.elts = [e for e in node.value.elts if not isinstance(e, ast.Call)]
             return ast.literal_eval(node.value)
-    raise AssertionError(f"no {name} in the layout script")
+    raise AssertionError(f"no {name} in the layout script of {cell}")
 
 
 def devices(text):
@@ -36,31 +39,49 @@ def devices(text):
     return out
 
 
-def test_the_study_form_is_the_layout_scripts():
-    assert [tuple(s) for s in cell_script_value("FORM")] == \
-        [(g, c, t) for g, c, t in st.FORMS["row22c"]]
+DRAWN = [("FA28_X1", 32), ("FAMJ_X1", 32), ("FATG_X1", 26)]
 
 
-def test_the_committed_schematic_is_the_form_at_the_scripts_widths():
-    sizes = {g: tuple(w) for g, w in cell_script_value("SIZES").items()}
-    committed = open(os.path.join(ROOT, "cells", "FA28_X1", "FA28_X1.cdl")).read()
-    assert devices(committed) == devices(st.cdl("row22c", sizes))
-    assert sum(devices(committed).values()) == 32
+@pytest.mark.parametrize("cell, _", DRAWN)
+def test_the_study_form_is_the_layout_scripts(cell, _):
+    drawn = st.CELLS[cell]["drawn"]
+    assert [tuple(s) for s in cell_script_value(cell, "FORM")] == \
+        [tuple(s) for s in st.CELLS[cell]["forms"][drawn]]
+
+
+@pytest.mark.parametrize("cell, count", DRAWN)
+def test_the_committed_schematic_is_the_form_at_the_scripts_widths(cell, count):
+    sizes = {g: tuple(w) for g, w in cell_script_value(cell, "SIZES").items()}
+    committed = open(os.path.join(ROOT, "cells", cell, f"{cell}.cdl")).read()
+    assert devices(committed) == devices(st.cdl(cell, st.CELLS[cell]["drawn"], sizes))
+    assert sum(devices(committed).values()) == count
+
+
+def test_a_split_column_and_gate_give_each_side_its_net():
+    sizes = {g: (0.5, 0.7) for g in st.groups("FATG_X1", "strips11")}
+    d = devices(st.cdl("FATG_X1", "strips11", sizes))
+    # the mux: B_b to CO_b through the NMOS gated by H, through the PMOS gated by H_b
+    assert d[("sg13_lv_nmos", ("B_b", "CO_b"), "H", 0.5)] == 1
+    assert d[("sg13_lv_pmos", ("B_b", "CO_b"), "H_b", 0.7)] == 1
+    assert d[("sg13_lv_nmos", ("B_b", "CO_b"), "H_b", 0.5)] == 0
+    # the split gate of the restoring pair, its track left out of the net
+    assert d[("sg13_lv_nmos", ("A_b", "H"), "B_b", 0.5)] == 1
+    assert d[("sg13_lv_pmos", ("A_b", "H"), "B1", 0.7)] == 1
 
 
 def test_the_built_form_is_the_28_transistor_cell():
-    sizes = st.parse_sizes("coinv=0.30/0.30,carry=0.78/1.36,par=0.40/0.60,pair=0.91/0.51,"
-                           "ser=0.60/0.80,sinv=0.62/0.66", "built")
-    text = st.cdl("built", sizes)
+    sizes = st.parse_sizes("FA28_X1", "coinv=0.30/0.30,carry=0.78/1.36,par=0.40/0.60,"
+                           "pair=0.91/0.51,ser=0.60/0.80,sinv=0.62/0.66", "built")
+    text = st.cdl("FA28_X1", "built", sizes)
     assert sum(devices(text).values()) == 28
     assert devices(text)[("sg13_lv_pmos", ("COUT_b", "p3"), "COUT_b", 0.51)] == 0
     assert devices(text)[("sg13_lv_pmos", ("SUM_b", "p3"), "COUT_b", 0.51)] == 1
 
 
 def test_pin_width():
-    sizes = st.parse_sizes("out=0.74/1.30,par=0.30/0.50,carry=0.915/1.36,ser=0.74/1.30",
-                           "row22c")
-    w = st.pin_width("row22c", sizes)
+    sizes = st.parse_sizes("FA28_X1", "out=0.74/1.30,par=0.30/0.50,carry=0.915/1.36,"
+                           "ser=0.74/1.30", "row22c")
+    w = st.pin_width("FA28_X1", "row22c", sizes)
     assert w["A"] == pytest.approx(0.80 + 2 * 2.275 + 2.04)
     assert w["CI"] == pytest.approx(0.80 + 2.275 + 2.04)
 
@@ -73,7 +94,7 @@ def test_pin_width():
 ])
 def test_sizes_fail(text, match):
     with pytest.raises(st.StudyError, match=match):
-        st.parse_sizes(text, "row22c")
+        st.parse_sizes("FA28_X1", text, "row22c")
 
 
 def test_figures():
@@ -91,16 +112,27 @@ def test_figures_fail(text, match):
         st.figures(text, st.MATCH + st.CHAIN, "case")
 
 
-@pytest.mark.parametrize("key, bar", sorted(st.BARS.items()))
-def test_cost_rises_just_past_each_bar(key, bar):
-    at, past = dict(FIGURES, **{key: bar}), dict(FIGURES, **{key: bar * 1.001})
-    assert st.cost(past) - st.cost(at) == pytest.approx(5 * 0.001)
+BARS = [(cell, key, bar) for cell in sorted(st.CELLS) for key, bar in
+        sorted(st.CELLS[cell]["bars"].items())]
 
 
-@pytest.mark.parametrize("low, high", [(39.0, 41.0), (41.0, 39.0)])
-def test_the_least_spread_costs_least(low, high):
-    a, b = dict(FIGURES, spread_edge_pct=low), dict(FIGURES, spread_edge_pct=high)
-    assert (st.cost(a) < st.cost(b)) == (low < high)
+@pytest.mark.parametrize("cell, key, bar", BARS)
+def test_cost_rises_just_past_each_bar(cell, key, bar):
+    base = dict(FIGURES, hold_error_pct=0.0, h_error_pct=0.0, spread_edge_pct=20.0,
+                skew_pct=10.0, out_slew_ps=60.0)
+    at, past = dict(base, **{key: bar}), dict(base, **{key: bar * 1.001})
+    aim = st.CELLS[cell]["aims"].get(key, (1.0, 0.0))
+    step = aim[1] * bar * 0.001 / aim[0]
+    assert st.cost(cell, past) - st.cost(cell, at) == pytest.approx(5 * 0.001 + step)
+
+
+@pytest.mark.parametrize("cell, key", [(c, k) for c in sorted(st.CELLS)
+                                       for k in sorted(st.CELLS[c]["aims"])])
+@pytest.mark.parametrize("low, high", [(0.9, 1.1), (1.1, 0.9)])
+def test_each_aim_costs_less_when_less(cell, key, low, high):
+    scale = st.CELLS[cell]["aims"][key][0] / 2
+    a, b = dict(FIGURES, **{key: low * scale}), dict(FIGURES, **{key: high * scale})
+    assert (st.cost(cell, a) < st.cost(cell, b)) == (low < high)
 
 
 def test_bounded_keeps_the_limits():
@@ -110,9 +142,9 @@ def test_bounded_keeps_the_limits():
 
 
 def test_record_without_runs_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(st, "RUNS", str(tmp_path / "none.jsonl"))
+    monkeypatch.setitem(st.CELLS, "FA28_X1", dict(st.CELLS["FA28_X1"], out=str(tmp_path)))
     with pytest.raises(st.StudyError, match="no runs"):
-        st.record()
+        st.record("FA28_X1")
 
 
 @pytest.mark.parametrize("items", [[(1.7, "a"), (1.6, "b")], [(1.6, "b"), (1.7, "a")]])
@@ -127,7 +159,7 @@ def test_cheapest_of_nothing_fails():
 
 def test_screen_deck_changes_the_step_ceiling_only():
     text = open(os.path.join(ROOT, "benches", "match_FA28_X1.sp")).read()
-    new = st.screen_text(text)
+    new = st.screen_text(text, "case")
     assert new.count("tran 3p 222n 0 10p") == 1 and "tran 3p 222n 0 3p" not in new
     assert new.replace("tran 3p 222n 0 10p", "tran 3p 222n 0 3p") == text
 
@@ -137,17 +169,17 @@ def test_screen_deck_changes_the_step_ceiling_only():
 def test_screen_deck_without_one_step_line_fails(edit):
     text = open(os.path.join(ROOT, "benches", "match_FA28_X1.sp")).read()
     with pytest.raises(st.StudyError, match="no single line"):
-        st.screen_text(edit(text))
+        st.screen_text(edit(text), "case")
 
 
-def test_kit_body_names_the_four_cells():
+def test_chain_body_names_the_four_cells():
     text = open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read()
-    body = st.kit_body(text, "KIT_FA")
+    body = st.chain_body(text, "KIT_FA")
     assert body.count(" KIT_FA\n") == 4 and " FA28_X1\n" not in body
 
 
-def test_kit_body_of_three_cells_fails():
+def test_chain_body_of_three_cells_fails():
     text = open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read()
     three = "\n".join(l for l in text.splitlines() if not l.startswith("xfa3 "))
     with pytest.raises(st.StudyError, match="3 FA28_X1 instances"):
-        st.kit_body(three, "KIT_FA")
+        st.chain_body(three, "KIT_FA")
