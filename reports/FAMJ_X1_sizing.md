@@ -141,3 +141,34 @@ shares, which is what dilutes the spread, so the two rows pull apart. The CO arc
 too: the search's most balanced carry (0.60/1.36 x2) spread them by 40.9 % falling and 38.5 %
 rising, and the extracted cell as built by 52 % falling and 35 % rising. Meeting 30 % would take
 an output stage slower than the 0.30 um inverter, for example a longer gate, or another circuit.
+
+## The layout
+
+cells/FAMJ_X1/FAMJ_X1.py draws form row2f of tools/sizing.py in two strips of kit device rows,
+22 sites wide (10.56 um, 53.22 um2). Strip buf carries the first two CO inverters (columns x1 VSS
+x2 under COUT_b and x1) at 0.30 / 0.30 um. Strip main, one diffusion break to the right, carries
+the last CO inverter as two fingers (VSS CO VSS under x2 and x2), the carry bridge, the sum bridge
+and the S inverter on shared VSS columns, all at 0.915 / 1.36 um. All gates are 0.13 um long. The
+devices alone take 20.5 sites. Strip main starts 0.27 um further right, so that CO's column lies on
+a Metal2 track, and the cell takes 22.
+
+The gap carries four Metal1 tracks. Track 4 carries COUT_b from the buf gate to the sum bridge's
+second COUT_b gate. Track 5 carries x2 and then A, track 6 B and then SUM_b, track 7 x1 and then CI.
+x1, x2, COUT_b and SUM_b cross the gap on Metal2 from their NMOS to their PMOS columns, with a
+Via1 onto their tracks. In each row of each bridge two Metal2 straps join the internal nodes. n2
+and n4, whose columns enclose the bridge's output, run near the rail. n1 and n3 run near the gap and
+end before the output's crossing.
+
+CO and S are low pins. Each is its NMOS drain's Metal1, drawn up to below track 4 and out to a
+Metal2 track (CO's own, the next one right of S), with the PMOS drain brought down on Metal2. The
+input pins are their track wires, with Via1 landings on Metal2 tracks open to a cell edge. The
+straps of the two bridges close every Metal2 track from x = 3.60 to 9.12 um above and below the
+gap. B lands at 2.16 um and CI at 3.12 um, left of the carry bridge, and A at 9.36 and 10.32 um,
+right of the sum bridge.
+
+On this layout `signoff run signoff/kubaf.toml --only drc,lvs,lef,abutment,original` and `--only
+logic` passed for FAMJ_X1. From `-rd sizes=FILE` the script also drew the 16 corners of the range
+(buf 0.30 to 0.60 / 0.30 to 1.0 um, main 0.70 to 0.915 / 1.0 to 1.36 um) and five width sets inside
+it, among them buf 0.40 / 0.60 with main 0.80 / 1.20. Each passed drc and lvs in a configuration of
+its own against the CDL that tools/sizing.py writes for it. Characterisation, pex, arcs and the
+spec benches were not run on this layout, so no figure in the sections above comes from it.
