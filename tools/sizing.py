@@ -204,7 +204,7 @@ CELLS = {
                               "replaced; these runs cannot be remade"},
     },
     "FAMJ_X1": {
-        "forms": FAMJ_FORMS, "drawn": "row2", "tool": "tools/sizing.py FAMJ_X1",
+        "forms": FAMJ_FORMS, "drawn": "row2f", "tool": "tools/sizing.py FAMJ_X1",
         "out": "build/size/FAMJ_X1", "record": "benches/study/FAMJ_X1_sizing_runs.md",
         "bars": {"skew_pct": 21.0, "out_slew_ps": 90.0},
         "aims": {"spread_edge_pct": (133.0, 1.0), "chain_rise_ps": (1200.0, 0.25),

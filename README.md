@@ -69,10 +69,14 @@ Tools the project needs, all on the machine and none copied into this repository
                          fatg_side_driver.sp (FATG_X1's A arcs with pin B held by an ideal source,
                          an INV_X1 or 5 kohm; tests/test_side_driver.py runs it)
     benches/study/       small ngspice studies behind design choices, among them fa28_chain.sp
-                         (four FA28_X1 in ripple, CI0 to CO3) and fa28_sizing_runs.md (the record
-                         of tools/fa28_sizing.py's runs); reports/ holds their figures
-    tools/fa28_sizing.py the FA28_X1 sizing study: a form and its widths drawn, extracted and run
-                         in the matched bench and the carry chain, one run or a search
+                         (four full adders in ripple, CI0 to CO3) and CELL_sizing_runs.md (the
+                         records of tools/sizing.py's runs; FA28_X1's is fa28_sizing_runs.md);
+                         reports/ holds their figures
+    tools/sizing.py      the full adders' sizing study: a form and its widths drawn, extracted and
+                         run in the matched bench, the carry chain and the cell's own bench, one
+                         run or a search (tools/fa28_sizing.py runs it for FA28_X1 under the name
+                         its record gives)
+    tools/stages.py      the time of every inner node that one edge of the matched bench toggles
     tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
     signoff/famjc.toml   the capacitive majority adder study (FAMJC_X1 and two variants, corners tt,
