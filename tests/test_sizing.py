@@ -39,7 +39,7 @@ def devices(text):
     return out
 
 
-DRAWN = [("FA28_X1", 32), ("FAMJ_X1", 32), ("FATG_X1", 26)]
+DRAWN = [("FA28_X1", 32), ("FAMJ_X1", 32), ("FATG_X1", 28)]
 
 
 @pytest.mark.parametrize("cell, _", DRAWN)

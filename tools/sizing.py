@@ -182,7 +182,7 @@ FATG_FORMS = {
         ("hbinv", ["H_b", "VSS"], ["H"]),
         ("outs", ["S", "VSS", "CO"], ["SUM_b", "CO_b"]),
         ("mux", [("B_d", "CI_b"), "CO_b", ("CI_b", "B_d")], ["H", "H_b"]),
-        ("cibd", ["CI_b", "VSS", "B_d"], ["CI", "B1"]),
+        ("cibd", ["B_d", "VSS", "CI_b"], ["B1", "CI"]),
         ("bb1", ["B_b", "VSS", "B1"], ["B", "B_b"]),
         ("xnor", [("B_b", "B1"), "H", "A_b"], ["A_b", ("B_b:5", "B1:7")]),
         ("ainv", ["A_b", "VSS"], ["A"]),
@@ -213,13 +213,14 @@ CELLS = {
         "replaced": {},
     },
     "FATG_X1": {
-        "forms": FATG_FORMS, "drawn": "strips11", "tool": "tools/sizing.py FATG_X1",
+        "forms": FATG_FORMS, "drawn": "tg9", "tool": "tools/sizing.py FATG_X1",
         "out": "build/size/FATG_X1", "record": "benches/study/FATG_X1_sizing_runs.md",
         "bars": {"skew_pct": 22.0, "spread_edge_pct": 27.0, "out_slew_ps": 90.0},
         "aims": {"worst_ps": (274.0, 1.0), "chain_rise_ps": (1000.0, 0.25),
                  "chain_fall_ps": (1000.0, 0.25)},
         "benches": [("level", "benches/fatg_level.sp", ["h_error_pct"])],
-        "replaced": {},
+        "replaced": {"strips11": "drawn by an earlier layout script for form strips11, which tg9's "
+                                 "replaced; these runs cannot be remade"},
     },
 }
 # a finger under the tracks of the gap, and the kit PCell's least finger in the row's form

@@ -15,24 +15,31 @@ stretch rows at 10 and 15 %, spread_pct at most 30 and worst_ps at most 159 ps (
 
 ## The layout
 
-One row of kit device strips (cells/FATG_X1/FATG_X1.py), left to right:
+One row of kit device strips (cells/FATG_X1/FATG_X1.py, form tg9 of tools/sizing.py), left to
+right:
 
-| strip | columns (NMOS/PMOS where they differ) | gates |
+| strip (group) | columns (NMOS/PMOS where they differ) | gates |
 |---|---|---|
-| S inverter | S, VSS | SUM_b |
-| second module, controlled inverter | H/H_b, SUM_b | CI_b |
-| second module, pass pair | SUM_b, CI_b | H (NMOS) / H_b (PMOS), split |
-| CI inverter | CI_b, VSS | CI |
-| H_b inverter (after one open Metal2 track for CI's pin) | H_b, VSS | H |
-| CO inverter | CO, VSS | CO_b |
-| carry mux | B_b/CI_b, CO_b, CI_b/B_b | H, H_b |
-| B inverter | B_b, VSS | B |
-| B1 inverter | VSS, B1 | B_b |
-| XNOR module | B_b/B1, H, A_b | A_b, then B_b (NMOS) / B1 (PMOS), split |
-| A inverter | A_b, VSS | A |
+| second module, controlled inverter (m2inv) | H/H_b, SUM_b | CI_b |
+| second module, pass pair (m2pass) | SUM_b, CI_b | H (NMOS) / H_b (PMOS), split |
+| H_b inverter (hbinv) | H_b, VSS | H |
+| S and CO inverters (outs), 0.18 um after the H_b inverter | S, VSS, CO | SUM_b, CO_b |
+| carry mux (mux) | B_d/CI_b, CO_b, CI_b/B_d | H, H_b |
+| B_d and CI inverters (cibd), 0.24 um after the mux | B_d, VSS, CI_b | B1, CI |
+| B and B1 inverters (bb1) | B_b, VSS, B1 | B, B_b |
+| XNOR module (xnor) | B_b/B1, H, A_b | A_b, then B_b (NMOS) / B1 (PMOS), split |
+| A inverter (ainv) | A_b, VSS | A |
+
+Each pair of inverters shares its VSS column and one width. The form in tools/sizing.py gave the
+cibd strip as CI_b, VSS, B_d. It is drawn mirrored, so that its B_d column stands beside the mux's
+CI_b/B_d column, whose PMOS side carries B_d. A Space(0) keeps the two strips of the second
+module, and the XNOR module and the A inverter, a diffusion break apart at any widths. The two
+Spaces of set length bring the columns of S and CO within 0.03 um of a Metal2 track, and the VSS
+columns of the cibd and bb1 strips within 0.06 um of the Metal2 tracks between the joins beside
+them, where the pins of CI and B land.
 
 The mux needs no split gate, because each of its end columns carries one net in the NMOS row and
-the other in the PMOS row, so that H gates MN9 (B_b to CO_b) and MP10 (CI_b to CO_b) on one poly
+the other in the PMOS row, so that H gates MN9 (B_d to CO_b) and MP10 (CI_b to CO_b) on one poly
 column, and H_b gates MN10 and MP9 on the other. The level-restoring pair and the second module's
 pass pair are split gates. The NMOS poly runs up to a pad on track 4 or 5, and the PMOS poly down
 to a pad on track 7, two pads and Gat.b apart.
@@ -42,20 +49,29 @@ The gap carries four Metal1 tracks, each shared by several nets along the row:
 | track | nets, left to right |
 |---|---|
 | 4 | H, from the second module to the XNOR module |
-| 5 | CI_b from the second module to the mux, B_b from the B inverter to the XNOR module, A |
-| 6 | SUM_b, CI, CO_b, B, A_b |
-| 7 | H_b from the second module to the mux, B1 |
+| 5 | CI_b from the second module to the CI inverter, B_b from the B inverter to the XNOR module, A |
+| 6 | SUM_b, CO_b, CI, B, A_b |
+| 7 | H_b from the second module to the mux, B1 from the B_d inverter's gate to the XNOR module |
 
 A column with one net on both sides joins them on Metal2 across the gap, with a Via1 onto its
-net's track. B_b reaches the mux's two sides on Metal2 near the rails. CO's pin is its NMOS drain,
-drawn up towards track 4 and placed on a Metal2 track (a Space of a set length before the CO
-inverter), so that a router's Via1 lands on the column itself. H is labelled on Metal1 over track
-4 as a probe for the level bench, not as a pin. The LEF writer and the template check accept a
-text of a CDL's inner net only on Metal1 and off every pin shape.
+net's track. The mux's B_d on the NMOS side reaches the B_d inverter's drain on Metal2 near the
+VSS rail, and its B_d on the PMOS side reaches the same drain on Metal1 across the diffusion break.
+The columns over that Metal2 line (CO_b, the mux's CI_b on the NMOS side, and B_d) take their
+Via1 at the height of a full-width row, their Metal1 drawn on to it, so that their Metal2 keeps
+clear of the line at any width. The pins of CI and B are their wires on track 6, that of A its
+wire on track 5 out to the Metal2 track at the right edge. The pins of S and CO are their NMOS
+drains, drawn up towards track 4 and widened to the nearest Metal2 track, with the PMOS drain
+brought down on Metal2 (as in FA28_X1). H is labelled on Metal1 over track 4 at the XNOR module's
+H column as a probe for the level bench, not as a pin. The LEF writer and the template check
+accept a text of a CDL's inner net only on Metal1 and off every pin shape.
 
-The cell is 27 sites wide (12.96 um, 65.3 um2), against a goal of 28 um2. Every device is a
-contacted kit PCell, the strips of other widths stand a diffusion break apart, and CI's pin needs
-one open Metal2 track between two joins.
+The cell is 26 sites wide (12.48 um, 62.9 um2), one site less than the 11-strip layout before it,
+against a goal of 28 um2. Every device is a contacted kit PCell. The script's widths (NMOS/PMOS,
+um) are outs 0.915/1.36, m2inv 0.80/1.20, m2pass 0.30/0.40, hbinv 0.915/1.00, mux 0.915/0.70,
+cibd 0.40/0.60, bb1 0.915/1.00, xnor 0.915/0.895 and ainv 0.71/0.66. At these widths, with every
+group at 0.30/0.30, with every group at 0.915/1.36, and at twelve sets drawn at random within
+those limits, the drawn cell passed `signoff run --only drc`, the template check and the match of
+`signoff extract` (on 2026-12-20).
 
 ## Schematic study
 
