@@ -560,7 +560,7 @@ def record(cell):
     heads += extra
     for command, runs in calls.items():
         kind = next(w for w in command.split() if w in ("run", "search", "kit"))
-        lines += [f"## `{command}`", "", f"{len(runs)} runs."]
+        lines += [f"## `{command}`", "", f"{len(runs)} run{'' if len(runs) == 1 else 's'}."]
         extracted = [r for r in runs if r["mode"].startswith("extracted")]
         if extracted and runs[0]["form"] in CELLS[cell]["replaced"]:
             lines.append(f"The extracted runs were {CELLS[cell]['replaced'][runs[0]['form']]}.")

@@ -57,12 +57,13 @@ def build():
     c.via1(land, y4, m1="h", m2="h")
     r.wire(TRACK["SUM_b"], land, max(g["SUM_b"]))
 
-    # each input's landing stays clear of the wires that share its track
+    # the output pins first, so that no input's landing comes near their Metal2; each input's
+    # landing stays clear of the wires that share its track
+    r.low_pin("CO", 0, -1)
+    r.low_pin("S", 19, 1)
     keep = R.v1_end / 2 + R.rule("M1_b") + r.cnt + R.rule("M1_c1")
     s.track_pins(("A", "B", "CI"), reach=2,
                  within={"A": (x(3) + keep, c.width), "CI": (x(2) + keep, c.width)})
-    r.low_pin("CO", 0, -1)
-    r.low_pin("S", 19, 1)
     c.rail_pins()
     return c
 

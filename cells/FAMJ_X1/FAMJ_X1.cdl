@@ -38,9 +38,9 @@ MN12 S SUM_b VSS VSS sg13_lv_nmos w=0.915u l=0.13u ng=1 m=1
 MP12 S SUM_b VDD VDD sg13_lv_pmos w=1.36u l=0.13u ng=1 m=1
 * CO chain: x1, x2, then CO of two fingers
 MN13 x1 COUT_b VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP13 x1 COUT_b VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+MP13 x1 COUT_b VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MN14 x2 x1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-MP14 x2 x1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+MP14 x2 x1 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
 MN15 CO x2 VSS VSS sg13_lv_nmos w=0.915u l=0.13u ng=1 m=1
 MN16 CO x2 VSS VSS sg13_lv_nmos w=0.915u l=0.13u ng=1 m=1
 MP15 CO x2 VDD VDD sg13_lv_pmos w=1.36u l=0.13u ng=1 m=1

@@ -17,7 +17,7 @@ from kubaf.cellkit import out_path  # noqa: E402
 from kubaf.strips import Router, Space, StripCell, aligned, sized  # noqa: E402
 
 # NMOS / PMOS width of each strip (um); reports/FAMJ_X1_sizing.md
-SIZES = {"buf": (0.30, 0.30), "main": (0.915, 1.36)}
+SIZES = {"buf": (0.30, 0.75), "main": (0.915, 1.36)}
 FORM = [
     ("buf", ["x1", "VSS", "x2"], ["COUT_b", "x1"]),
     ("main", ["VSS", "CO", "VSS", "n1", "n2", "n1", "COUT_b", "n2", "VSS", "n3", "n4", "n3",

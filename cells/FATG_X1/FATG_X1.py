@@ -10,9 +10,9 @@ from kubaf.rules import snap  # noqa: E402
 from kubaf.strips import Router, Space, StripCell, sized  # noqa: E402
 
 # NMOS / PMOS width of each strip (um); reports/FATG_X1_sizing.md
-SIZES = {"outs": (0.915, 1.36), "m2inv": (0.80, 1.20), "m2pass": (0.30, 0.40),
-         "hbinv": (0.915, 1.00), "mux": (0.915, 0.70), "cibd": (0.40, 0.60),
-         "bb1": (0.915, 1.00), "xnor": (0.915, 0.895), "ainv": (0.71, 0.66)}
+SIZES = {"outs": (0.915, 1.36), "m2inv": (0.915, 1.36), "m2pass": (0.30, 0.40),
+         "hbinv": (0.91, 1.00), "mux": (0.58, 0.70), "cibd": (0.50, 0.94),
+         "bb1": (0.915, 1.36), "xnor": (0.73, 1.36), "ainv": (0.71, 1.30)}
 # (group, column nets, gate nets). A column written (N, P) carries one net in the NMOS row and
 # another in the PMOS row: the mux needs no split gate that way. A gate written (N, P) is split,
 # its NMOS poly up to a pad on a low track and its PMOS poly down to one on track 7. A Space(0)

@@ -1,12 +1,98 @@
 # FAMJ_X1 sizing
 
 FAMJ_X1 is the bridge majority adder (FA24T of the majority paper, section 3.1). A bridge
-majority-not gives COUT_b = !MAJ(A, B, CI), a second bridge gives SUM_b = !MAJ(A, B, CI, COUT_b,
-COUT_b) with COUT_b on two gate pairs, and output inverters give S and CO. Its sizing aims at the
-specification's matched-delay rows, judged by the bench match_famj (benches/match_FAMJ_X1.sp, the
-FA28_X1 bench with the cell's name changed, and benches/matched.py): skew_pct at most 25 and
-spread_edge_pct at most 30 at tt and ss, with stretch rows at 10 and 15 %, spread_pct at most 30
-and worst_ps at most 159 ps (tt) and 251 ps (ss).
+majority-not gives COUT_b = !MAJ(A, B, CI), and a second bridge gives SUM_b = !MAJ(A, B, CI,
+COUT_b, COUT_b) with COUT_b on two gate pairs. S = !SUM_b comes from one inverter, and CO from
+COUT_b through three inverters (x1, x2, then CO of two fingers). Its sizing aims at the
+specification's rows on the bench match_famj (benches/match_FAMJ_X1.sp and benches/matched.py, the
+walk of 72 timed edges): skew_pct at most 25, spread_edge_pct at most 30 and out_slew_ps at most
+98 ps (tt) and 148 ps (ss), with stretch rows at 10 and 15 %, spread_pct at most 30 and worst_ps
+at most 159 ps (tt) and 251 ps (ss). The bench famj_hold holds S and CO to their rails in the
+eight held input states.
+
+## The cell as built
+
+| device group | CDL devices | strip | NMOS / PMOS width (um) |
+|---|---|---|---|
+| carry bridge (CI across as two devices) | MN0-MN5, MP0-MP5 | main | 0.915 / 1.36 |
+| sum bridge (B across as two devices) | MN6-MN11, MP6-MP11 | main | 0.915 / 1.36 |
+| S inverter | MN12, MP12 | main | 0.915 / 1.36 |
+| first and second CO inverters (x1, x2) | MN13, MN14, MP13, MP14 | buf | 0.30 / 0.75 |
+| last CO inverter, two fingers | MN15, MN16, MP15, MP16 | main | 0.915 / 1.36 |
+
+All gates are 0.13 um long. The cell has 34 devices on 22 sites (10.56 um, 53.2 um2), one site
+less than the 28-device cell before it. The figures below come from `tools/sizing.py FAMJ_X1
+run` on the cell drawn by its layout script, extracted by `signoff extract` and simulated by
+`signoff sim` (runs e7 and before, benches/study/FAMJ_X1_sizing_runs.md). The chain is
+benches/study/fa28_chain.sp with four FAMJ_X1 in ripple, A = 1 and B = 0 at every bit, timed
+from CI0 to CO3.
+
+| figure | before, tt | before, ss | as built, tt | as built, ss | row |
+|---|---|---|---|---|---|
+| skew_pct | 17.074 | 16.589 | 15.520 | 13.340 | at most 25 (met); stretch 10 (missed) |
+| spread_edge_pct | 132.959 | 132.693 | 127.805 | 127.203 | at most 30 (missed) |
+| spread_pct | 125.820 | 125.435 | 127.067 | 126.439 | stretch 30 (missed) |
+| worst_ps | 358.181 | 569.669 | 358.112 | 567.884 | stretch 159 and 251 (missed) |
+| out_slew_ps | 270.487 | 420.063 | 81.952 | 124.666 | at most 98 and 148 (met) |
+| hold_error_pct | 4.2e-5 | 9.6e-5 | 1.3e-5 | 6.0e-5 | at most 10 (met) |
+| chain CI0 to CO3, rise (ps) | 1212.7 | 1955.7 | 1061.6 | 1738.5 | none |
+| chain CI0 to CO3, fall (ps) | 1180.6 | 1896.0 | 1253.4 | 2008.7 | none |
+
+The kit's xor2_1/and2_1/a21o_1 composition takes 447.8 ps (rise) and 483.5 ps (fall) in the same
+chain at tt, and 725.4 and 772.9 ps at ss (`tools/fa28_sizing.py kit`, benches/study/
+fa28_sizing_runs.md). The spread per edge still comes from A to S rising (358.1 ps for A falling with B = 1 and CI = 0,
+111.8 ps for A rising with B = CI = 0, tt), the bridge effect below. The slowest output slew is S
+rising. The skew's worst transition is A rising with B = 0 and
+CI = 1 at tt (S 309.3 ps, CO 264.8 ps), where COUT_b falls through the bridge's series path and
+SUM_b rises through three PMOS in series.
+
+## Re-sizing to X1 drive
+
+Before the re-sizing the cell met its skew row with a 0.30 / 0.30 um CO inverter, whose CO rose
+with a 270 ps slew. An X1 CO inverter alone makes CO a whole bridge stage earlier than S, which
+waits for COUT_b and then for the sum bridge. CO therefore comes from COUT_b through three
+inverters. The first two are small, so that COUT_b's load stays light and x2 reaches the last
+inverter late, and the last is as strong as the S inverter. On the schematic the sizing took these
+steps (each run at tt, benches/study/FAMJ_X1_sizing_runs.md):
+
+| form | what changed | skew % | out_slew ps | runs |
+|---|---|---|---|---|
+| built | the cell before, for comparison | 21.3 | 298.4 | b0 |
+| free | three inverters of their own widths, last 0.74 / 1.30 or 0.915 / 1.36 um | 24.6 to 33.7 | 90.7 to 96.0 | f1 to f4 |
+| row2 | two strips, the last CO inverter of one finger at the bridges' width | 26.9 to 33.7 | 90.7 to 92.0 | r1 to r5 |
+| free5 | five inverters | 19.1 and 23.4 | 90.7 and 90.9 | g1, g2 |
+| free2f | three inverters, the last of two fingers | 19.5 to 24.5 | 90.7 to 90.9 | h1 to h3 |
+| row2f | two strips, the last CO inverter of two fingers | 20.9 to 26.3 | 90.7 to 92.0 | k1 to k5 |
+
+Five inverters met the skew as well, but their chain took 1278 / 1448 ps (g2) against
+1154 / 1319 ps for three inverters with a last one of two fingers (h3), so form row2f was drawn. It puts the two fingers, both bridges and the S
+inverter on one strip of shared VSS columns, which is why the cell lost a site. The extracted runs
+then moved the best first-strip width. The extracted cell's wiring on COUT_b made CO later than on
+the schematic, so a stronger first strip gave the least skew:
+
+| run | buf (um) | main (um) | skew tt / ss % | spread_edge tt % | out_slew tt / ss ps | chain rise / fall tt ps |
+|---|---|---|---|---|---|---|
+| e1 | 0.30 / 0.30 | 0.915 / 1.36 | 30.8 / 32.1 | 126.5 | 81.8 / 124.4 | 1165.9 / 1458.6 |
+| e3 | 0.36 / 0.36 | 0.915 / 1.36 | 23.3 / 24.0 | 126.9 | 81.8 / 124.5 | 1110.0 / 1382.0 |
+| e2 | 0.30 / 0.40 | 0.915 / 1.36 | 21.3 / 22.1 | 126.8 | 81.8 / 124.5 | 1122.8 / 1366.6 |
+| e5 | 0.30 / 0.50 | 0.915 / 1.36 | 17.3 / 18.0 | 127.1 | 81.9 / 124.5 | 1095.8 / 1312.9 |
+| e6 | 0.30 / 0.60 | 0.915 / 1.36 | 14.6 / 15.3 | 127.4 | 81.9 / 124.6 | 1077.4 / 1279.5 |
+| e8 | 0.36 / 0.60 | 0.915 / 1.36 | 16.7 / 14.8 | 127.6 | 81.9 / 124.6 | 1045.2 / 1259.7 |
+| e7, as built | 0.30 / 0.75 | 0.915 / 1.36 | 15.5 / 13.3 | 127.8 | 82.0 / 124.7 | 1061.6 / 1253.4 |
+| e9 | 0.30 / 0.90 | 0.915 / 1.36 | 16.7 / 14.5 | 128.3 | 82.0 / 124.8 | 1053.0 / 1242.2 |
+| e4 | 0.30 / 0.30 | 0.80 / 1.36 | 27.0 / 28.0 | 122.1 | 82.1 / 125.6 | 1202.1 / 1423.2 |
+| m1, best of its search | 0.38 / 0.75 | 0.69 / 1.36 | 20.7 / 19.1 | 118.9 | 87.0 / 138.6 | 1104.8 / 1165.5 |
+
+The search m1 (`tools/sizing.py FAMJ_X1 search m1 row2f buf=0.30/0.75,main=0.915/1.36`, four
+rounds at tt) weighs the spread per edge beside the chain and the worst arc, and bars skew at 21 %
+and the slew at 90 ps. It bought 9 points of spread (still four times the row) with 5 points of
+skew margin, a weaker output stage and a slower rising chain. The cell takes e7 instead. Its
+skew at the worse corner (15.5 %) is 0.2 points above the least (e6), and its chain is 16 and
+26 ps faster than e6's.
+
+The spread per edge stays a listed miss (kubaf:spec:famj_spread). No run of this re-sizing (five
+forms on the schematic, form row2f extracted) came below 118 %, and none of the attempts before it
+below 66 % (below).
 
 ## The bridge and its limit
 
@@ -31,58 +117,39 @@ The choice of the sum bridge's input sets how the two effects combine:
 The cell as built meets the skew row, the one that matches Sum and carry for the accumulators,
 and misses the spread row.
 
-## The cell as built
+## The layout
 
-| device group | CDL devices | NMOS / PMOS width (um) |
-|---|---|---|
-| carry bridge, outer devices | MN0-MN3, MP0-MP3 | 0.915 / 1.36 |
-| carry bridge, CI across (two devices) | MN4, MN4B, MP4, MP4B | 0.915 / 1.36 |
-| sum bridge, A and CI and the COUT_b pair | MN5-MN8, MP5-MP8 | 0.915 / 1.36 |
-| sum bridge, B across (two devices) | MN9, MN9B, MP9, MP9B | 0.915 / 1.36 |
-| S inverter | MN10, MP10 | 0.60 / 1.36 |
-| CO inverter | MN11, MP11 | 0.30 / 0.30 |
+cells/FAMJ_X1/FAMJ_X1.py draws form row2f of tools/sizing.py in two strips of kit device rows,
+22 sites wide (10.56 um, 53.22 um2). Strip buf carries the first two CO inverters (columns x1 VSS
+x2 under COUT_b and x1) at 0.30 / 0.75 um. Strip main, one diffusion break to the right, carries
+the last CO inverter as two fingers (VSS CO VSS under x2 and x2), the carry bridge, the sum bridge
+and the S inverter on shared VSS columns, all at 0.915 / 1.36 um. All gates are 0.13 um long. The
+devices alone take 20.5 sites. Strip main starts 0.27 um further right, so that CO's column lies on
+a Metal2 track, and the cell takes 22.
 
-All gates are 0.13 um long. The cell has 28 devices: the 24 of FA24T, with each bridge device
-drawn as two fingers. The widths are the layout's limits: the gap carries four Metal1 tracks
-(COUT_b and SUM_b, A, B, CI), which leave NMOS fingers at most 0.915 um and PMOS fingers at most
-1.36 um, and all devices of one strip share one width.
+The gap carries four Metal1 tracks. Track 4 carries COUT_b from the buf gate to the sum bridge's
+second COUT_b gate. Track 5 carries x2 and then A, track 6 B and then SUM_b, track 7 x1 and then CI.
+x1, x2, COUT_b and SUM_b cross the gap on Metal2 from their NMOS to their PMOS columns, with a
+Via1 onto their tracks. In each row of each bridge two Metal2 straps join the internal nodes. n2
+and n4, whose columns enclose the bridge's output, run near the rail. n1 and n3 run near the gap and
+end before the output's crossing.
 
-From `signoff run signoff/kubaf.toml` (spec check, signoff 1.6c) on the extracted cell, first at
-1118413 and again in CI at 223b800 with the same figures (2026-12-20):
+CO and S are low pins. Each is its NMOS drain's Metal1, drawn up to below track 4 and out to a
+Metal2 track (CO's own, the next one right of S), with the PMOS drain brought down on Metal2. The
+input pins are their track wires, with Via1 landings on Metal2 tracks open to a cell edge. The
+straps of the two bridges close every Metal2 track from x = 3.60 to 9.12 um above and below the
+gap. B lands at 2.16 um and CI at 3.12 um, left of the carry bridge, and A at 9.36 and 10.32 um,
+right of the sum bridge.
 
-| figure | tt | ss | row |
-|---|---|---|---|
-| skew_pct | 18.148 | 17.859 | at most 25 (met); stretch 10 (missed) |
-| spread_edge_pct | 121.381 | 120.450 | at most 30 (missed); stretch 15 (missed) |
-| spread_pct | 115.630 | 114.284 | stretch 30 (missed) |
-| worst_ps | 344.325 | 543.047 | stretch 159 at tt, 251 at ss (missed) |
-| area | 55.642 um2 (23 sites) | | goal 28 um2 (missed) |
+On this layout `signoff run signoff/kubaf.toml --only drc,lvs,lef,abutment,original` and `--only
+logic` passed for FAMJ_X1. From `-rd sizes=FILE` the script also drew the 16 corners of the range
+(buf 0.30 to 0.60 / 0.30 to 1.0 um, main 0.70 to 0.915 / 1.0 to 1.36 um) and five width sets inside
+it, among them buf 0.40 / 0.60 with main 0.80 / 1.20. Each passed drc and lvs in a configuration of
+its own against the CDL that tools/sizing.py writes for it.
 
-The spread is set by the A arc to S with S rising: 110 ps for A rising with B = CI = 0 (SUM_b falls
-through A and COUT_b), 341 ps for A falling with B = 1 and CI = 0 (COUT_b rises through A, CI and
-A in series, then SUM_b falls through COUT_b, B and COUT_b in series). The CO arcs of A and B alone
-spread by 35 % (rising) and 51 to 52 % (falling) at tt, and the CI arcs to CO by 1.3 % at most.
+## Attempts before the re-sizing
 
-## On the walk
-
-The matched bench walks 72 timed single-input edges, each after the one before it
-(benches/gen_match.py), and also prints the slowest output slew. From `signoff run
-signoff/kubaf.toml` (spec check, signoff 1.6c) on tree e15acbd:
-
-| figure | tt | ss | row |
-|---|---|---|---|
-| skew_pct | 17.074 | 16.589 | at most 25 (met) |
-| spread_edge_pct | 132.959 | 132.693 | at most 30 (missed) |
-| spread_pct | 125.820 | 125.435 | stretch 30 (missed) |
-| worst_ps | 358.181 | 569.669 | stretch 159 at tt, 251 at ss (missed) |
-| out_slew_ps | 270.487 | 420.063 | at most 98 at tt, 148 at ss (missed) |
-
-The spread per edge still comes from A to S rising: 358.2 ps for A falling with B = 1 and CI = 0
-after CI fell, 107.2 ps for A rising with B = CI = 0 after A fell (tt). The slowest output slew is
-CO rising, from the 0.30 / 0.30 um CO inverter. The figures above this section came from the bench
-of 24 transitions, each from the operating point.
-
-## Attempts
+These attempts sized the cell with one 0.30 / 0.30 um CO inverter, before the drive rows.
 
 Schematic runs use `signoff sim signoff/kubaf.toml match_famj --corner tt --schematic` on the CDL
 (no diffusion areas), extracted runs the same without `--schematic` on `signoff extract`'s
@@ -115,12 +182,11 @@ stopped after its third sweep, once the steps had stopped paying). Its best ten:
 | 0.780/1.360 | 2 | 0.600/0.900 | 1 | 0.620/0.660 | 0.300/0.345 | 56.3 | 70.9 | 75.3 | 344.2 |
 | 0.780/1.360 | 2 | 0.600/0.900 | 1 | 0.525/0.660 | 0.300/0.300 | 55.6 | 71.5 | 71.0 | 340.8 |
 
-The search's runs were kept in /tmp/kubaf/me/runs.jsonl, which does not persist.
+The search's own runs were not kept, and its ten best are the only record of it.
 
-## Search with B across the sum bridge
+## Search with B across the sum bridge, before the re-sizing
 
-A second search (79 schematic runs, 75 at tt and 4 at ss, in /tmp/kubaf/size, which does not
-persist) explored the form as built: hand-picked sizings, then coordinate descents from a
+A second search (79 schematic runs, 75 at tt and 4 at ss, whose runs were not kept) explored the form as built: hand-picked sizings, then coordinate descents from a
 low-skew and a low-spread start. The kit's device models give each device as = ad = w x 0.34 um
 and ps = pd = 2 (w + 0.34 um) where the netlist leaves them out, so the schematic runs carry that
 estimate of diffusion. The least spread_edge_pct at each skew (tt):
@@ -141,34 +207,3 @@ shares, which is what dilutes the spread, so the two rows pull apart. The CO arc
 too: the search's most balanced carry (0.60/1.36 x2) spread them by 40.9 % falling and 38.5 %
 rising, and the extracted cell as built by 52 % falling and 35 % rising. Meeting 30 % would take
 an output stage slower than the 0.30 um inverter, for example a longer gate, or another circuit.
-
-## The layout
-
-cells/FAMJ_X1/FAMJ_X1.py draws form row2f of tools/sizing.py in two strips of kit device rows,
-22 sites wide (10.56 um, 53.22 um2). Strip buf carries the first two CO inverters (columns x1 VSS
-x2 under COUT_b and x1) at 0.30 / 0.30 um. Strip main, one diffusion break to the right, carries
-the last CO inverter as two fingers (VSS CO VSS under x2 and x2), the carry bridge, the sum bridge
-and the S inverter on shared VSS columns, all at 0.915 / 1.36 um. All gates are 0.13 um long. The
-devices alone take 20.5 sites. Strip main starts 0.27 um further right, so that CO's column lies on
-a Metal2 track, and the cell takes 22.
-
-The gap carries four Metal1 tracks. Track 4 carries COUT_b from the buf gate to the sum bridge's
-second COUT_b gate. Track 5 carries x2 and then A, track 6 B and then SUM_b, track 7 x1 and then CI.
-x1, x2, COUT_b and SUM_b cross the gap on Metal2 from their NMOS to their PMOS columns, with a
-Via1 onto their tracks. In each row of each bridge two Metal2 straps join the internal nodes. n2
-and n4, whose columns enclose the bridge's output, run near the rail. n1 and n3 run near the gap and
-end before the output's crossing.
-
-CO and S are low pins. Each is its NMOS drain's Metal1, drawn up to below track 4 and out to a
-Metal2 track (CO's own, the next one right of S), with the PMOS drain brought down on Metal2. The
-input pins are their track wires, with Via1 landings on Metal2 tracks open to a cell edge. The
-straps of the two bridges close every Metal2 track from x = 3.60 to 9.12 um above and below the
-gap. B lands at 2.16 um and CI at 3.12 um, left of the carry bridge, and A at 9.36 and 10.32 um,
-right of the sum bridge.
-
-On this layout `signoff run signoff/kubaf.toml --only drc,lvs,lef,abutment,original` and `--only
-logic` passed for FAMJ_X1. From `-rd sizes=FILE` the script also drew the 16 corners of the range
-(buf 0.30 to 0.60 / 0.30 to 1.0 um, main 0.70 to 0.915 / 1.0 to 1.36 um) and five width sets inside
-it, among them buf 0.40 / 0.60 with main 0.80 / 1.20. Each passed drc and lvs in a configuration of
-its own against the CDL that tools/sizing.py writes for it. Characterisation, pex, arcs and the
-spec benches were not run on this layout, so no figure in the sections above comes from it.
