@@ -11,16 +11,17 @@ import gen_match  # noqa: E402
 import kitcompare  # noqa: E402
 import stages  # noqa: E402
 
-WORST = ("b", "fall", 0, 1)       # FATG_X1's slowest edge before its re-sizing
+WORST = ("b", "fall", 0, 1)       # FATG_X1's slowest edge before its re-sizing (CO falling)
 AFTER = ("ci", "rise", 0, 1)
 
 
 def test_the_nodes_an_edge_toggles():
-    # B falls with A = 0, CI = 1: B_b rises, B1 falls, H = XNOR(A, B) rises, the mux turns from
-    # CI_b (0) to B_b (1), SUM_b = XNOR(CI_b, H) falls; S rises, CO falls; A_b and CI_b stay
+    # B falls with A = 0, CI = 1: B_b rises, B1 falls, B_d rises, H = XNOR(A, B) rises, the mux
+    # turns from CI_b (0) to B_d (1), SUM_b = XNOR(CI_b, H) falls; S rises, CO falls; A_b and
+    # CI_b stay
     assert dict(stages.toggled("FATG_X1", WORST)) == {
-        "b_b": "rise", "b1": "fall", "h": "rise", "h_b": "fall", "sum_b": "fall",
-        "co_b": "rise", "s": "rise", "co": "fall"}
+        "b_b": "rise", "b1": "fall", "b_d": "rise", "h": "rise", "h_b": "fall",
+        "sum_b": "fall", "co_b": "rise", "s": "rise", "co": "fall"}
 
 
 def test_an_edge_of_s_alone_leaves_the_carry():
@@ -51,8 +52,8 @@ LOG = "".join(f"stage_{n}_ps = {10.0 * k + 5}\n"
 
 
 @pytest.mark.parametrize("edit, match", [
-    (lambda t: t.replace("stage_h_ps = 25.0\n", ""), "no stage_h_ps"),
-    (lambda t: t.replace("= 25.0", "= 2S.0"), "garbled"),
+    (lambda t: t.replace("stage_h_ps = 35.0\n", ""), "no stage_h_ps"),
+    (lambda t: t.replace("= 35.0", "= 3S.0"), "garbled"),
     (lambda t: t + "stage_co_ps = 80\n", "twice"),
 ])
 def test_a_short_garbled_or_doubled_log_fails(edit, match):

@@ -38,7 +38,7 @@ def parity(v):
 NODES = {
     "FATG_X1": {
         "a_b": lambda v: 1 - v["a"], "b_b": lambda v: 1 - v["b"], "ci_b": lambda v: 1 - v["ci"],
-        "b1": lambda v: v["b"], "h": lambda v: int(v["a"] == v["b"]),
+        "b1": lambda v: v["b"], "b_d": lambda v: 1 - v["b"], "h": lambda v: int(v["a"] == v["b"]),
         "h_b": lambda v: int(v["a"] != v["b"]), "sum_b": lambda v: 1 - parity(v),
         "co_b": lambda v: 1 - maj(v),
     },
