@@ -102,7 +102,9 @@ procedure is at stake.
        fault fatg_feedback (the restoring pair cut from A_b in the layout script and the CDL) is
        caught by spec:fatg_level at 19.62 % (ss), through states 001, 100 and 101 (and 000 at
        tt). The bench's tests hold it to a stub 9.9 % and 10.1 % off in one state, to two states
-       off by 5 % and 8 % in either order, and to a swapped sense (100 %).
+       off by 5 % and 8 % in either order, and to a swapped sense (100 %). After the X1 re-sizing
+       (tree b3f0173, form tg9): 4.7e-5 % and 5.3e-4 % on the cell as built, and with the patch
+       applied in a scratch copy 17.67 % (tt) and 19.94 % (ss), from the same four states.
      - answered for FATG_X1 (report "FATG_X1 sizing")
    * - R9. Halving the IBIAS mirror ratio moved the diode-load voltage by about 8 %, less than
        the corners move it.
@@ -122,9 +124,12 @@ procedure is at stake.
        attempts; before the re-sizing, on tree e15acbd, 24.6/23.8 % and 32.7/32.2 %). On tree
        e15acbd, FAMJ_X1: famj_skew 17.1 % and 16.6 % (met),
        famj_spread 133.0 % and 132.7 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1
-       sizing"). FATG_X1: fatg_skew 22.6 % and 22.0 %, fatg_spread 28.1 % and 27.5 % (met). The
-       stretch rows at 10 % and 15 % are missed by all three (plan:FA28_X1:stretch and the two
-       others).
+       sizing"). FATG_X1: fatg_skew 22.6 % and 22.0 %, fatg_spread 28.1 % and 27.5 % (met). At X1
+       drive (tree b3f0173, ``tools/sizing.py CELL run`` on the cells as built): FAMJ_X1 with CO
+       through three inverters, famj_skew 15.5 % and 13.3 % (met), famj_spread 127.8 % and
+       127.2 % (missed); FATG_X1 with the mux on B_d, fatg_skew 20.9 % and 18.9 %, fatg_spread
+       22.3 % and 22.0 % (met). The stretch rows at 10 % and 15 % are missed by all three
+       (plan:FA28_X1:stretch and the two others).
      - answered for FATG_X1. FA28_X1 and FAMJ_X1 miss their spread rows.
    * - R11. Characterisation alone would take about 36 minutes on 2 cores (126 runs of about
        37 s).
@@ -189,7 +194,10 @@ procedure is at stake.
        55.1 % at tt, the one built gives 23.7 % and 29.8 %, with each attempt between. The report
        "FATG_X1 sizing": the first extracted sizing gave 35.4 % and 47.7 % at tt, and splitting the
        second module into three strips and two searches (447 runs after extraction, 281 of them
-       at both corners) gave 22.6 % and 28.1 % at tt, 22.0 % and 27.5 % at ss
+       at both corners) gave 22.6 % and 28.1 % at tt, 22.0 % and 27.5 % at ss. The re-sizings to
+       X1 drive record every attempt with its command in the reports "FAMJ_X1 sizing" and "FATG_X1
+       sizing", and their runs in benches/study/FAMJ_X1_sizing_runs.md and
+       benches/study/FATG_X1_sizing_runs.md
      - answered for FA28_X1 and FATG_X1
    * - R18. The characteriser's window (2 ns + 100 kohm x load) made the three adders take
        57 minutes on 2 cores.
@@ -255,9 +263,11 @@ procedure is at stake.
        for FAMJ_X1 (CO rising), 239.5 and 369.0 ps for FATG_X1 (S rising), at tt and ss. In the
        same bench the kit's composition slews 168.9 ps at tt and 255.3 ps at ss, from xor2_1's S
        (reports/kit_compare.md). FA28_X1 re-sized with CO through three inverters (tree 6350c86):
-       88.9 and 136.8 ps (S rising).
-     - answered for FA28_X1. FAMJ_X1 and FATG_X1 miss theirs (kubaf:spec:famj_drive_tt and the
-       three others).
+       88.9 and 136.8 ps (S rising). FAMJ_X1 re-sized with CO through three inverters and
+       FATG_X1 with paired inverters of X1 width (tree b3f0173, ``tools/sizing.py CELL run`` on
+       the cells as built): 82.0 and 124.7 ps (FAMJ_X1, S rising), 94.0 and 145.5 ps (FATG_X1, CO
+       rising).
+     - answered for FA28_X1, FAMJ_X1 and FATG_X1
    * - R24. TERM_IV's rows passed a termination whose low level sits above INV_X1's trip point,
        and whose output recovers only after 162 ns.
      - high
@@ -334,7 +344,9 @@ procedure is at stake.
        an INV_X1 moved no A arc by more than 0.013 %, and 5 kohm by 0.048 % (tt) and 0.029 % (ss).
        The same bench on the plan's first form (pin B on a source, tests/cases/side) moved them
        by 25.2 % and 99.6 % at tt, and the test holds that above 2 %. Its delays with B held by an
-       INV_X1 agree with the matched-delay bench's within 2 %.
+       INV_X1 agree with the matched-delay bench's within 2 %. These figures are of the cell
+       before the X1 re-sizing. The test runs on the cell as built, whose B no longer drives the
+       mux, and still holds it within 2 %.
      - answered for FATG_X1
    * - Case 4. The capacitive FAMJ form could replace the bridge form on nominal corners,
        although its 12 to 27 mV margin is smaller than the detector's mismatch and skewed-corner

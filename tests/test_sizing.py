@@ -183,3 +183,38 @@ def test_chain_body_of_three_cells_fails():
     three = "\n".join(l for l in text.splitlines() if not l.startswith("xfa3 "))
     with pytest.raises(st.StudyError, match="3 FA28_X1 instances"):
         st.chain_body(three, "KIT_FA")
+
+
+@pytest.mark.parametrize("values", [[18.0, 20.0, 22.0], [22.0, 18.0, 20.0]])
+def test_spread_of_samples_in_either_order(values):
+    # by hand: mean 20, deviations -2, 0, 2, sigma = sqrt(8 / 2) = 2
+    assert st.spread_of(values) == pytest.approx((18.0, 20.0, 2.0, 22.0))
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(st.StudyError, match="at least two"):
+        st.spread_of([20.0])
+
+
+def write_samples(folder, logs):
+    for k, text in enumerate(logs, start=1):
+        (folder / f"tt_sample_{k}").mkdir()
+        (folder / f"tt_sample_{k}" / "post.log").write_text(text)
+
+
+def test_sample_figures(tmp_path):
+    write_samples(tmp_path, [LOG, LOG.replace("= 15.0", "= 17.0")])
+    got = st.sample_figures(str(tmp_path), 2)
+    assert got["skew_pct"] == [15.0, 17.0] and got["out_slew_ps"] == [85.0, 85.0]
+
+
+@pytest.mark.parametrize("logs, samples, match", [
+    ([LOG], 2, "no .*tt_sample_2"),
+    ([LOG, LOG.replace("= 85.0", "= 8S.0")], 2, "garbled"),
+    ([LOG, LOG.replace("out_slew_ps = 85.0\n", "")], 2, "no out_slew_ps"),
+    ([LOG, LOG, LOG], 2, "beyond"),
+])
+def test_sample_figures_fail(tmp_path, logs, samples, match):
+    write_samples(tmp_path, logs)
+    with pytest.raises(st.StudyError, match=match):
+        st.sample_figures(str(tmp_path), samples)

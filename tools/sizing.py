@@ -6,13 +6,15 @@ widths, run in the cell's matched bench (benches/match_CELL.sp), the carry chain
     sizing.py CELL run NAME FORM SIZES [--corners tt ss] [--schematic | --from-build]
     sizing.py CELL search NAME FORM SIZES [--rounds N] [--workers N] [--schematic]
     sizing.py CELL kit [--corners tt ss]
+    sizing.py CELL mismatch [--samples 30]
     sizing.py CELL record
 
 SIZES is GROUP=WN/WP,... in um. A run draws the form with cells/CELL/CELL.py (unless
 --schematic), has `signoff extract` extract it, and `signoff sim` run the benches at each corner,
 in build/size/CELL/NAME. Every run is kept in build/size/CELL/runs.jsonl; `record` writes the
 cell's short record benches/study/CELL_sizing_runs.md from it. `kit` runs the carry chain on the
-kit's xor2_1/and2_1/a21o_1 composition instead.
+kit's xor2_1/and2_1/a21o_1 composition instead. `mismatch` runs the cell as `make` built it in
+signoff's own matched bench at tt with mismatch samples, and prints each figure over the samples.
 """
 import argparse
 import concurrent.futures as cf
@@ -538,6 +540,45 @@ def search(cell, name, form, start, rounds, workers, schematic, command):
     return best, base
 
 
+def spread_of(values):
+    """(least, mean, sigma over n - 1, greatest)."""
+    if len(values) < 2:
+        raise StudyError(f"{len(values)} samples, at least two needed")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    return min(values), mean, sigma, max(values)
+
+
+def sample_figures(folder, samples):
+    """{figure: [value of each sample]} from signoff's sample runs tt_sample_1..N; every sample's
+    post script must print every figure once."""
+    out = {k: [] for k in MATCH}
+    for k in range(1, samples + 1):
+        log = os.path.join(folder, f"tt_sample_{k}", "post.log")
+        if not os.path.isfile(log):
+            raise StudyError(f"no {log}")
+        for name, v in figures(open(log).read(), MATCH, log).items():
+            out[name].append(v)
+    extra = [d for d in os.listdir(folder) if re.fullmatch(r"tt_sample_(\d+)", d)
+             and not 1 <= int(d.split("_")[-1]) <= samples]
+    if extra:
+        raise StudyError(f"{folder}: {len(extra)} samples beyond the {samples} asked for")
+    return out
+
+
+def mismatch(cell, samples):
+    """The cell's bench in signoff/kubaf.toml at tt with mismatch samples: the nominal figures
+    and each figure's spread over the samples."""
+    bench = "match_" + cell.split("_")[0].lower()
+    base = os.path.join(path(cell, "out"), "mismatch")
+    shutil.rmtree(base, ignore_errors=True)
+    call(["signoff", "sim", "signoff/kubaf.toml", bench, "--corner", "tt", "--samples",
+          str(samples), "--out", base], "signoff sim with mismatch samples")
+    folder = os.path.join(base, "spec", bench)
+    nominal = figures(open(os.path.join(folder, "tt", "post.log")).read(), MATCH, "nominal run")
+    return nominal, {k: spread_of(v) for k, v in sample_figures(folder, samples).items()}
+
+
 def record(cell):
     """The short record: each call's command, its runs and, for a search, its best point by the
     committed cost."""
@@ -587,7 +628,7 @@ def main(argv, tool="tools/sizing.py", shown=None):
     """shown: the arguments the record gives after the tool's name (default: argv)."""
     ap = argparse.ArgumentParser()
     ap.add_argument("cell", choices=sorted(CELLS))
-    ap.add_argument("what", choices=["run", "search", "record", "kit"])
+    ap.add_argument("what", choices=["run", "search", "record", "kit", "mismatch"])
     ap.add_argument("name", nargs="?")
     ap.add_argument("form", nargs="?")
     ap.add_argument("sizes", nargs="?")
@@ -596,6 +637,7 @@ def main(argv, tool="tools/sizing.py", shown=None):
     ap.add_argument("--from-build", action="store_true")
     ap.add_argument("--rounds", type=int, default=12)
     ap.add_argument("--workers", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    ap.add_argument("--samples", type=int, default=30)
     a = ap.parse_args(argv)
     cell = a.cell
     command = f"{tool} " + " ".join(argv if shown is None else shown)
@@ -604,6 +646,15 @@ def main(argv, tool="tools/sizing.py", shown=None):
             raise StudyError(f"{cell} has the forms {', '.join(sorted(CELLS[cell]['forms']))}")
         if a.what == "record":
             record(cell)
+            return 0
+        if a.what == "mismatch":
+            nominal, spread = mismatch(cell, a.samples)
+            print(f"{cell} at tt, {a.samples} mismatch samples ({command}):")
+            print("| figure | nominal | least | mean | sigma | greatest |")
+            print("|---|---|---|---|---|---|")
+            for k in MATCH:
+                print(f"| {k} | {nominal[k]:.3f} | " + " | ".join(f"{v:.3f}" for v in spread[k])
+                      + " |")
             return 0
         if a.what == "kit":
             r = kit_chain(cell, a.corners)

@@ -53,6 +53,12 @@ benches/study/fa28_sizing_runs.md):
 | carry chain, CI0 fall to CO3 (ps) | 688.1 | 1124.3 | 853.7 | 1383.0 | reported |
 | width | 22 sites | | 22 sites | | |
 
+The table's figures are those of tree 6350c86. On tree b3f0173 the layout script draws the output
+pins before the input landings, so that A lands at 8.88 um and not 0.10 um from S's Metal2, and
+`signoff run signoff/kubaf.toml` (`make signoff`) gave skew_pct 12.735 and 12.145, spread_edge_pct
+42.118 and 41.462, spread_pct 49.795 and 50.396, worst_ps 246.261 and 397.187, and out_slew_ps
+88.656 and 136.506 (tt and ss).
+
 The slowest output slew is now S rising (A falling with B = 0 and CI = 1, after CI rose), where
 SUM_b falls through the sum stage's NMOS and the S inverter's PMOS pulls S up. The spread per edge
 comes from CI -> S rising: 235.9 ps at CI falling with A = 1 and B = 0, where S waits for COUT_b,
