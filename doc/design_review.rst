@@ -228,7 +228,9 @@ procedure is at stake.
        composition's worst arc in the same bench (INV_X1 drivers and loads) is 274.8 ps at tt and
        434.5 ps at ss, beside the 264.6 and 418.8 ps with the kit's inv_1 that the plan gives.
        FA28_X1's worst arc, 277.8 ps at tt and 449.2 ps at ss, misses the stretch rows
-       (plan:FA28_X1:stretch).
+       (plan:FA28_X1:stretch). At X1 drive (``make kit-compare`` on tree 247a521) the worst arcs
+       are 246.3 and 397.2 ps (FA28_X1), 358.1 and 567.9 ps (FAMJ_X1) and 344.8 and 557.2 ps
+       (FATG_X1), beside the composition's unchanged 274.8 and 434.5 ps.
      - answered for FA28_X1
    * - R21. The capacitive study had no route to sf, fs and mismatch outside the library's run.
      - medium

@@ -8,8 +8,9 @@ cells come from the reference papers, re-sized for the kit's 1.2 V sg13_lv devic
 Built so far: the row template (`tech/template.toml`), the KLayout PCell library `KUBAF`
 (`pcells/`), the characteriser (`char/`), the template check, the first row's eight cells
 (INV_X1, INV_X4, BUF_X2, TIEHI, TIELO, TAP, FILL1, FILL4), the full adders FA28_X1 (the
-28-transistor mirror adder, its carry out through three inverters), FAMJ_X1 (the bridge majority adder) and FATG_X1 (the hybrid
-transmission-gate adder), and the bridge majority-not MAJN3B_X1, each through layout, LEF,
+28-transistor mirror adder, its carry out through three inverters), FAMJ_X1 (the bridge majority
+adder, its carry out through three inverters) and FATG_X1 (the hybrid transmission-gate adder,
+its carry mux fed from an inner B_d inverter), each at X1 drive, and the bridge majority-not MAJN3B_X1, each through layout, LEF,
 extraction, Liberty at tt and ss, Verilog with specify delays, and sign-off; the matched-delay
 bench that judges the full adders, FAMJ_X1's hold bench and FATG_X1's level bench; the arc
 table beside the kit's own cells (`reports/kit_compare.md`); and a demonstrator block of every row

@@ -81,7 +81,7 @@ the schematic, so a stronger first strip gave the least skew:
 | e7, as built | 0.30 / 0.75 | 0.915 / 1.36 | 15.5 / 13.3 | 127.8 | 82.0 / 124.7 | 1061.6 / 1253.4 |
 | e9 | 0.30 / 0.90 | 0.915 / 1.36 | 16.7 / 14.5 | 128.3 | 82.0 / 124.8 | 1053.0 / 1242.2 |
 | e4 | 0.30 / 0.30 | 0.80 / 1.36 | 27.0 / 28.0 | 122.1 | 82.1 / 125.6 | 1202.1 / 1423.2 |
-| m1, best of its search | 0.38 / 0.75 | 0.69 / 1.36 | 20.7 / 19.1 | 118.9 | 87.0 / 138.6 | 1104.8 / 1165.5 |
+| m1_best, search m1's best at both corners | 0.38 / 0.75 | 0.69 / 1.36 | 20.7 / 19.1 | 118.9 | 87.0 / 138.6 | 1104.8 / 1165.5 |
 
 The search m1 (`tools/sizing.py FAMJ_X1 search m1 row2f buf=0.30/0.75,main=0.915/1.36`, four
 rounds at tt) weighs the spread per edge beside the chain and the worst arc, and bars skew at 21 %

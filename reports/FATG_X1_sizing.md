@@ -46,9 +46,9 @@ A = 1 and B = 0 at every bit, timed from CI0 to CO3.
 
 The kit's xor2_1/and2_1/a21o_1 composition takes 447.8 ps (rise) and 483.5 ps (fall) in the same
 chain at tt, and 725.4 and 772.9 ps at ss (`tools/fa28_sizing.py kit`, benches/study/
-fa28_sizing_runs.md). In the matched bench its worst arc is 273.9 ps at tt (reports/kit_compare.md),
-so FATG_X1's worst arc went from 1.77 to 1.26 times the composition's. The goal of bringing it
-below the composition's was not reached.
+fa28_sizing_runs.md). In the matched bench its worst arc is 274.8 ps at tt (reports/kit_compare.md,
+`make kit-compare` on tree 247a521), so FATG_X1's worst arc went from 1.76 to 1.25 times the
+composition's. The goal of bringing it below the composition's was not reached.
 
 The skew's worst transition is CI rising with A = 1 and B = 0 (S 217.0 ps, CO 176.0 ps, tt). The
 spread per edge comes from B to S falling, 344.8 ps for B rising with A = 1 and CI = 0 against
@@ -103,7 +103,22 @@ from SUM_b.
 
 ## Mismatch
 
-MISMATCH_PLACEHOLDER
+`tools/sizing.py FATG_X1 mismatch --samples 30` runs signoff's own matched bench on the cell as
+`make` built it (`signoff sim signoff/kubaf.toml match_fatg --corner tt --samples 30`, fixed seeds)
+and takes each figure over the 30 samples. It is reported here and gates nothing.
+
+| figure | nominal | least | mean | sigma | greatest | row |
+|---|---|---|---|---|---|---|
+| skew_pct | 20.893 | 16.026 | 20.792 | 2.008 | 26.064 | at most 25 |
+| spread_edge_pct | 22.319 | 21.018 | 23.531 | 1.693 | 28.142 | at most 30 |
+| spread_pct | 32.871 | 30.512 | 33.922 | 1.776 | 39.008 | stretch 30 |
+| worst_ps | 344.818 | 339.564 | 344.549 | 3.391 | 352.974 | stretch 159 |
+| out_slew_ps | 94.039 | 91.290 | 94.339 | 1.334 | 96.484 | at most 98 |
+
+One sample of 30 passes the skew row's 25 % (26.1 %), and the next worst gives 23.7 %. The spread
+per edge stays within its row in every sample, with 1.9 points left at the worst, and so does the
+output slew, with 1.5 ps left. The skew's sigma of 2.0 points against a margin of 4.1 points at
+tt leaves the skew row about two sigma from the nominal cell.
 
 ## Re-sizing to X1 drive
 
@@ -128,13 +143,14 @@ and the searches then ran on it:
 | p1 to p7 | strips11 | faster mux and inverters, schematic | 7 | 30.8 to 49.4 / 33.7 to 56.3 / 94.0 to 128.9 / 315.6 to 447.8 |
 | q1 to q7 | bd12 | the mux on B_d, schematic | 7 | 20.3 to 31.8 / 32.8 to 43.9 / 95.3 to 114.7 / 321.7 to 346.9 |
 | u1 to u7 | tg9 | inverters paired, schematic | 7 | 17.0 to 29.5 / 38.6 to 41.2 / 99.5 to 116.7 / 327.7 to 366.5 |
-| s2 | tg9 | search from u5, schematic, stopped in round 5 | 157 | best 14.6 / 25.2 / 95.8 / 292.4 |
-| s3 | tg9 | search from s2's best, extracted, stopped in round 3 | 76 | best 21.7 / 27.6 / 98.2 / 356.1 |
+| s2 | tg9 | search from u5, schematic, stopped in round 5 | 157 | best 16.6 / 23.8 / 95.1 / 291.4 |
+| s3 | tg9 | search from s2's round 4, extracted, stopped in round 3 | 76 | best 21.7 / 27.6 / 98.2 / 356.1 |
 | v1 to v6 | tg9 | the CI_b driver and the mux by hand, extracted, tt and ss | 6 | 20.9 to 38.9 / 26.6 to 43.4 / 93.6 to 103.3 / 346.1 to 355.1 |
-| s4 | tg9 | search from v6, extracted, stopped in round 2 | 19 | best 21.6 / 27.6 / 98.2 / 351.0 |
+| s4 | tg9 | search from v6, extracted, stopped in round 2 | 19 | best 21.5 / 25.3 / 98.2 / 359.9 |
 | w1 to w6 | tg9 | stronger second module, CI inverter and output pair, extracted | 6 | 20.9 to 31.5 / 22.1 to 36.3 / 94.0 to 101.7 / 344.8 to 362.0 |
 | x1 to x6 | tg9 | w3's neighbours, extracted | 6 | 18.1 to 22.5 / 22.2 to 27.2 / 93.2 to 94.5 / 343.9 to 346.8 |
 
+The best of a search is its run of least cost by the committed tool, as the record shows it.
 Each search (`tools/sizing.py FATG_X1 search`) changed one group's NMOS or PMOS width by a factor
 at a time at tt on the matched bench with a 10 ps step ceiling. Its cost bars skew at 22 %,
 spread per edge at 27 % and the slew at 90 ps, and weighs the worst arc against the composition's
@@ -230,8 +246,9 @@ netlist, and reports the fault caught by spec:fatg_level.
 ## Not done
 
 - No skewed corner (sf, fs) of the matched-delay bench.
-- The stretch rows are missed. The worst arc is 1.26 times the kit composition's (344.8 against
-  273.9 ps at tt), and the largest stage in it is the XNOR module's pass to H.
+- The stretch rows are missed. The worst arc is 1.25 times the kit composition's (344.8 against
+  274.8 ps at tt), and the largest stage in it is the XNOR module's pass to H.
+- One of 30 mismatch samples at tt misses the skew row (26.1 %), which the sizing did not aim at.
 - The searches were stopped early (s1, s2, s3 and s4), and w3 was found by hand. A search judged
   at both corners was not run on form tg9.
 - The design review quotes 11.2 to 18.0 % of VDD for the cut pair, and the schematic deck gave
