@@ -75,8 +75,8 @@ Tools the project needs, all on the machine and none copied into this repository
                          reports/ holds their figures
     tools/sizing.py      the full adders' sizing study: a form and its widths drawn, extracted and
                          run in the matched bench, the carry chain and the cell's own bench, one
-                         run or a search (tools/fa28_sizing.py runs it for FA28_X1 under the name
-                         its record gives)
+                         run or a search, and the cell as built with mismatch samples
+                         (tools/fa28_sizing.py runs it for FA28_X1 under the name its record gives)
     tools/stages.py      the time of every inner node that one edge of the matched bench toggles
     tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
