@@ -94,6 +94,8 @@ FA28_FORMS = {
 CARRY_BRIDGE = (["VSS", "n1", "n2", "n1", "COUT_b", "n2", "VSS"], ["B", "CI", "CI", "A", "B", "A"])
 SUM_BRIDGE = (["VSS", "n3", "n4", "n3", "SUM_b", "n4", "VSS"],
               ["COUT_b", "B", "B", "A", "COUT_b", "CI"])
+# the bridges and the S inverter, each a width of its own
+BRIDGES = [("carry",) + CARRY_BRIDGE, ("sum",) + SUM_BRIDGE, ("sinv", ["VSS", "S"], ["SUM_b"])]
 FAMJ_FORMS = {
     # the cell before the re-sizing: one CO inverter
     "built": [
@@ -108,10 +110,7 @@ FAMJ_FORMS = {
         ("inv1", ["x1", "VSS"], ["COUT_b"]),
         ("inv2", ["VSS", "x2"], ["x1"]),
         ("inv3", ["CO", "VSS"], ["x2"]),
-        ("carry",) + CARRY_BRIDGE,
-        ("sum",) + SUM_BRIDGE,
-        ("sinv", ["VSS", "S"], ["SUM_b"]),
-    ],
+    ] + BRIDGES,
     # five inverters from COUT_b to CO (no layout)
     "free5": [
         ("inv1", ["x1", "VSS"], ["COUT_b"]),
@@ -119,19 +118,13 @@ FAMJ_FORMS = {
         ("inv3", ["x3", "VSS"], ["x2"]),
         ("inv4", ["VSS", "x4"], ["x3"]),
         ("inv5", ["CO", "VSS"], ["x4"]),
-        ("carry",) + CARRY_BRIDGE,
-        ("sum",) + SUM_BRIDGE,
-        ("sinv", ["VSS", "S"], ["SUM_b"]),
-    ],
+    ] + BRIDGES,
     # three inverters from COUT_b to CO, the last of two fingers (no layout)
     "free2f": [
         ("inv1", ["x1", "VSS"], ["COUT_b"]),
         ("inv2", ["VSS", "x2"], ["x1"]),
         ("inv3", ["VSS", "CO", "VSS"], ["x2", "x2"]),
-        ("carry",) + CARRY_BRIDGE,
-        ("sum",) + SUM_BRIDGE,
-        ("sinv", ["VSS", "S"], ["SUM_b"]),
-    ],
+    ] + BRIDGES,
     # the same circuit in two strips: the first two CO inverters, then the last CO inverter, both
     # bridges and the S inverter on shared VSS columns
     "row2": [
@@ -417,21 +410,30 @@ def run(cell, name, form, sizes, corners, schematic, screen=False, from_build=Fa
     out = {}
     for corner in corners:
         base = os.path.join(folder, f"sim_{corner}")
-        names = [b for b, _, _ in benches(cell)]
-        cmd = ["signoff", "sim", study] + names + ["--corner", corner, "--out", base]
-        if schematic:
-            cmd.append("--schematic")
-        call(cmd, f"signoff sim at {corner}")
+        logs = simulate(study, [(b, log) for b, log, _ in benches(cell)], corner, base, schematic)
         got = {}
-        for bench, log, wanted in benches(cell):
-            runs = os.listdir(os.path.join(base, "spec", bench))
-            if len(runs) != 1:
-                raise StudyError(f"{base}: {len(runs)} runs of {bench}, one expected")
-            log_path = os.path.join(base, "spec", bench, runs[0], log)
-            if not os.path.isfile(log_path):
-                raise StudyError(f"no {log_path}")
-            got.update(figures(open(log_path).read(), wanted, log_path))
+        for bench, _, wanted in benches(cell):
+            got.update(figures(logs[bench], wanted, f"{base}: {bench}"))
         out[corner] = got
+    return out
+
+
+def simulate(study, wanted, corner, base, schematic):
+    """`signoff sim` of a study's benches at one corner: {bench: its log's text}; wanted: (bench,
+    log file) each, one run of each bench expected."""
+    cmd = ["signoff", "sim", study] + [b for b, _ in wanted] + ["--corner", corner, "--out", base]
+    if schematic:
+        cmd.append("--schematic")
+    call(cmd, f"signoff sim at {corner}")
+    out = {}
+    for bench, log in wanted:
+        runs = os.listdir(os.path.join(base, "spec", bench))
+        if len(runs) != 1:
+            raise StudyError(f"{base}: {len(runs)} runs of {bench}, one expected")
+        path_ = os.path.join(base, "spec", bench, runs[0], log)
+        if not os.path.isfile(path_):
+            raise StudyError(f"no {path_}")
+        out[bench] = open(path_).read()
     return out
 
 

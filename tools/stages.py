@@ -141,15 +141,8 @@ def main(argv):
                               decks=[("stages", os.path.relpath(bench, ROOT))])
         for corner in a.corners:
             base = os.path.join(folder, f"sim_{corner}")
-            cmd = ["signoff", "sim", study, "stages", "--corner", corner, "--out", base]
-            if a.schematic:
-                cmd.append("--schematic")
-            sizing.call(cmd, f"signoff sim at {corner}")
-            runs = os.listdir(os.path.join(base, "spec", "stages"))
-            if len(runs) != 1:
-                raise StudyError(f"{base}: {len(runs)} runs of stages, one expected")
-            log = os.path.join(base, "spec", "stages", runs[0], "run.log")
-            got = read(open(log).read(), cell, t)
+            log = sizing.simulate(study, [("stages", "run.log")], corner, base, a.schematic)
+            got = read(log["stages"], cell, t)
             print(f"{cell} {a.edge} after {a.after}, {corner}"
                   f"{' (schematic)' if a.schematic else ''}:")
             print("| node | edge | from the pin (ps) | from the node before (ps) |")
