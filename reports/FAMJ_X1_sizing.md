@@ -162,8 +162,8 @@ netlist. Widths are NMOS / PMOS in um; "x2" marks a bridge device of two fingers
 | 2 | CI | 0.78/1.36 | 0.60/0.90 | 0.62/0.66 | 0.30/0.30 | 57.3 | 78.1 | 82.9 | 347.4 | schematic, tt |
 | 3, least spread of its search | CI | 0.78/1.36 x2 | 0.60/0.65 | 0.62/0.66 | 0.30/0.30 | 52.8 | 66.8 | 73.7 | 329.9 | schematic, tt |
 | 3 | CI | 0.78/1.36 x2 | 0.60/0.90 | 0.62/0.66 | 0.30/0.30 | 52.2 | 70.7 | 75.3 | 343.5 | extracted (22 sites), tt |
-| 4, as built | B | 0.915/1.36 x2 | 0.915/1.36 x2 | 0.60/1.36 | 0.30/0.30 | 18.1 | 121.4 | 115.6 | 344.3 | extracted (23 sites), tt |
-| 4, as built | B | 0.915/1.36 x2 | 0.915/1.36 x2 | 0.60/1.36 | 0.30/0.30 | 17.9 | 120.5 | 114.3 | 543.0 | extracted (23 sites), ss |
+| 4, built before the re-sizing | B | 0.915/1.36 x2 | 0.915/1.36 x2 | 0.60/1.36 | 0.30/0.30 | 18.1 | 121.4 | 115.6 | 344.3 | extracted (23 sites), tt |
+| 4, built before the re-sizing | B | 0.915/1.36 x2 | 0.915/1.36 x2 | 0.60/1.36 | 0.30/0.30 | 17.9 | 120.5 | 114.3 | 543.0 | extracted (23 sites), ss |
 
 Attempt 3 comes from a coordinate search over the eight widths and both bridges' finger counts
 (38 schematic runs at tt, objective the larger of skew / 25 and spread_edge / 30, steps of 15 %;

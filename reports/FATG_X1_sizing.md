@@ -256,6 +256,9 @@ netlist, and reports the fault caught by spec:fatg_level.
 
 ## Schematic study before the re-sizing
 
+This study and the attempts after it sized the 26-device cell of eleven strips with the mux on
+B_b, before the drive rows. The cell they led to had output inverters of 0.47 / 0.35 um (S) and
+0.30 / 0.515 um (CO).
 The runs used `signoff sim signoff/kubaf.toml match_fatg --corner tt --schematic` in scratch
 clones, with FATG_X1 added to [library] there and match_fatg as the FA28_X1 bench with
 the cell's name changed. The kit's device models give each device as = ad = w x 0.34 um and
@@ -280,8 +283,9 @@ so that the gap is a smaller share of a longer delay.
 ## Extracted attempts before the re-sizing
 
 Each attempt was built by the layout script, extracted by `signoff extract signoff/kubaf.toml
-FATG_X1` and measured by `signoff sim signoff/kubaf.toml match_fatg` (extracted netlists). The searches changed one strip's NMOS or PMOS width at a time by a step (20 %, then
-12 %, 6 %), each round from the best so far, and combined the moves that helped. Each run
+FATG_X1` and measured by `signoff sim signoff/kubaf.toml match_fatg` (extracted netlists). The
+searches changed one strip's NMOS or PMOS width at a time by a step (20 %, then 12 %, 6 %), each
+round from the best so far, and combined the moves that helped. Each run
 rebuilt the layout, so the wiring and the diffusion moved with the widths. Their run records were
 not kept, and the figures below were copied from them while they stood. A
 further 22 runs of a restarted search measured nothing (signoff refused them, a killed run's
