@@ -80,18 +80,19 @@ procedure is at stake.
      - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
        also timed under ``taskset -c 0,1``.
      - Each step of ``make test`` timed as a whole process (``farm-bench``, one run each) on a
-       clean clone of dbd3fec (FA28_X1 at X1 drive), on the development machine on 2026-12-20,
+       clean clone of 71a4128 (FAMJ_X1 and FATG_X1 at X1 drive), on the development machine,
        make without -j as CI runs it, pinned to six of its eight cores (cores 2 to 7, so the
-       parallel steps ran six workers) while the two-core run below held the other two. Serial
-       part 253.0 s: pytest 152.7 s, lef 0.1 s (the cells' LEF came with char and lib), verilog
-       17.2 s, template 0.5 s, block 82.4 s, block-sim 0.1 s. Parallel part 651.4 s: gds 46.3 s, extract
-       21.1 s, char and lib 378.2 s, the study cells' drc, lvs and pex 23.8 s, signoff 182.0 s.
-       S + 4 P = 2,859 s (47.6 minutes) against the 50-minute bar, from six-core figures. The
-       same split on e15acbd was S 227.3 s and P 644.1 s (mean of two runs). ``.ci/run`` under
-       ``taskset -c 0,1`` on another clean clone of dbd3fec took 1,593 s for ``make test`` and
-       26.6 minutes in all, under the 60-minute limit.
-     - answered for the library and the block as they stand on 2026-12-20. Each change
-       re-measures it.
+       parallel steps ran six workers) with nothing else running. Serial part 295.7 s: pytest
+       196.9 s, lef 0.1 s (the cells' LEF came with char and lib), verilog 13.3 s, template
+       0.5 s, block 84.7 s, block-sim 0.1 s. Parallel part 729.9 s: gds 55.4 s, extract 24.3 s,
+       char and lib 367.1 s, the study cells' drc, lvs and pex 30.3 s, signoff 252.8 s. S + 4 P =
+       3,215 s (53.6 minutes), over the 50-minute bar. A first timing of the same steps on
+       0f14faa, beside the two-core run below on cores 0 and 1, gave S 326.8 s and P 736.7 s
+       (54.6 minutes). On dbd3fec the split was S 253.0 s and P 651.4 s (47.6 minutes). ``.ci/run``
+       under ``taskset -c 0,1`` on a clean clone of 0f14faa took 1,887 s for ``make test`` and
+       31.5 minutes in all, under the 60-minute limit.
+     - missed: S + 4 P is 3.6 minutes over the bar since the X1 re-sizing of FAMJ_X1 and
+       FATG_X1, while the two-core run holds the 60-minute limit. Each change re-measures it.
    * - R8. Output inverters restore a cut XNOR feedback, so the fault could pass logic and fail
        only rebuilt.
      - medium
