@@ -107,3 +107,12 @@ def test_stage_times_against_the_waveform(tmp_path):
     for node, probe in zip(nodes, probes[1:]):
         assert seen[probe] is not None, node
         assert got[f"stage_{node}_ps"] == pytest.approx((seen[probe] - start) * 1e12, abs=1.0)
+
+
+@pytest.mark.parametrize("edit", [lambda t: t.replace("\n.endc\n", "\n"),
+                                  lambda t: t + ".endc\n"])
+def test_a_bench_without_one_endc_fails(monkeypatch, edit):
+    text = gen_match.deck("FATG_X1", [AFTER, WORST])
+    monkeypatch.setattr(stages.gen_match, "deck", lambda cell, steps: edit(text))
+    with pytest.raises(stages.StudyError, match="no single .endc"):
+        stages.deck("FATG_X1", AFTER, WORST)

@@ -1,6 +1,9 @@
 import pytest
 
-from kubaf.strips import merge, open_track
+import json
+
+from kubaf.rules import RuleError
+from kubaf.strips import Space, merge, open_track, sized, track_at
 
 
 def test_merge_shares_a_column_of_equal_widths_and_net():
@@ -188,3 +191,43 @@ def test_device_row_split_must_name_each_gate():
     with pytest.raises(RuleError, match="split"):
         c.row(x0=0.6, ng=2, wn=0.6, wp=1.0, nstrap="r..", pstrap="r..", gates="..", pcx="",
               split="s")
+
+
+@pytest.mark.parametrize("dx, k", [(0.0, 9), (-0.005, 8), (0.005, 9), (0.475, 9)])
+def test_track_at_a_column_on_beside_or_between_tracks(R, dx, k):
+    # track 9 lies at 4.56 um, which divides back to 8.999... and truncates to track 8
+    x = R.m2_track(9) + dx
+    assert int((R.m2_track(9) - R.m2_offset) / R.m2_pitch) == 8
+    assert track_at(R, x) == k
+
+
+FORM = [("a", ["X", "VSS"], ["A"]), Space(1), ("b", ["VSS", "Y"], ["B"])]
+SIZES = {"a": (0.5, 0.7), "b": (0.6, 0.8)}
+
+
+def test_sized_keeps_the_spaces_and_takes_the_given_widths(tmp_path):
+    strips = sized(FORM, SIZES)
+    assert strips[0] == (0.5, 0.7, ["X", "VSS"], ["A"]) and isinstance(strips[1], Space)
+    given = tmp_path / "sizes.json"
+    given.write_text(json.dumps({"form": "f", "sizes": {"a": [0.3, 0.4], "b": [0.6, 0.8]}}))
+    assert sized(FORM, SIZES, str(given), "f")[0][:2] == (0.3, 0.4)
+
+
+@pytest.mark.parametrize("data", [
+    {"form": "g", "sizes": {"a": [0.3, 0.4], "b": [0.6, 0.8]}},
+    {"form": "f", "sizes": {"a": [0.3, 0.4]}},
+    {"form": "f", "sizes": {"a": [0.3, 0.4], "b": [0.6, 0.8], "c": [1, 1]}},
+    {"sizes": {"a": [0.3, 0.4], "b": [0.6, 0.8]}},
+])
+def test_sized_refuses_another_form_or_other_groups(tmp_path, data):
+    given = tmp_path / "sizes.json"
+    given.write_text(json.dumps(data))
+    with pytest.raises(RuleError, match="widths of form f"):
+        sized(FORM, SIZES, str(given), "f")
+
+
+def test_sized_refuses_a_garbled_file(tmp_path):
+    given = tmp_path / "sizes.json"
+    given.write_text("{form: f")
+    with pytest.raises(ValueError):
+        sized(FORM, SIZES, str(given), "f")

@@ -1,5 +1,6 @@
 """Cells drawn as one row of kit device strips, with Metal1 tracks in the gap between the rows."""
 import json
+import math
 
 from .cellkit import CellBuilder
 from .library import load, rules
@@ -253,8 +254,7 @@ class StripCell:
         R = self.R
         (cx, geo), = self.col_x[net]
         cnt, land = R.rule("Cnt_a") / 2, R.v1_side / 2
-        k = (cx - R.m2_offset) / R.m2_pitch
-        tx = R.m2_track(int(k) + (1 if side > 0 else 0))
+        tx = R.m2_track(track_at(R, cx) + (1 if side > 0 else 0))
         self.c.pin(net, min(cx - cnt, tx - land), geo.n_act[1], max(cx + cnt, tx + land),
                    geo.p_act[3])
 
@@ -343,7 +343,7 @@ class Router:
         top = self.t(4) - self.cnt - R.rule("M1_b")
         via = top - R.v1_end / 2
         land = R.v1_side / 2
-        tx = R.m2_track(int((cx - R.m2_offset) / R.m2_pitch) + (1 if side > 0 else 0))
+        tx = R.m2_track(track_at(R, cx) + (1 if side > 0 else 0))
         c.pin(net, min(cx - land, tx - land), geo.n_act[1], max(cx + land, tx + land), top)
         c.via1(cx, via, m1="v", m2="v")
         _, p = self.levels(k)
@@ -384,6 +384,12 @@ def aligned(strips, net, tracks):
     out = list(strips)
     out[where - 1] = Space(strips[where - 1].tracks, um=snap(strips[where - 1].um + um))
     return out
+
+
+def track_at(R, x):
+    """The Metal2 track at x, or the nearest one left of it; a column that lies on a track in
+    snapped um counts as on it, whatever the float division gives."""
+    return math.floor(round((x - R.m2_offset) / R.m2_pitch, 6))
 
 
 def narrow(R, act):
