@@ -22,7 +22,8 @@ SITE := kubaf12t
 CORNERS := tt ss
 LIBNAME_tt := kubaf_tt_1p20V_25C
 LIBNAME_ss := kubaf_ss_1p08V_125C
-# ngspice workers per (cell, corner) target: the machine's cores (each ngspice run has one thread).
+# ngspice workers per (cell, corner) target, and pytest workers: the machine's cores (each ngspice
+# run has one thread).
 CHAR_WORKERS ?= $(shell nproc)
 RULES := tech/template.toml
 PCELLS := $(wildcard pcells/kubaf/*.py)
@@ -107,27 +108,33 @@ kit-compare: build/kitcompare/kit_compare.md
 	cp $< reports/kit_compare.md
 
 # The capacitive majority adder study (signoff/famjc.toml, corners tt, ss, sf and fs): its cells are
-# not in the library. `make test` holds their drc, lvs and pex (signoff's verdict PARTIAL exits 0,
-# FAIL exits 1); `make study-famjc` runs the benches, whose figures reports/famj_capacitive.md names.
+# in study/cells/, not in the library. `make test` holds their drc, lvs and pex (signoff's verdict
+# PARTIAL exits 0, FAIL exits 1); `make study-famjc` runs the benches, whose figures
+# reports/famj_capacitive.md names.
 FAMJC_CONFIG := signoff/famjc.toml
 FAMJC_CELLS := FAMJC_X1 FAMJCK_X1 FAMJCM_X1
 FAMJC_CORNERS := tt ss sf fs
 FAMJC_SAMPLES := 30
 
-$(FAMJC_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(FAMJC_CONFIG) | tools
+$(FAMJC_CELLS:%=build/gds/%.gds): build/gds/%.gds: study/cells/$$*/$$*.py study/cells/FAMJC_X1/FAMJC_X1.py $(PCELLS) $(RULES) | tools
+	@mkdir -p $(@D) build/tmp/gds-$*
+	TMPDIR=$(CURDIR)/build/tmp/gds-$* $(KLAYOUT) -zz -r $< -rd out=$@
+	@test -s $@ || { echo "error: $< wrote no $@"; exit 1; }
+
+$(FAMJC_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds study/cells/$$*/$$*.cdl $(FAMJC_CONFIG) | tools
 	$(SIGNOFF) extract $(FAMJC_CONFIG) $*
 	@test -s $@ || { echo "error: signoff extract wrote no $@"; exit 1; }
 
-build/famjc/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl tools/lef_writer.py $(RULES) pcells/kubaf/rules.py | tools
+build/famjc/lef/%.lef: build/gds/%.gds study/cells/$$*/$$*.cdl tools/lef_writer.py $(RULES) pcells/kubaf/rules.py | tools
 	@mkdir -p $(@D)
-	$(PYTHON) tools/lef_writer.py cell $< cells/$*/$*.cdl $@
+	$(PYTHON) tools/lef_writer.py cell $< study/cells/$*/$*.cdl $@
 
 famjc-drawn: $(FAMJC_CELLS:%=build/gds/%.gds) $(FAMJC_CELLS:%=build/famjc/lef/%.lef) \
   build/gds/INV_X1.gds build/gds/TAP.gds | tools
 	$(SIGNOFF) run $(FAMJC_CONFIG) --only drc,lvs,pex
 
 study-famjc: $(FAMJC_CELLS:%=build/extracted/%.spice) build/extracted/INV_X1.spice | tools
-	$(PYTHON) tools/famjc_study.py build/famjc $(FAMJC_CORNERS) --samples $(FAMJC_SAMPLES)
+	$(PYTHON) study/famjc_study.py build/famjc $(FAMJC_CORNERS) --samples $(FAMJC_SAMPLES)
 
 # The demonstrator block through OpenROAD-flow-scripts, on a copy of the kit's platform with
 # block/platform/ laid over it (nothing is copied from $(FLOW_HOME) into the repository).
@@ -165,8 +172,10 @@ signoff: $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) $(BLOCK_RESULTS)/6_final.
 template: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) tools/template_check.py | tools
 	$(PYTHON) tools/template_check.py --schematics cells $(GDS)
 
-pytest: | tools
-	$(PYTHON) -m pytest -q -rxX tests
+# The tests in CHAR_WORKERS pytest-xdist workers. The netlists and LEFs that tests read are made
+# first, so that no two workers run the same make target at once.
+pytest: $(EXTRACTED) build/extracted/FAMJC_X1.spice $(LEF) | tools
+	$(PYTHON) -m pytest -q -rxX -n $(CHAR_WORKERS) tests
 
 pending:
 	@echo "== signoff/pending: open items (no release while this holds a row) =="

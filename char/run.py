@@ -21,8 +21,8 @@ def f(v):
 
 
 def header(cell, corner, netlist, title):
-    return [f"* KUBAF characterisation: {cell} at {corner['name']}, {title}"] + \
-        sim.model_lines(corner) + [f".include {os.path.abspath(netlist)}"]
+    return sim.deck_head(corner, f"characterisation: {cell}, {title}",
+                         [os.path.abspath(netlist)])
 
 
 def instance(cell, ports):

@@ -80,6 +80,23 @@ def model_lines(corner):
             ".option seed=1"]
 
 
+def deck_head(corner, title, netlists=(), lines=()):
+    """The first lines of a deck: its title, the corner's models, vdd, the netlists it includes
+    and any further lines (a wrapper, a stub)."""
+    head = [f"* KUBAF {title} at {corner['name']}"] + model_lines(corner)
+    head.append(f".param vdd={float(corner['vdd']):.6g}")
+    for p in netlists:
+        if not os.path.isfile(p):
+            raise CharError(f"{title} at {corner['name']}: netlist not found: {p}")
+        head.append(f".include {p}")
+    return head + list(lines)
+
+
+def bench_deck(corner, title, netlists, body, lines=()):
+    """A bench's text behind deck_head; the bench's own title line becomes a comment."""
+    return "\n".join(deck_head(corner, title, netlists, lines)) + "\n*" + body
+
+
 def subckt_ports(netlist, cell, corner=""):
     """The port order of the extracted subcircuit."""
     at = f" at {corner}" if corner else ""

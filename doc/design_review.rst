@@ -105,7 +105,7 @@ procedure is at stake.
        tt). The bench's tests hold it to a stub 9.9 % and 10.1 % off in one state, to two states
        off by 5 % and 8 % in either order, and to a swapped sense (100 %). After the X1 re-sizing
        (tree b3f0173, form tg9): 4.7e-5 % and 5.3e-4 % on the cell as built, and with the patch
-       applied in a scratch copy 17.67 % (tt) and 19.94 % (ss), from the same four states.
+       applied in a clone 17.67 % (tt) and 19.94 % (ss), from the same four states.
      - answered for FATG_X1 (report "FATG_X1 sizing")
    * - R9. Halving the IBIAS mirror ratio moved the diode-load voltage by about 8 %, less than
        the corners move it.
@@ -126,7 +126,7 @@ procedure is at stake.
        e15acbd, FAMJ_X1: famj_skew 17.1 % and 16.6 % (met),
        famj_spread 133.0 % and 132.7 % (missed, kubaf:spec:famj_spread; report "FAMJ_X1
        sizing"). FATG_X1: fatg_skew 22.6 % and 22.0 %, fatg_spread 28.1 % and 27.5 % (met). At X1
-       drive (tree b3f0173, ``tools/sizing.py CELL run`` on the cells as built): FAMJ_X1 with CO
+       drive (tree b3f0173, ``study/sizing.py CELL run`` on the cells as built): FAMJ_X1 with CO
        through three inverters, famj_skew 15.5 % and 13.3 % (met), famj_spread 127.8 % and
        127.2 % (missed); FATG_X1 with the mux on B_d, fatg_skew 20.9 % and 18.9 %, fatg_spread
        22.3 % and 22.0 % (met). The stretch rows at 10 % and 15 % are missed by all three
@@ -197,8 +197,8 @@ procedure is at stake.
        second module into three strips and two searches (447 runs after extraction, 281 of them
        at both corners) gave 22.6 % and 28.1 % at tt, 22.0 % and 27.5 % at ss. The re-sizings to
        X1 drive record every attempt with its command in the reports "FAMJ_X1 sizing" and "FATG_X1
-       sizing", and their runs in benches/study/FAMJ_X1_sizing_runs.md and
-       benches/study/FATG_X1_sizing_runs.md
+       sizing", and their runs in study/runs/FAMJ_X1_sizing_runs.md and
+       study/runs/FATG_X1_sizing_runs.md
      - answered for FA28_X1 and FATG_X1
    * - R18. The characteriser's window (2 ns + 100 kohm x load) made the three adders take
        57 minutes on 2 cores.
@@ -237,7 +237,7 @@ procedure is at stake.
      - medium
      - A study configuration of its own (signoff/famjc.toml, with its own corners) serves
        ``signoff extract`` and ``signoff sim``, and its report names each run.
-     - ``make study-famjc`` (tools/famjc_study.py on signoff/famjc.toml, corners tt, ss, sf and
+     - ``make study-famjc`` (study/famjc_study.py on signoff/famjc.toml, corners tt, ss, sf and
        fs, and 30 mismatch samples at tt) on tree 1a93de2; ``make test`` runs ``signoff run
        signoff/famjc.toml --only drc,lvs,pex`` on the three study cells.
      - answered on the current tree
@@ -267,7 +267,7 @@ procedure is at stake.
        same bench the kit's composition slews 168.9 ps at tt and 255.3 ps at ss, from xor2_1's S
        (reports/kit_compare.md). FA28_X1 re-sized with CO through three inverters (tree 6350c86):
        88.9 and 136.8 ps (S rising). FAMJ_X1 re-sized with CO through three inverters and
-       FATG_X1 with paired inverters of X1 width (tree b3f0173, ``tools/sizing.py CELL run`` on
+       FATG_X1 with paired inverters of X1 width (tree b3f0173, ``study/sizing.py CELL run`` on
        the cells as built): 82.0 and 124.7 ps (FAMJ_X1, S rising), 94.0 and 145.5 ps (FATG_X1, CO
        rising).
      - answered for FA28_X1, FAMJ_X1 and FATG_X1
@@ -335,14 +335,14 @@ procedure is at stake.
      - high
      - CMAJ_X1's swing row is the eight-state gap at tt and ss, bound at a stated share of the
        unit current well above zero. The 000-to-111 step is reported and gates nothing.
-     - the study deck benches/study/cmaj_threshold.sp at tt and ss, then the swing row
+     - the study deck study/benches/cmaj_threshold.sp at tt and ss, then the swing row
      - open (plan:CMAJ_X1:swing_eight_states, plan:spec:cmaj_swing)
    * - Case 3. FATG_X1's A arcs depended on the driver of the steady pin B, which NLDM cannot
        show.
      - high
      - No input pin reaches a source or drain. Inner inverters give A_b, B_b and CI_b, and the
        XNOR module takes only A_b and B_b.
-     - the study deck benches/study/fatg_xnor_driver.sp at tt and ss, then benches/fatg_side_driver.sp
+     - the study deck study/benches/fatg_xnor_driver.sp at tt and ss, then benches/fatg_side_driver.sp
        on the extracted FATG_X1 (tests/test_side_driver.py, at tt and ss, within 2 %): B held by
        an INV_X1 moved no A arc by more than 0.013 %, and 5 kohm by 0.048 % (tt) and 0.029 % (ss).
        The same bench on the plan's first form (pin B on a source, tests/cases/side) moved them
@@ -357,7 +357,7 @@ procedure is at stake.
      - high
      - The bridge form stays FAMJ_X1. The capacitive form may replace it only if its hold and
        transition benches pass at tt, ss, sf, fs and under mismatch at a stated yield.
-     - the study deck benches/study/famj_detector_trip.sp at tt, ss, sf, fs and under mismatch,
+     - the study deck study/benches/famj_detector_trip.sp at tt, ss, sf, fs and under mismatch,
        then ``make study-famjc`` on tree 1a93de2: the best capacitive form (PMOS capacitors beside
        the NMOS ones) held 29 of 30 mismatch samples at tt (one 1.0 mV on the wrong side) and
        failed at ss, sf and fs.

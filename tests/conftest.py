@@ -4,10 +4,14 @@ Cell GDS files are built at run time into pytest's tmp_path by the cell scripts 
 (`$PYTHON_EXE cells/X/X.py OUT.gds`), never taken from build/ or committed. A tool that cannot run
 (no PDK_ROOT, no klayout, a cell script that fails or prints an error) fails the test.
 """
+import atexit
+import fcntl
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
@@ -17,8 +21,19 @@ CELLS = ["INV_X1", "TAP", "FILL1"]
 
 sys.path.insert(0, os.path.join(ROOT, "pcells"))
 sys.path.insert(0, ROOT)
-from char import sim  # noqa: E402
 from kubaf.rules import Rules  # noqa: E402
+
+
+def pytest_configure(config):
+    # the kit's PCell library writes its modules to TMPDIR and deletes them after loading, so
+    # each pytest-xdist worker, and the cell scripts it starts, take a folder of their own (its
+    # tmp_path lies under the basetemp that the controller hands it)
+    worker = os.environ.get("PYTEST_XDIST_WORKER")
+    if worker:
+        folder = tempfile.mkdtemp(prefix=f"kubaf-{worker}-")
+        atexit.register(shutil.rmtree, folder, True)
+        os.environ["TMPDIR"] = folder
+        tempfile.tempdir = folder
 
 
 def kit_env():
@@ -39,13 +54,24 @@ def run(cmd):
     return p
 
 
+def make(targets):
+    """Targets of the Makefile, made (a no-op when up to date) by one pytest worker at a time, so
+    that two workers never run the same recipe at once."""
+    os.makedirs(os.path.join(ROOT, "build"), exist_ok=True)
+    with open(os.path.join(ROOT, "build", "pytest-make.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        built = subprocess.run(["make", "--no-print-directory"] + targets, cwd=ROOT,
+                               capture_output=True, text=True, timeout=600)
+    assert built.returncode == 0, \
+        f"make {' '.join(targets)} exited {built.returncode}:\n{built.stdout}{built.stderr}"
+    for t in targets:
+        assert os.path.getsize(os.path.join(ROOT, t)) > 0, f"make wrote no {t}"
+
+
 def extracted(*cells):
-    """Paths of the cells' netlists from `signoff extract`, made through make (a no-op when up to
-    date)."""
+    """Paths of the cells' netlists from `signoff extract`."""
     paths = [f"build/extracted/{c}.spice" for c in cells]
-    built = subprocess.run(["make", "--no-print-directory"] + paths, cwd=ROOT,
-                           capture_output=True, text=True, timeout=600)
-    assert built.returncode == 0, built.stdout + built.stderr
+    make(paths)
     return [os.path.join(ROOT, p) for p in paths]
 
 
@@ -108,15 +134,6 @@ def case(name):
     path = os.path.join(CASES, name)
     assert os.path.isfile(path), f"test input missing: {path}"
     return path
-
-
-def full_deck(corner, title, netlists, body):
-    """A bench body behind the corner's models, vdd and netlists; its title line becomes a
-    comment."""
-    lines = [f"* KUBAF {title} at {corner['name']}"] + sim.model_lines(corner)
-    lines.append(f".param vdd={float(corner['vdd']):.6g}")
-    lines += [f".include {p}" for p in netlists]
-    return "\n".join(lines) + "\n*" + body
 
 
 def bilinear(group, name, x, y):

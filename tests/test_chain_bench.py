@@ -1,4 +1,4 @@
-"""The carry chain of the sizing study (benches/study/fa28_chain.sp) against a second simulation:
+"""The carry chain of the sizing study (study/benches/fa28_chain.sp) against a second simulation:
 four times one cell's CI -> CO delay in the matched bench's form, per edge, and its sense over the
 corners."""
 import os
@@ -6,8 +6,10 @@ import sys
 
 import pytest
 
-from conftest import ROOT, extracted, full_deck
+from char.sim import bench_deck
+from conftest import ROOT, extracted
 
+sys.path.insert(0, os.path.join(ROOT, "study"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import sizing  # noqa: E402
@@ -23,8 +25,8 @@ TAGS = {"rise": walk.tag(FALL, RISE), "fall": walk.tag(RISE, FALL)}
 
 def chain(corner, folder):
     netlists = extracted("INV_X1", "FA28_X1")
-    body = open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read()
-    deck = full_deck(kitcompare.sim.corners()[corner], "carry chain", netlists, body)
+    body = open(os.path.join(ROOT, "study", "benches", "fa28_chain.sp")).read()
+    deck = bench_deck(kitcompare.sim.corners()[corner], "carry chain", netlists, body)
     log = kitcompare.run(deck, folder, f"chain at {corner}")
     got = sizing.figures(log, sizing.CHAIN, f"chain at {corner}")
     return {"rise": got["chain_rise_ps"], "fall": got["chain_fall_ps"]}
@@ -39,7 +41,7 @@ def chains(tmp_path_factory):
 def one_cell(tmp_path_factory):
     """FA28_X1's CI -> CO delay per edge at tt, from an INV_X1 into four INV_X1."""
     netlists = extracted("INV_X1", "FA28_X1")
-    deck = full_deck(kitcompare.sim.corners()["tt"], "matched-delay bench", netlists,
+    deck = bench_deck(kitcompare.sim.corners()["tt"], "matched-delay bench", netlists,
                      gen_match.deck("FA28_X1", STEPS))
     log = kitcompare.run(deck, str(tmp_path_factory.mktemp("one")), "FA28_X1 at tt")
     got = kitcompare.values(log, "delay_", 4, "FA28_X1 at tt")

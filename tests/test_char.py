@@ -22,6 +22,8 @@ import tomllib
 import pytest
 from liberty.parser import parse_liberty
 
+from conftest import make
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "char")
 sys.path.insert(0, ROOT)
@@ -83,14 +85,8 @@ def built():
     date)."""
     need_tools()
     # Only the three cells' files: `make lef` would build every cell of the Makefile's list.
-    targets = [f"build/{kind}/{c}.{ext}" for c in CELLS
-               for kind, ext in (("extracted", "spice"), ("lef", "lef"))]
-    p = sh(["make", "--no-print-directory"] + targets, timeout=300)
-    assert p.returncode == 0, \
-        f"make {' '.join(targets)} exited {p.returncode}:\n{p.stdout}{p.stderr}"
-    for c in CELLS:
-        for path in (f"build/extracted/{c}.spice", f"build/lef/{c}.lef"):
-            assert os.path.getsize(os.path.join(ROOT, path)) > 0, f"make wrote no {path}"
+    make([f"build/{kind}/{c}.{ext}" for c in CELLS
+          for kind, ext in (("extracted", "spice"), ("lef", "lef"))])
     return ROOT
 
 
@@ -468,6 +464,27 @@ def test_model_lines_unknown_res_fails_with_message():
         sim.model_lines({"name": "nocorner", "process": "tt", "vdd": 1.2, "temp": 25,
                          "res": "nokit"})
 
+
+def test_deck_head_title_models_vdd_netlists_then_lines(tmp_path):
+    corner = sim.corners()["ss"]
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text("* a\n")
+    b.write_text("* b\n")
+    head = sim.deck_head(corner, "some bench", [str(b), str(a)], ["xw w w W"])
+    assert head[0] == "* KUBAF some bench at ss"
+    assert head[1:7] == sim.model_lines(corner)
+    assert head[7:] == [".param vdd=1.08", f".include {b}", f".include {a}", "xw w w W"]
+
+
+def test_bench_deck_comments_the_bench_title(tmp_path):
+    deck = sim.bench_deck(sim.corners()["tt"], "t", [], "BENCH TITLE\nv1 a 0 1\n.end\n")
+    assert "\n*BENCH TITLE\nv1 a 0 1\n" in deck
+    assert ".param vdd=1.2\n" in deck
+
+
+def test_deck_head_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharError, match=r"some bench at tt: netlist not found: .*none\.spice"):
+        sim.deck_head(sim.corners()["tt"], "some bench", [str(tmp_path / "none.spice")])
 
 def _inv_arc():
     a = logic.arcs(["A"], {"Y": "!A"})[0]

@@ -8,7 +8,8 @@ import tomllib
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import ROOT, bilinear, case, extracted, full_deck, load_pf, timing
+from char.sim import bench_deck
+from conftest import ROOT, bilinear, case, extracted, load_pf, timing
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import kitcompare  # noqa: E402
@@ -26,7 +27,7 @@ def drive(name, folder):
     edge: {'outslew': {'rise': ps, 'fall': ps}, 'slew': {...}, 'delay': {...}}."""
     inv, = extracted("INV_X1")
     corner = kitcompare.sim.corners()[name]
-    deck = full_deck(corner, "INV_X1 drive bench", [inv],
+    deck = bench_deck(corner, "INV_X1 drive bench", [inv],
                      open(case("match/INV_X1_drive.sp")).read())
     what = f"INV_X1 drive bench at {name}"
     log = kitcompare.run(deck, folder, what)

@@ -12,15 +12,14 @@ from conftest import ROOT, extracted
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import kitcompare  # noqa: E402
 
-BENCH = os.path.join(ROOT, "benches", "famjc_hold.sp")
+BENCH = os.path.join(ROOT, "study", "benches", "famjc_hold.sp")
 
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     extracted("FAMJC_X1", "INV_X1")
     corner = kitcompare.sim.corners()["tt"]
-    lines = kitcompare.header("FAMJC_X1", corner, "hold bench test")
-    deck = "\n".join(lines) + "\n*" + open(BENCH).read()
+    deck = kitcompare.deck("FAMJC_X1", corner, "hold bench test", open(BENCH).read())
     return kitcompare.run(deck, str(tmp_path_factory.mktemp("famjc")), "famjc hold bench")
 
 
@@ -34,7 +33,7 @@ def test_trip_point_beside_a_lone_inverter(bench, tmp_path):
     """The detector (0.40/0.60 um, CDL) alone, swept in DC: its trip point within 5 mV of the
     bench's, which forces the summing node inside the extracted cell."""
     corner = kitcompare.sim.corners()["tt"]
-    lines = ["* lone detector"] + kitcompare.sim.model_lines(corner) + [
+    lines = kitcompare.sim.deck_head(corner, "lone detector") + [
         "vdd vdd 0 1.2", "vx x 0 0.6",
         "xn y x 0 0 sg13_lv_nmos w=0.40u l=0.13u ng=1",
         "xp y x vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1",

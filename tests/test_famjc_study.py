@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "study"))
 import famjc_study as st  # noqa: E402
 
 HOLD_LOG = """trip_mv = 606.031

@@ -27,9 +27,8 @@ def held(tmp_path, name, cell_lines):
     bench, figure, _, _ = BENCHES[name]
     inv, = extracted("INV_X1")
     corner = kitcompare.sim.corners()["tt"]
-    lines = [f"* KUBAF {name} bench test at {corner['name']}"] + kitcompare.sim.model_lines(corner)
-    lines += [f".param vdd={float(corner['vdd']):.6g}", f".include {inv}"] + cell_lines
-    deck = "\n".join(lines) + "\n*" + open(os.path.join(ROOT, "benches", bench)).read()
+    deck = kitcompare.sim.bench_deck(corner, f"{name} bench test", [inv],
+                                     open(os.path.join(ROOT, "benches", bench)).read(), cell_lines)
     log = kitcompare.run(deck, str(tmp_path), f"{name} bench")
     found = re.findall(rf"^{figure} = (\S+)$", log, re.M)
     assert len(found) == 1, log[-2000:]

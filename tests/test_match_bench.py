@@ -4,7 +4,8 @@ import sys
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import ROOT, bilinear, case, extracted, full_deck, load_pf, timing
+from char.sim import bench_deck
+from conftest import ROOT, bilinear, case, extracted, load_pf, timing
 from test_drive_bound import drive, liberty_slews
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -56,7 +57,7 @@ def run_case(name, folder):
     c = CASES[name]
     netlists = extracted("INV_X1", CELL)
     corner = kitcompare.sim.corners()["tt"]
-    deck = full_deck(corner, "matched-delay bench", netlists, gen_match.deck(CELL, c["steps"]))
+    deck = bench_deck(corner, "matched-delay bench", netlists, gen_match.deck(CELL, c["steps"]))
     log = kitcompare.run(deck, folder, f"{CELL} at tt")
     outs = walk.outputs(c["steps"][1])
     got = {}
@@ -156,7 +157,7 @@ def hand(bench, tmp_path_factory):
     name, _ = bench
     netlists = extracted("INV_X1", CELL)
     corner = kitcompare.sim.corners()["tt"]
-    deck = full_deck(corner, "two edges by hand", netlists,
+    deck = bench_deck(corner, "two edges by hand", netlists,
                      open(case(CASES[name]["hand"])).read())
     log = kitcompare.run(deck, str(tmp_path_factory.mktemp("hand")), f"{CELL} two edges")
     return kitcompare.values(log, "hand_", 4, f"{CELL} two edges")

@@ -23,9 +23,8 @@ def side(tmp_path, corner_name, cell_lines, delays=None):
     delays, a dict, takes each delay it printed."""
     inv, = extracted("INV_X1")
     corner = kitcompare.sim.corners()[corner_name]
-    lines = [f"* KUBAF side-driver bench at {corner['name']}"] + kitcompare.sim.model_lines(corner)
-    lines += [f".param vdd={float(corner['vdd']):.6g}", f".include {inv}"] + cell_lines
-    deck = "\n".join(lines) + "\n*" + open(BENCH).read()
+    deck = kitcompare.sim.bench_deck(corner, "side-driver bench", [inv], open(BENCH).read(),
+                                     cell_lines)
     log = kitcompare.run(deck, str(tmp_path), "side-driver bench")
     got = []
     for name in ("side_inv1_pct", "side_r5k_pct"):
@@ -57,7 +56,7 @@ def test_delays_against_the_matched_delay_bench(tmp_path):
     rise, fall = ("a", "rise", 0, 0), ("a", "fall", 0, 0)
     text = kitcompare.sim.swap_instance(gen_match.deck("FA28_X1", [rise, fall, rise]),
                                         "FA28_X1", "FATG_X1")
-    deck = "\n".join(kitcompare.header("FATG_X1", corner, "walk of three edges")) + "\n*" + text
+    deck = kitcompare.deck("FATG_X1", corner, "walk of three edges", text)
     log = kitcompare.run(deck, str(tmp_path), "FATG_X1 at tt")
     for edge, tag in (("rise", "a_rise_b0ci0_after_a_fall_b0ci0"),
                       ("fall", "a_fall_b0ci0_after_a_rise_b0ci0")):

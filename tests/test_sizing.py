@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "study"))
 import sizing as st  # noqa: E402
 
 FIGURES = {"skew_pct": 15.0, "spread_edge_pct": 40.0, "spread_pct": 45.0, "worst_ps": 250.0,
@@ -147,6 +147,14 @@ def test_record_without_runs_fails(tmp_path, monkeypatch):
         st.record("FA28_X1")
 
 
+def test_kit_chain_without_the_kit_netlists_fails(tmp_path, monkeypatch):
+    import kitcompare
+    monkeypatch.setitem(st.CELLS, "FA28_X1", dict(st.CELLS["FA28_X1"], out=str(tmp_path)))
+    monkeypatch.setattr(kitcompare, "ROOT", str(tmp_path))
+    with pytest.raises(st.StudyError, match="extracted netlist not found"):
+        st.kit_chain("FA28_X1", ["tt"])
+
+
 @pytest.mark.parametrize("items", [[(1.7, "a"), (1.6, "b")], [(1.6, "b"), (1.7, "a")]])
 def test_cheapest_in_either_order(items):
     assert st.cheapest(items, lambda x: x[0]) == (1.6, "b")
@@ -173,13 +181,13 @@ def test_screen_deck_without_one_step_line_fails(edit):
 
 
 def test_chain_body_names_the_four_cells():
-    text = open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read()
+    text = open(os.path.join(ROOT, "study", "benches", "fa28_chain.sp")).read()
     body = st.chain_body(text, "KIT_FA")
     assert body.count(" KIT_FA\n") == 4 and " FA28_X1\n" not in body
 
 
 def test_chain_body_of_three_cells_fails():
-    text = open(os.path.join(ROOT, "benches", "study", "fa28_chain.sp")).read()
+    text = open(os.path.join(ROOT, "study", "benches", "fa28_chain.sp")).read()
     three = "\n".join(l for l in text.splitlines() if not l.startswith("xfa3 "))
     with pytest.raises(st.StudyError, match="3 FA28_X1 instances"):
         st.chain_body(three, "KIT_FA")

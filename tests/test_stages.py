@@ -3,8 +3,10 @@ import sys
 
 import pytest
 
-from conftest import ROOT, extracted, full_deck
+from char.sim import bench_deck
+from conftest import ROOT, extracted
 
+sys.path.insert(0, os.path.join(ROOT, "study"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import gen_match  # noqa: E402
@@ -96,7 +98,7 @@ def test_stage_times_against_the_waveform(tmp_path):
     body = stages.deck("FATG_X1", AFTER, WORST).replace(
         "\n.endc\n", "\nset wr_singlescale\n"
         f"wrdata {data} " + " ".join(f"v({p})" for p in probes) + "\n.endc\n")
-    log = kitcompare.run(full_deck(corner, "stage bench", netlists, body), str(tmp_path),
+    log = kitcompare.run(bench_deck(corner, "stage bench", netlists, body), str(tmp_path),
                          "stage bench")
     got = stages.read(log, "FATG_X1", WORST)
     lo, hi = gen_match.edge_ns(1) * 1e-9, gen_match.edge_ns(2) * 1e-9

@@ -47,21 +47,20 @@ def netlists(name):
 
 
 def header(name, corner, title):
-    lines = [f"* KUBAF kit comparison: {name} at {corner['name']}, {title}"]
-    lines += sim.model_lines(corner)
-    lines.append(f".param vdd={float(corner['vdd']):.6g}")
-    lines += [f".include {p}" for p in netlists(name)]
-    if name == KIT:
-        lines.append(KIT_WRAPPER.rstrip())
-    return lines
+    wrapper = [KIT_WRAPPER.rstrip()] if name == KIT else []
+    return sim.deck_head(corner, f"kit comparison: {name}, {title}", netlists(name), wrapper)
+
+
+def deck(name, corner, title, body):
+    """A bench body behind the header of `name`; the body's title line becomes a comment."""
+    return "\n".join(header(name, corner, title)) + "\n*" + body
 
 
 def bench_deck(name, corner):
     text = sim.swap_instance(open(BENCH).read(), BENCH_CELL, name)
     if text is None:
         raise CompareError(f"{BENCH}: no single instance line 'xdut ... {BENCH_CELL}'")
-    # the bench's title line becomes a comment inside this deck
-    return "\n".join(header(name, corner, "matched-delay bench")) + "\n*" + text
+    return deck(name, corner, "matched-delay bench", text)
 
 
 def leak_deck(name, corner):

@@ -8,7 +8,7 @@
 # 7 x2 and CI. Inner outputs cross between the rows on Metal2, so the tracks pass under them;
 # n3 crosses the carry strip on Metal2 near the rails, n1 joins its columns nearer the gap.
 # Run: klayout -zz -r cells/FA28_X1/FA28_X1.py -rd out=build/gds/FA28_X1.gds
-#   [-rd sizes=FILE.json]   widths of tools/sizing.py's form row22c, for the sizing study
+#   [-rd sizes=FILE.json]   widths of study/sizing.py's form row22c, for the sizing study
 import os
 import sys
 

@@ -8,7 +8,7 @@
 # node whose columns enclose the bridge's output near the rail, the other near the gap. The main
 # strip starts where CO's column lies on a Metal2 track.
 # Run: klayout -zz -r cells/FAMJ_X1/FAMJ_X1.py -rd out=build/gds/FAMJ_X1.gds
-#   [-rd sizes=FILE.json]   widths of tools/sizing.py's form row2f, for the sizing study
+#   [-rd sizes=FILE.json]   widths of study/sizing.py's form row2f, for the sizing study
 import os
 import sys
 

@@ -1,6 +1,6 @@
 # FATG_X1: the hybrid transmission-gate full adder on one row of kit device strips (form tg9).
 # Run: klayout -zz -r cells/FATG_X1/FATG_X1.py -rd out=build/gds/FATG_X1.gds
-#   [-rd sizes=FILE.json]   widths of tools/sizing.py's form tg9, for the sizing study
+#   [-rd sizes=FILE.json]   widths of study/sizing.py's form tg9, for the sizing study
 import os
 import sys
 

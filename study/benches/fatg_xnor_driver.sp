@@ -19,7 +19,7 @@ FATG study: A->H delay of the XNOR module against the driver of the steady pin B
 *   mkdir RUN && cd RUN && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && export PDK=ihp-sg13g2
 *   tt: printf '.lib cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.20\n' > corner.inc
 *   ss: printf '.lib cornerMOSlv.lib mos_ss\n.temp 125\n.param vdd=1.08\n' > corner.inc
-*   ngspice -b /work/main/benches/study/fatg_xnor_driver.sp > run.log 2>&1; grep -i error run.log && exit 1
+*   ngspice -b $ROOT/study/benches/fatg_xnor_driver.sp > run.log 2>&1; grep -i error run.log && exit 1
 * The H load is 4 fF; the deck repeats the run at 8 fF (alterparam ch).
 .include corner.inc
 .param ch=4f

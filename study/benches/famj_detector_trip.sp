@@ -15,7 +15,7 @@ FAMJ study: spread of the detector inverter's trip point under mismatch and skew
 *   tt mismatch: printf '.lib cornerMOSlv.lib mos_tt_mismatch\n.temp 25\n.param vdd=1.20 nsamp=30\n' > corner.inc
 *   ss nominal:  printf '.lib cornerMOSlv.lib mos_ss\n.temp 125\n.param vdd=1.08 nsamp=1\n' > corner.inc
 *   sf, fs:      printf '.lib cornerMOSlv.lib mos_sf\n.temp 25\n.param vdd=1.20 nsamp=1\n' > corner.inc  (mos_fs alike)
-*   ngspice -b /work/main/benches/study/famj_detector_trip.sp > run.log 2>&1; grep -i error run.log && exit 1
+*   ngspice -b $ROOT/study/benches/famj_detector_trip.sp > run.log 2>&1; grep -i error run.log && exit 1
 * Exit status 1 if the statistics' self-test fails or a trip point is missing.
 .include corner.inc
 

@@ -1,7 +1,7 @@
 # FAMJCM_X1: FAMJC_X1 with a PMOS capacitor beside each NMOS one (gate on the input, source and
 # drain on X, body on VDD) and a detector of 0.30 um NMOS and 1.36 um PMOS, whose trip point lies
 # between the summing node's levels at tt; drawn by FAMJC_X1's script.
-# Run: klayout -zz -r cells/FAMJCM_X1/FAMJCM_X1.py -rd out=build/gds/FAMJCM_X1.gds
+# Run: klayout -zz -r study/cells/FAMJCM_X1/FAMJCM_X1.py -rd out=build/gds/FAMJCM_X1.gds
 import os
 import sys
 

@@ -1,6 +1,6 @@
 # FAMJCK_X1: FAMJC_X1 with a weak keeper on its summing node (an inverter from SUM_b back to X),
 # drawn by FAMJC_X1's script.
-# Run: klayout -zz -r cells/FAMJCK_X1/FAMJCK_X1.py -rd out=build/gds/FAMJCK_X1.gds
+# Run: klayout -zz -r study/cells/FAMJCK_X1/FAMJCK_X1.py -rd out=build/gds/FAMJCK_X1.gds
 import os
 import sys
 

@@ -3,7 +3,7 @@
 * Wp = r * Wn swept; a copy of the inverter under test drives it from a 30 ps ramp, four copies
 * load it. Delays at 50 % of VDD. Prints one line per ratio: "ratio R tf S tr S".
 * Run (from an empty folder): cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . &&
-*   PDK=ihp-sg13g2 ngspice -b $ROOT/benches/study/inv_fo4_beta.sp
+*   PDK=ihp-sg13g2 ngspice -b $ROOT/study/benches/inv_fo4_beta.sp
 .lib cornerMOSlv.lib mos_tt
 .param wn=0.74u wp=1.30u
 .subckt inv a y vdd vss

@@ -6,11 +6,12 @@
 # the NMOS ones (reports/famj_capacitive.md). Where a capacitor has no PMOS above it, its poly runs
 # up to the pad in the gap. X is strapped on Metal2 near the rail and climbs on Metal2 to the
 # detector's pad, since SUM_b crosses the gap on Metal1 between them.
-# Run: klayout -zz -r cells/FAMJC_X1/FAMJC_X1.py -rd out=build/gds/FAMJC_X1.gds
+# Run: klayout -zz -r study/cells/FAMJC_X1/FAMJC_X1.py -rd out=build/gds/FAMJC_X1.gds
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "pcells"))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "..", "..", "pcells"))
 from kubaf.cellkit import out_path  # noqa: E402
 from kubaf.strips import Space, StripCell  # noqa: E402
 

@@ -15,7 +15,7 @@ CMAJ study: the 000-vs-111 current step cannot tell majority from AND; the eight
 *   mkdir RUN && cd RUN && cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && export PDK=ihp-sg13g2
 *   tt: printf '.lib cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.20\n' > corner.inc
 *   ss: printf '.lib cornerMOSlv.lib mos_ss\n.temp 125\n.param vdd=1.08\n' > corner.inc
-*   ngspice -b /work/main/benches/study/cmaj_threshold.sp > run.log 2>&1; grep -i error run.log && exit 1
+*   ngspice -b $ROOT/study/benches/cmaj_threshold.sp > run.log 2>&1; grep -i error run.log && exit 1
 * Exit status 1 if the gap arithmetic's self-test fails or a state is missing; ngspice itself
 * exits 0 after an error inside .control, hence the grep.
 .include corner.inc

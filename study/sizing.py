@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Sizing study of the full adders: a form (strips of devices, one width per group) and its
 widths, run in the cell's matched bench (benches/match_CELL.sp), the carry chain
-(benches/study/fa28_chain.sp with the cell put in) and the cell's own benches.
+(study/benches/fa28_chain.sp with the cell put in) and the cell's own benches.
 
     sizing.py CELL run NAME FORM SIZES [--corners tt ss] [--schematic | --from-build]
     sizing.py CELL search NAME FORM SIZES [--rounds N] [--workers N] [--schematic]
@@ -12,7 +12,7 @@ widths, run in the cell's matched bench (benches/match_CELL.sp), the carry chain
 SIZES is GROUP=WN/WP,... in um. A run draws the form with cells/CELL/CELL.py (unless
 --schematic), has `signoff extract` extract it, and `signoff sim` run the benches at each corner,
 in build/size/CELL/NAME. Every run is kept in build/size/CELL/runs.jsonl; `record` writes the
-cell's short record benches/study/CELL_sizing_runs.md from it. `kit` runs the carry chain on the
+cell's short record study/runs/CELL_sizing_runs.md from it. `kit` runs the carry chain on the
 kit's xor2_1/and2_1/a21o_1 composition instead. `mismatch` runs the cell as `make` built it in
 signoff's own matched bench at tt with mismatch samples, and prints each figure over the samples.
 """
@@ -29,13 +29,14 @@ import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "study"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 from char import sim  # noqa: E402
 from famjc_study import StudyError, read_figures as figures  # noqa: E402
 
 MATCH = ["skew_pct", "spread_edge_pct", "spread_pct", "worst_ps", "out_slew_ps"]
 CHAIN = ["chain_rise_ps", "chain_fall_ps"]
-CHAIN_DECK = "benches/study/fa28_chain.sp"
+CHAIN_DECK = "study/benches/fa28_chain.sp"
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # strips: (group, column nets on the NMOS side, gate nets). The PMOS side mirrors the NMOS side
@@ -188,8 +189,8 @@ FATG_FORMS = {
 # step, then each cell's aims; cost = sum of weight * figure / scale + 5 * the excess over bars
 CELLS = {
     "FA28_X1": {
-        "forms": FA28_FORMS, "drawn": "row22c", "tool": "tools/fa28_sizing.py",
-        "out": "build/fa28size", "record": "benches/study/fa28_sizing_runs.md",
+        "forms": FA28_FORMS, "drawn": "row22c", "tool": "study/fa28_sizing.py",
+        "out": "build/fa28size", "record": "study/runs/fa28_sizing_runs.md",
         "bars": {"skew_pct": 21.0, "out_slew_ps": 90.0},
         "aims": {"spread_edge_pct": (27.0, 1.0), "chain_rise_ps": (500.0, 0.05),
                  "worst_ps": (250.0, 0.05)},
@@ -199,8 +200,8 @@ CELLS = {
                               "replaced; these runs cannot be remade"},
     },
     "FAMJ_X1": {
-        "forms": FAMJ_FORMS, "drawn": "row2f", "tool": "tools/sizing.py FAMJ_X1",
-        "out": "build/size/FAMJ_X1", "record": "benches/study/FAMJ_X1_sizing_runs.md",
+        "forms": FAMJ_FORMS, "drawn": "row2f", "tool": "study/sizing.py FAMJ_X1",
+        "out": "build/size/FAMJ_X1", "record": "study/runs/FAMJ_X1_sizing_runs.md",
         "bars": {"skew_pct": 21.0, "out_slew_ps": 90.0},
         "aims": {"spread_edge_pct": (133.0, 1.0), "chain_rise_ps": (1200.0, 0.25),
                  "chain_fall_ps": (1200.0, 0.25), "worst_ps": (358.0, 0.25)},
@@ -209,8 +210,8 @@ CELLS = {
                               "whose layout script row2f's replaced; these runs cannot be remade"},
     },
     "FATG_X1": {
-        "forms": FATG_FORMS, "drawn": "tg9", "tool": "tools/sizing.py FATG_X1",
-        "out": "build/size/FATG_X1", "record": "benches/study/FATG_X1_sizing_runs.md",
+        "forms": FATG_FORMS, "drawn": "tg9", "tool": "study/sizing.py FATG_X1",
+        "out": "build/size/FATG_X1", "record": "study/runs/FATG_X1_sizing_runs.md",
         "bars": {"skew_pct": 22.0, "spread_edge_pct": 27.0, "out_slew_ps": 90.0},
         "aims": {"worst_ps": (274.0, 1.0), "chain_rise_ps": (1000.0, 0.25),
                  "chain_fall_ps": (1000.0, 0.25)},
@@ -265,7 +266,7 @@ def gate_sides(gate):
 
 def cdl(cell, form, sizes):
     """The form's subcircuit, one NMOS and one PMOS for each gate of each strip."""
-    lines = [f"* {cell} candidate of form {form}: written by tools/sizing.py",
+    lines = [f"* {cell} candidate of form {form}: written by study/sizing.py",
              f".SUBCKT {cell} A B CI S CO VDD VSS"]
     k = 0
     for group, cols, gates in CELLS[cell]["forms"][form]:
@@ -338,7 +339,7 @@ def config(cell, folder, schematic, screen, name="study", decks=None):
     the project's own. decks: [(bench, deck)] instead of the study's benches."""
     corners = sim.corners()
     rel = os.path.relpath(folder, ROOT)
-    lines = ["# written by tools/sizing.py", 'kind = "cells"', 'kit = "ihp-sg13g2"',
+    lines = ["# written by study/sizing.py", 'kind = "cells"', 'kit = "ihp-sg13g2"',
              f'name = "{cell.lower()}size"', "", "[library]", 'cells = ["INV_X1", "TAP"]',
              'layout = "build/gds/{cell}.gds"', 'schematic = "cells/{cell}/{cell}.cdl"',
              'lef = ["lef/{cell}.lef", "lef/kubaf12t.lef"]', 'tap = "TAP"', "",
@@ -445,10 +446,10 @@ def kit_chain(cell, corners):
     out = {}
     for corner in corners:
         c = sim.corners()[corner]
-        deck = "\n".join(kitcompare.header(kitcompare.KIT, c, "carry chain")) + "\n*" + body
         folder = os.path.join(path(cell, "out"), "kit", corner)
         os.makedirs(folder, exist_ok=True)
         try:
+            deck = kitcompare.deck(kitcompare.KIT, c, "carry chain", body)
             log = kitcompare.run(deck, folder, f"kit chain at {corner}")
         except kitcompare.CompareError as e:
             raise StudyError(str(e)) from e
@@ -626,7 +627,7 @@ def fmt(v):
     return f"{v:.1f}" if abs(v) >= 0.05 or v == 0 else f"{v:.1e}"
 
 
-def main(argv, tool="tools/sizing.py", shown=None):
+def main(argv, tool="study/sizing.py", shown=None):
     """shown: the arguments the record gives after the tool's name (default: argv)."""
     ap = argparse.ArgumentParser()
     ap.add_argument("cell", choices=sorted(CELLS))

@@ -8,4 +8,4 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sizing  # noqa: E402
 
 if __name__ == "__main__":
-    sys.exit(sizing.main(["FA28_X1"] + sys.argv[1:], "tools/fa28_sizing.py", sys.argv[1:]))
+    sys.exit(sizing.main(["FA28_X1"] + sys.argv[1:], "study/fa28_sizing.py", sys.argv[1:]))

@@ -27,7 +27,8 @@ On a fresh machine two commands do all the set-up:
                  # whole sign-off; prints signoff/pending last (what CI runs)
 
 `make -j` builds the cells in parallel; each (cell, corner) characterisation uses `CHAR_WORKERS`
-ngspice runs at once (default: the machine's cores, one thread each). `.ci/run` installs what the
+ngspice runs at once (default: the machine's cores, one thread each), and the tests run in as many
+pytest-xdist workers. `.ci/run` installs what the
 project imports beyond the machine's tools (pip: `requirements.txt`, into `$PYTHON_EXE`; apt: make,
 if missing) and calls `make test`.
 
@@ -69,24 +70,28 @@ Tools the project needs, all on the machine and none copied into this repository
                          state held); fatg_level.sp (FATG_X1's XNOR node H against its rail);
                          fatg_side_driver.sp (FATG_X1's A arcs with pin B held by an ideal source,
                          an INV_X1 or 5 kohm; tests/test_side_driver.py runs it)
-    benches/study/       small ngspice studies behind design choices, among them fa28_chain.sp
-                         (four full adders in ripple, CI0 to CO3) and CELL_sizing_runs.md (the
-                         records of tools/sizing.py's runs; FA28_X1's is fa28_sizing_runs.md);
-                         reports/ holds their figures
-    tools/sizing.py      the full adders' sizing study: a form and its widths drawn, extracted and
-                         run in the matched bench, the carry chain and the cell's own bench, one
-                         run or a search, and the cell as built with mismatch samples
-                         (tools/fa28_sizing.py runs it for FA28_X1 under the name its record gives)
-    tools/stages.py      the time of every inner node that one edge of the matched bench toggles
     tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
-    signoff/famjc.toml   the capacitive majority adder study (FAMJC_X1 and two variants, corners tt,
-                         ss, sf and fs), outside the library: `make test` holds their drc, lvs and
-                         pex; `make study-famjc` (tools/famjc_study.py, benches/famjc_hold.sp and the
+    study/               what explored the design and is not part of the library; reports/ holds
+                         its figures, each with the command that remakes it
+    study/cells/         the capacitive majority adder FAMJC_X1 and its two variants (no LEF or
+                         Liberty); signoff/famjc.toml judges them outside the library, corners tt,
+                         ss, sf and fs: `make test` holds their drc, lvs and pex, and `make
+                         study-famjc` (study/famjc_study.py, study/benches/famjc_hold.sp and the
                          matched-delay bench) writes build/famjc/famjc_figures.md, whose figures
                          reports/famj_capacitive.md quotes
-    tests/               pytest for the project's own code; tests/cases holds inputs the project writes;
-                         tests/faults holds the planted faults that signoff's faults check applies
+    study/benches/       small ngspice studies behind design choices, among them fa28_chain.sp
+                         (four full adders in ripple, CI0 to CO3)
+    study/sizing.py      the full adders' sizing study: a form and its widths drawn, extracted and
+                         run in the matched bench, the carry chain and the cell's own bench, one
+                         run or a search, and the cell as built with mismatch samples
+                         (study/fa28_sizing.py runs it for FA28_X1 under the name its record gives)
+    study/runs/          the short records of study/sizing.py's runs, CELL_sizing_runs.md
+                         (FA28_X1's is fa28_sizing_runs.md)
+    study/stages.py      the time of every inner node that one edge of the matched bench toggles
+    tests/               pytest for the project's own code, run in parallel by pytest-xdist;
+                         tests/cases holds inputs the project writes, tests/faults the planted
+                         faults that signoff's faults check applies
     doc/design_review.rst  the design review table: each finding with its severity, its fix and
                          the test or run that answers it
 

@@ -10,9 +10,9 @@ width of five sites instead of six. The point is a 40 ps input slew (20-80 %) wi
 All three aims are met. The ss figures are given beside them.
 
 Every simulation below was run on 2026-12-20 with ngspice-45 and the kit's PSP models, in a
-clone of the repository at /tmp/kubaf/buf/main. The corners are the specification's. tt is
-mos_tt at 1.20 V and 25 C, and ss is mos_ss at 1.08 V and 125 C, where the extracted cell also
-takes the kit's wcs resistor and capacitor models.
+clone of the repository that carried the re-sizing, which landed as commit 140ea17. The corners
+are the specification's. tt is mos_tt at 1.20 V and 25 C, and ss is mos_ss at 1.08 V and 125 C,
+where the extracted cell also takes the kit's wcs resistor and capacitor models.
 
 ## Results
 
@@ -30,8 +30,8 @@ build/char/tt/BUF_X2 and build/char/ss/BUF_X2), then `make -j3 lib CHAR_WORKERS=
 come from its sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib, and the
 committed cell from lib/kubaf_tt_1p20V_25C.lib. Delays and slews are the bilinear
 interpolation of cell_rise, cell_fall and the transition tables at 0.04 ns and 0.0112 pF. OpenSTA
-(`sta`, report_dcalc on one instance with set_input_transition 0.04 and set_load 0.0112, folder
-/tmp/kubaf/buf/runs/sta) gives the same delays for both libraries. The input capacitance is the
+(`sta`, report_dcalc on one instance with set_input_transition 0.04 and set_load 0.0112) gave the
+same delays for both libraries. Its script was not kept. The input capacitance is the
 pin's `capacitance`.
 
 The margins are small. The input capacitance is 0.043 fF under its bound, and the delays are
@@ -50,18 +50,17 @@ way KUBAF measures, sg13g2_buf_2 has more than 3.0 fF at tt:
 | extracted, ss | 2.931 | 116.7 / 122.5 |
 
 The extracted rows come from `signoff extract signoff/kubaf.toml sg13g2_buf_2` (a clone of the
-committed tree at /tmp/kubaf/buf/base) and the single-point deck described under the layout
-attempts (folders /tmp/kubaf/buf/runs/point_buf2_tt and point_buf2_ss). Against these,
+committed tree before the re-sizing) and the single-point script described under the layout attempts. That script was not
+committed, so these rows cannot be remade. Against these,
 BUF_X2's single-point figures (79.2 / 82.7 ps, 2.959 fF at tt) have 0.08 fF less input
 capacitance, an equal fall delay and a rise delay 0.9 ps slower. The delay aim is met against the
 kit's Liberty, and not against sg13g2_buf_2 measured the same way.
 
 ## Schematic study
 
-Run: `benches/study/buf_x2_sizing.sp`, `ngspice -b` in a folder holding the kit's `.spiceinit`
+Run: `study/benches/buf_x2_sizing.sp`, `ngspice -b` in a folder holding the kit's `.spiceinit`
 (with PDK=ihp-sg13g2) and a corner.inc of `.lib cornerMOSlv.lib mos_tt`, `.temp 25`,
-`.param vdd=1.20` (tt, folder /tmp/kubaf/buf/runs/study_tt) or `mos_ss`, `125`, `1.08` (ss,
-folder /tmp/kubaf/buf/runs/study_ss). Schematic level, so no wiring capacitance. The input is an
+`.param vdd=1.20` (tt) or `mos_ss`, `125`, `1.08` (ss), one folder per corner. Schematic level, so no wiring capacitance. The input is an
 ideal 40 ps ramp, and X carries 11.2 fF. Widths are in um, first stage wn1/wp1, second stage
 wn2/wp2 (two fingers).
 
@@ -107,12 +106,13 @@ more than the steps of this sweep.
 ## Layout attempts
 
 Each attempt was drawn in cells/BUF_X2/BUF_X2.py, extracted with `signoff extract
-signoff/kubaf.toml BUF_X2`, and simulated at the single point by a scratch script that is not in
-the repository (/tmp/kubaf/buf/tools/point.py). The script writes char/run.py's deck for one
+signoff/kubaf.toml BUF_X2`, and simulated at the single point by a script that was never
+committed. Neither the script nor its runs were kept, so the table below cannot be remade. Layouts
+1 to 3 were drawn by earlier versions of the cell script. The script wrote char/run.py's deck for one
 point: char/sim.py's model lines for the corner, the extracted netlist, an ideal straight ramp,
 50 % delays and the input's charge over the transient divided by VDD. On the committed cell it gave
 76.0 / 79.9 ps and 5.634 fF at tt, beside the committed Liberty's 75.9 / 79.7 ps and 5.631 fF.
-Folders are /tmp/kubaf/buf/runs/point_NAME_tt and point_NAME_ss.
+The final cell's own figures are remade by `make lib` (the Results table above).
 
 | NAME | layout | Wn / Wp (um) | Cin tt (fF) | rise / fall tt (ps) | Cin ss (fF) | rise / fall ss (ps) |
 |---|---|---|---|---|---|---|

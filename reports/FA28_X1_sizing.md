@@ -39,8 +39,8 @@ another.
 
 Figures from `signoff run signoff/kubaf.toml` (spec check, signoff 1.6c) on the cell as built
 (tree 6350c86), beside the cell before this sizing (tree 07eb5f3, the same check), with the carry
-chain of four cells in ripple from `tools/fa28_sizing.py run` (runs built22 and before in
-benches/study/fa28_sizing_runs.md):
+chain of four cells in ripple from `study/fa28_sizing.py run` (runs built22 and before in
+study/runs/fa28_sizing_runs.md):
 
 | figure | before, tt | before, ss | as built, tt | as built, ss | row |
 |---|---|---|---|---|---|
@@ -65,10 +65,10 @@ comes from CI -> S rising: 235.9 ps at CI falling with A = 1 and B = 0, where S 
 against 154.3 ps at CI rising with A = B = 0, where COUT_b stays high and SUM_b falls through the
 parallel group's CI device and the COUT_b pair (tt).
 
-The carry chain (benches/study/fa28_chain.sp) holds A = 1 and B = 0 at each of four cells, CO of
+The carry chain (study/benches/fa28_chain.sp) holds A = 1 and B = 0 at each of four cells, CO of
 one driving CI of the next, and launches a carry at CI0 from an INV_X1. Each S and CO3 carry four
 INV_X1. The kit's xor2_1/and2_1/a21o_1 composition takes 447.8 ps (rise) and 483.5 ps (fall) in
-the same bench at tt, and 725.4 and 772.9 ps at ss (`tools/fa28_sizing.py kit`, run kit).
+the same bench at tt, and 725.4 and 772.9 ps at ss (`study/fa28_sizing.py kit`, run kit).
 The rise got faster, since CO now comes from an inverter of the row's widest fingers where it came
 from a 0.30/0.30 um one. The fall got slower, since CI -> CO now passes four stages where
 it passed two. tests/test_chain_bench.py holds the chain to four times one cell's CI -> CO delay
@@ -76,7 +76,7 @@ in the matched bench's form within 25 %, per edge, and holds it slower at ss tha
 
 ## The sizing study
 
-tools/fa28_sizing.py runs one candidate or a search. A candidate is a form, the cell's strips with
+study/fa28_sizing.py runs one candidate or a search. A candidate is a form, the cell's strips with
 one width per group, and the groups' widths. The tool writes the candidate's CDL from the form,
 draws the layout with the cell's script (`-rd sizes=FILE`, form row22c only), has `signoff
 extract` extract it, and has `signoff sim` run the matched bench and the carry chain at each
@@ -89,8 +89,8 @@ instead of 3 ps. On the cell before this sizing that copy ran in 31 s instead of
 delay by more than 0.7 ps. Its cost is spread_edge_pct / 27, plus 5 times the share by which
 skew_pct passes 21 or out_slew_ps passes 90 ps, plus small terms for the chain's rise and the worst
 arc. The bars leave room for the full bench's step and for ss. Every run is kept in
-build/fa28size/runs.jsonl, and benches/study/fa28_sizing_runs.md, the short record, lists each
-command with its runs (`tools/fa28_sizing.py record` writes it).
+build/fa28size/runs.jsonl, and study/runs/fa28_sizing_runs.md, the short record, lists each
+command with its runs (`study/fa28_sizing.py record` writes it).
 
 The forms:
 
@@ -169,4 +169,4 @@ attempts, in signoff/pending.
   of their own widths fill the row.
 - The carry chain's fall (853.7 ps at tt) is slower than before (688.1 ps). Both edges stay
   about 1.7 times the kit's xor2_1/and2_1/a21o_1 composition in the same bench, 447.8 ps (rise)
-  and 483.5 ps (fall) at tt, 725.4 and 772.9 ps at ss (`tools/fa28_sizing.py kit`, run kit).
+  and 483.5 ps (fall) at tt, 725.4 and 772.9 ps at ss (`study/fa28_sizing.py kit`, run kit).

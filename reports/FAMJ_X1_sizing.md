@@ -21,10 +21,10 @@ eight held input states.
 | last CO inverter, two fingers | MN15, MN16, MP15, MP16 | main | 0.915 / 1.36 |
 
 All gates are 0.13 um long. The cell has 34 devices on 22 sites (10.56 um, 53.2 um2), one site
-less than the 28-device cell before it. The figures below come from `tools/sizing.py FAMJ_X1
+less than the 28-device cell before it. The figures below come from `study/sizing.py FAMJ_X1
 run` on the cell drawn by its layout script, extracted by `signoff extract` and simulated by
-`signoff sim` (runs e7 and before, benches/study/FAMJ_X1_sizing_runs.md). The chain is
-benches/study/fa28_chain.sp with four FAMJ_X1 in ripple, A = 1 and B = 0 at every bit, timed
+`signoff sim` (runs e7 and before, study/runs/FAMJ_X1_sizing_runs.md). The chain is
+study/benches/fa28_chain.sp with four FAMJ_X1 in ripple, A = 1 and B = 0 at every bit, timed
 from CI0 to CO3.
 
 | figure | before, tt | before, ss | as built, tt | as built, ss | row |
@@ -39,7 +39,7 @@ from CI0 to CO3.
 | chain CI0 to CO3, fall (ps) | 1180.6 | 1896.0 | 1253.4 | 2008.7 | none |
 
 The kit's xor2_1/and2_1/a21o_1 composition takes 447.8 ps (rise) and 483.5 ps (fall) in the same
-chain at tt, and 725.4 and 772.9 ps at ss (`tools/fa28_sizing.py kit`, benches/study/
+chain at tt, and 725.4 and 772.9 ps at ss (`study/fa28_sizing.py kit`, study/runs/
 fa28_sizing_runs.md). The spread per edge still comes from A to S rising (358.1 ps for A falling with B = 1 and CI = 0,
 111.8 ps for A rising with B = CI = 0, tt), the bridge effect below. The slowest output slew is S
 rising. The skew's worst transition is A rising with B = 0 and
@@ -53,7 +53,7 @@ with a 270 ps slew. An X1 CO inverter alone makes CO a whole bridge stage earlie
 waits for COUT_b and then for the sum bridge. CO therefore comes from COUT_b through three
 inverters. The first two are small, so that COUT_b's load stays light and x2 reaches the last
 inverter late, and the last is as strong as the S inverter. On the schematic the sizing took these
-steps (each run at tt, benches/study/FAMJ_X1_sizing_runs.md):
+steps (each run at tt, study/runs/FAMJ_X1_sizing_runs.md):
 
 | form | what changed | skew % | out_slew ps | runs |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ the schematic, so a stronger first strip gave the least skew:
 | e4 | 0.30 / 0.30 | 0.80 / 1.36 | 27.0 / 28.0 | 122.1 | 82.1 / 125.6 | 1202.1 / 1423.2 |
 | m1_best, search m1's best at both corners | 0.38 / 0.75 | 0.69 / 1.36 | 20.7 / 19.1 | 118.9 | 87.0 / 138.6 | 1104.8 / 1165.5 |
 
-The search m1 (`tools/sizing.py FAMJ_X1 search m1 row2f buf=0.30/0.75,main=0.915/1.36`, four
+The search m1 (`study/sizing.py FAMJ_X1 search m1 row2f buf=0.30/0.75,main=0.915/1.36`, four
 rounds at tt) weighs the spread per edge beside the chain and the worst arc, and bars skew at 21 %
 and the slew at 90 ps. It bought 9 points of spread (still four times the row) with 5 points of
 skew margin, a weaker output stage and a slower rising chain. The cell takes e7 instead. Its
@@ -119,7 +119,7 @@ and misses the spread row.
 
 ## The layout
 
-cells/FAMJ_X1/FAMJ_X1.py draws form row2f of tools/sizing.py in two strips of kit device rows,
+cells/FAMJ_X1/FAMJ_X1.py draws form row2f of study/sizing.py in two strips of kit device rows,
 22 sites wide (10.56 um, 53.22 um2). Strip buf carries the first two CO inverters (columns x1 VSS
 x2 under COUT_b and x1) at 0.30 / 0.75 um. Strip main, one diffusion break to the right, carries
 the last CO inverter as two fingers (VSS CO VSS under x2 and x2), the carry bridge, the sum bridge
@@ -145,7 +145,7 @@ On this layout `signoff run signoff/kubaf.toml --only drc,lvs,lef,abutment,origi
 logic` passed for FAMJ_X1. From `-rd sizes=FILE` the script also drew the 16 corners of the range
 (buf 0.30 to 0.60 / 0.30 to 1.0 um, main 0.70 to 0.915 / 1.0 to 1.36 um) and five width sets inside
 it, among them buf 0.40 / 0.60 with main 0.80 / 1.20. Each passed drc and lvs in a configuration of
-its own against the CDL that tools/sizing.py writes for it.
+its own against the CDL that study/sizing.py writes for it.
 
 ## Attempts before the re-sizing
 

@@ -28,9 +28,9 @@ edges): skew_pct at most 25, spread_edge_pct at most 30 and out_slew_ps at most 
 | A inverter (ainv) | MN0, MP0 | 0.71 / 1.30 |
 
 All gates are 0.13 um long, one finger each. The cell is 26 sites wide (12.48 um, 62.9 um2), one
-site less than before. The figures below come from `tools/sizing.py FATG_X1 run` (runs t_built
-before the re-sizing and built after it, each on the cell as `make` built it, benches/study/
-FATG_X1_sizing_runs.md). The chain is benches/study/fa28_chain.sp with four FATG_X1 in ripple,
+site less than before. The figures below come from `study/sizing.py FATG_X1 run` (runs t_built
+before the re-sizing and built after it, each on the cell as `make` built it, study/runs/
+FATG_X1_sizing_runs.md). The chain is study/benches/fa28_chain.sp with four FATG_X1 in ripple,
 A = 1 and B = 0 at every bit, timed from CI0 to CO3.
 
 | figure | before, tt | before, ss | as built, tt | as built, ss | row |
@@ -45,7 +45,7 @@ A = 1 and B = 0 at every bit, timed from CI0 to CO3.
 | chain CI0 to CO3, fall (ps) | 1038.9 | 1746.0 | 674.6 | 1103.2 | none |
 
 The kit's xor2_1/and2_1/a21o_1 composition takes 447.8 ps (rise) and 483.5 ps (fall) in the same
-chain at tt, and 725.4 and 772.9 ps at ss (`tools/fa28_sizing.py kit`, benches/study/
+chain at tt, and 725.4 and 772.9 ps at ss (`study/fa28_sizing.py kit`, study/runs/
 fa28_sizing_runs.md). In the matched bench its worst arc is 274.8 ps at tt (reports/kit_compare.md,
 `make kit-compare` on tree 247a521), so FATG_X1's worst arc went from 1.76 to 1.25 times the
 composition's. The goal of bringing it below the composition's was not reached.
@@ -57,11 +57,11 @@ with A = 1 and B = 0, where CO_b falls through the mux's NMOS from CI_b.
 
 ## Where the time goes
 
-`tools/stages.py` runs the matched bench's edge after its predecessor, as the walk has it, and
+`study/stages.py` runs the matched bench's edge after its predecessor, as the walk has it, and
 prints the last crossing of VDD/2 of every inner node the edge toggles, timed from the input pin's
 crossing (tests/test_stages.py holds those measures to the crossings read from the waveform,
 within 1 ps). Before the re-sizing the worst arc was B falling with A = 0 and CI = 1, after CI
-rose; the table below comes from `tools/stages.py FATG_X1 b_fall_a0ci1 ci_rise_a0b1` on the cell
+rose; the table below comes from `study/stages.py FATG_X1 b_fall_a0ci1 ci_rise_a0b1` on the cell
 as `make` built it on tree a9d133a. Times are from pin B's crossing, in ps.
 
 | node | edge | tt | tt, from the node before | ss | ss, from the node before |
@@ -81,7 +81,7 @@ B_b drove the B1 inverter, the XNOR module and both sides of the mux. The CO inv
 The XNOR module's regeneration from B1 to H took 26 ps, the H_b inverter 60 ps and the mux 65 ps.
 
 As built, the worst arc is B rising with A = 1 and CI = 0, after CI fell, timed at S
-(`tools/stages.py FATG_X1 b_rise_a1ci0 ci_fall_a1b0`):
+(`study/stages.py FATG_X1 b_rise_a1ci0 ci_fall_a1b0`):
 
 | node | edge | tt | tt, from the node before | ss | ss, from the node before |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ from SUM_b.
 
 ## Mismatch
 
-`tools/sizing.py FATG_X1 mismatch --samples 30` runs signoff's own matched bench on the cell as
+`study/sizing.py FATG_X1 mismatch --samples 30` runs signoff's own matched bench on the cell as
 `make` built it (`signoff sim signoff/kubaf.toml match_fatg --corner tt --samples 30`, fixed seeds)
 and takes each figure over the 30 samples. It is reported here and gates nothing.
 
@@ -151,7 +151,7 @@ and the searches then ran on it:
 | x1 to x6 | tg9 | w3's neighbours, extracted | 6 | 18.1 to 22.5 / 22.2 to 27.2 / 93.2 to 94.5 / 343.9 to 346.8 |
 
 The best of a search is its run of least cost by the committed tool, as the record shows it.
-Each search (`tools/sizing.py FATG_X1 search`) changed one group's NMOS or PMOS width by a factor
+Each search (`study/sizing.py FATG_X1 search`) changed one group's NMOS or PMOS width by a factor
 at a time at tt on the matched bench with a 10 ps step ceiling. Its cost bars skew at 22 %,
 spread per edge at 27 % and the slew at 90 ps, and weighs the worst arc against the composition's
 274 ps and the chain. The extracted searches stalled at a slew of 98 ps: CO rising followed CO_b
@@ -163,7 +163,7 @@ slew (2.5 ps), so the cell takes w3.
 
 ## The layout
 
-One row of kit device strips (cells/FATG_X1/FATG_X1.py, form tg9 of tools/sizing.py), left to
+One row of kit device strips (cells/FATG_X1/FATG_X1.py, form tg9 of study/sizing.py), left to
 right:
 
 | strip (group) | columns (NMOS/PMOS where they differ) | gates |
@@ -178,7 +178,7 @@ right:
 | XNOR module (xnor) | B_b/B1, H, A_b | A_b, then B_b (NMOS) / B1 (PMOS), split |
 | A inverter (ainv) | A_b, VSS | A |
 
-Each pair of inverters shares its VSS column and one width. The form in tools/sizing.py gave the
+Each pair of inverters shares its VSS column and one width. The form in study/sizing.py gave the
 cibd strip as CI_b, VSS, B_d. It is drawn mirrored, so that its B_d column stands beside the mux's
 CI_b/B_d column, whose PMOS side carries B_d. A Space(0) keeps the two strips of the second
 module, and the XNOR module and the A inverter, a diffusion break apart at any widths. The two
@@ -230,8 +230,9 @@ ss, because the controlled inverter and the restoring pair each pass a full leve
 conduct.
 
 The planted fault fatg_feedback (tests/faults/fatg_feedback.patch) cuts the restoring pair from
-A_b in the layout script and the CDL alike. In a scratch copy with the patch applied to the cell
-as built, `signoff sim signoff/kubaf.toml fatg_level --corner tt,ss` gave (% of VDD):
+A_b in the layout script and the CDL alike. In a clone with the patch applied to the cell as
+built (`git apply tests/faults/fatg_feedback.patch`, then `make build/extracted/FATG_X1.spice`),
+`signoff sim signoff/kubaf.toml fatg_level --corner tt,ss` gave (% of VDD):
 
 | state (A B CI) | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | h_error_pct |
 |---|---|---|---|---|---|---|---|---|---|
@@ -259,8 +260,8 @@ netlist, and reports the fault caught by spec:fatg_level.
 This study and the attempts after it sized the 26-device cell of eleven strips with the mux on
 B_b, before the drive rows. The cell they led to had output inverters of 0.47 / 0.35 um (S) and
 0.30 / 0.515 um (CO).
-The runs used `signoff sim signoff/kubaf.toml match_fatg --corner tt --schematic` in scratch
-clones, with FATG_X1 added to [library] there and match_fatg as the FA28_X1 bench with
+The runs used `signoff sim signoff/kubaf.toml match_fatg --corner tt --schematic` in clones of
+the repository that were not kept, with FATG_X1 added to [library] there and match_fatg as the FA28_X1 bench with
 the cell's name changed. The kit's device models give each device as = ad = w x 0.34 um and
 ps = pd = 2 (w + 0.34 um) where the netlist leaves them out. Widths were held to the strip limits,
 0.30 to 0.915 um NMOS and 0.30 to 1.36 um PMOS, single fingers, l = 0.13 um. A search over the

@@ -34,8 +34,9 @@ steps on each corner) with a 2 ps ceiling over the whole run. It gave 416,915 po
 margin of one slew alone, and moved INV_X4's sharpest output slews by 2.5 %.
 
 Runs, on the 8-core development machine on 2026-12-20:
-- Former window: the arc decks that char/run.py wrote before the window changed, re-run unchanged
-  but for a `length(time)` printed after each transient (/tmp/kubaf/oldpts/CORNER/CELL).
+- Former window: the arc decks that char/run.py wrote before commit 62a9be8 changed the window,
+  re-run with only a `length(time)` line added after each transient. Those edited decks and their
+  runs were not kept, so this column cannot be remade by a committed command.
 - Margin of 3 slews: `make -j2 CHAR_WORKERS=4 lib` with that setting, before BUF_X2's re-sizing.
 - Margin of 1 slew: `make -j2 CHAR_WORKERS=4 char`; char/run.py prints the counts. The test
   `test_run_time_points_held_to_a_count` holds INV_X1 at tt to at most 14,000 points and 1,400 in

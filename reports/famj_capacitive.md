@@ -24,7 +24,7 @@ The core has 16 devices: the bridge's ten, four capacitors and the detector. Eac
 NMOS with its gate on the input and its source and drain on X, so that no input pin reaches a
 source or drain. The paper's text gives neither the capacitors' form nor their size, so this form
 and the size (0.45 um2 of gate each) are this study's reading. FAMJC_X1 is drawn on the
-KUBAF strips (cells/FAMJC_X1/FAMJC_X1.py). The capacitors are kit NMOS PCells in an NMOS-only
+KUBAF strips (study/cells/FAMJC_X1/FAMJC_X1.py). The capacitors are kit NMOS PCells in an NMOS-only
 strip, whose columns are all X. It is not in the library's [library]. signoff/famjc.toml, with
 corners tt, ss, sf and fs, serves `signoff extract` and `signoff sim`, and `make test` runs
 `signoff run signoff/famjc.toml --only drc,lvs,pex` on all three cells below.
@@ -37,7 +37,7 @@ capacitors is needed.
 
 ## Benches
 
-- **Hold** (benches/famjc_hold.sp). Each of the eight input states is entered from the opposite
+- **Hold** (study/benches/famjc_hold.sp). Each of the eight input states is entered from the opposite
   state's operating point by a 40 ps edge at 1 ns, through INV_X1 drivers, and held for 1 ms, with
   four INV_X1 loads on S and on CO. The bench prints X 10 ns after the edge (the switching level)
   and at 1 ms (the held level), and S and CO at 1 ms. hold_error_pct is the worst distance of S
@@ -51,7 +51,7 @@ capacitors is needed.
   changed) and benches/matched.py. Each transition starts from the operating point, which for this
   form is the held state.
 
-tools/famjc_study.py runs each bench on each cell at each corner, and at tt with 30 mismatch
+study/famjc_study.py runs each bench on each cell at each corner, and at tt with 30 mismatch
 samples (signoff's fixed seeds), and writes build/famjc/famjc_figures.md. A run without figures
 is listed with its first error. The tests of the hold bench compare its trip point with a lone
 inverter of the detector's size swept in DC (within 5 mV), and its margins and hold error with

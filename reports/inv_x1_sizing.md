@@ -1,6 +1,6 @@
 # INV_X1 sizing (schematic study)
 
-Run: `benches/study/inv_fo4_beta.sp` with ngspice-45, the kit's PSP models at tt (mos_tt, 1.20 V,
+Run: `study/benches/inv_fo4_beta.sp` with ngspice-45, the kit's PSP models at tt (mos_tt, 1.20 V,
 25 C), schematic level (no parasitics), from an empty folder holding the kit's `.spiceinit`
 (command in the deck's header). Made on 2026-12-19 on the development machine.
 

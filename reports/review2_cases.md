@@ -10,15 +10,15 @@ CMAJ_X1, IBIAS or TERM_IV. INV_X1 in every deck is Wn 0.74 um, Wp 1.30 um, L 0.1
 
 ## How every deck run was made
 
-Each run has its own folder, /tmp/review2/final/RUN (not committed). Each deck includes `corner.inc`
-from its run folder and fails without it.
+Each run has a folder of its own, RUN below, outside the repository and not kept. Each deck
+includes `corner.inc` from its run folder and fails without it. ROOT is the repository.
 
 ```
-mkdir -p /tmp/review2/final/RUN && cd /tmp/review2/final/RUN
+mkdir -p RUN && cd RUN
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && export PDK=ihp-sg13g2
 printf "$CORNER" > corner.inc
-ngspice -b /work/main/benches/study/DECK > run.log 2>&1      # exit status 0 in every run below
-grep -ci error run.log                                        # 0 in every run below
+ngspice -b $ROOT/study/benches/DECK > run.log 2>&1      # exit status 0 in every run below
+grep -ci error run.log                                   # 0 in every run below
 ```
 
 | corner | `$CORNER` (corner.inc) |
@@ -54,9 +54,9 @@ row and the CMAJ swing row named rows that did not exist. Also read were `signof
 
 | run | command | result |
 |---|---|---|
-| copy of the project tree without build/, .git, benches/ (/tmp/review2/case1_run/main) | `signoff run signoff/kubaf.toml --only spec -v` | `N/A spec  the configuration has no [[spec]] row or [[bench]]` |
+| a copy of the project tree without build/, .git and benches/ | `signoff run signoff/kubaf.toml --only spec -v` | `N/A spec  the configuration has no [[spec]] row or [[bench]]` |
 | the same copy with one `[[bench]]` (benches/matched_fa28.sp, absent) and one `[[spec]]` row (matched_fa28.skew_pct, max 25) added to its project configuration | `signoff run signoff/kubaf.toml --only spec -v` | `ERROR spec 0 of 1 items passed ... there is no file benches/matched_fa28.sp`, so the row is judged |
-| /tmp/review2/case1_validate, with the locked limits plus a `[[spec]]` row as a limits file | `signoff validate signoff/withrow.limits.toml` | `The keys, types and limits are valid.` |
+| a folder holding the locked limits plus a `[[spec]]` row as a limits file | `signoff validate signoff/withrow.limits.toml` | `The keys, types and limits are valid.` |
 
 No corner applies. A full `signoff run` was not made, because with `--only` signoff's verdict is
 FAIL ("a run that judges nothing fails"). The claim that an N/A spec check does not stop a SIGNOFF
@@ -68,10 +68,10 @@ specification has since gained the rows, and the design review table gives their
 A current-mode gate of CMAJ_X1's form computes AND, OR or majority depending only on where its
 detector trips ("A Novel Mixed Mode Current and Dynamic Voltage Full Adder", section on the mixed
 mode current and dynamic full adder), and all three give a full step between 000 and 111.
-benches/study/cmaj_threshold.sp models three switched mirror branches summed into a
+study/benches/cmaj_threshold.sp models three switched mirror branches summed into a
 diode-connected PMOS, an inverter threshold detector, and one switched unit of output current
-drawn through a 0 V source. The unit current is 10 uA. It was run in /tmp/review2/final/cmaj_tt
-(corner tt) and /tmp/review2/final/cmaj_ss (corner ss). The detector sizings below were chosen at
+drawn through a 0 V source. The unit current is 10 uA. It was run at corners tt
+and ss, one run folder each. The detector sizings below were chosen at
 tt and kept at ss.
 
 | sizing | Wp (um) | Wn (um) | L (um) |
@@ -112,8 +112,8 @@ H when A = 1. With B held at 0 and A rising, H discharges through that device in
 cell that drives B is in series with the A -> S and A -> CO arcs. An NLDM table, made with an ideal
 source on the side input, cannot show that.
 
-benches/study/fatg_xnor_driver.sp was run in /tmp/review2/final/fatg_tt (corner tt) and
-/tmp/review2/final/fatg_ss (corner ss), and runs H loads of 4 fF and 8 fF itself (`alterparam ch`).
+study/benches/fatg_xnor_driver.sp was run at corners tt and ss, one run folder each, and runs H
+loads of 4 fF and 8 fF itself (`alterparam ch`).
 The stored text of the paper has no figure, so the module is built from its words. Mp1/Mn1 invert
 B (weak, Wn 0.30 um, Wp 0.45 um). Mp2/Mn2 have their gates on A and pass B_b or B to H (Wp 1.00 um,
 Wn 0.74 um). Mp3/Mn3, gated by B_b and B, pass A to H (Wp 1.00 um, Wn 0.74 um). A is driven by an
@@ -160,26 +160,26 @@ this machine") found the capacitive core's summing node only 25 to 55 mV apart f
 high inputs. That leaves a margin of 12 to 27 mV on each side of the detector's trip point, which
 nominal tt and ss benches never move by mismatch or by skewed NMOS/PMOS corners.
 
-benches/study/famj_detector_trip.sp takes the trip point as v(in) where v(out) = v(in), from a DC
+study/benches/famj_detector_trip.sp takes the trip point as v(in) where v(out) = v(in), from a DC
 sweep of 0.3 to 0.9 V in 0.5 mV steps. It measures two detectors, one of INV_X1 size and a small one
 (Wn 0.30 um, Wp 0.52 um, L 0.13 um). The mismatch runs use the kit's mos_tt_mismatch (local
 mismatch only), and sample k is drawn after `setseed k` and `mc_source`.
 
-| run folder (/tmp/review2/final/) | corner | samples | INV_X1 size, mV | small, mV |
+| run | corner | samples | INV_X1 size, mV | small, mV |
 |---|---|---|---|---|
 | famj_tt | tt | 1 | 613.1 | 611.0 |
 | famj_ss | ss | 1 | 551.5 | 554.4 |
 | famj_sf | sf | 1 | 643.8 (+30.7 against tt) | 644.8 (+33.8) |
 | famj_fs | fs | 1 | 581.0 (-32.1) | 576.4 (-34.6) |
 
-| run folder | corner | samples | size | mean, mV | sigma, mV | lowest / highest from mean, mV | beyond 12 mV | beyond 27 mV |
+| run | corner | samples | size | mean, mV | sigma, mV | lowest / highest from mean, mV | beyond 12 mV | beyond 27 mV |
 |---|---|---|---|---|---|---|---|---|
 | famj_tt_mm30 | tt mismatch | 30 (seeds 1-30) | INV_X1 | 612.7 | 6.0 | -11.9 / +11.1 | 0 | 0 |
 | famj_tt_mm30 | tt mismatch | 30 | small | 610.1 | 12.4 | -21.0 / +31.5 | 10 | 1 |
 | famj_tt_mm200 | tt mismatch | 200 (seeds 1-200) | INV_X1 | 612.9 | 6.8 | -23.7 / +19.2 | 16 | 0 |
 | famj_tt_mm200 | tt mismatch | 200 | small | 611.0 | 11.0 | -35.3 / +31.0 | 48 | 5 |
 
-A second run of the 30-sample case (/tmp/review2/famj_tt_mm30_repeat) printed the same samples, and
+A second run of the 30-sample case, in a folder of its own, printed the same samples, and
 the first 30 samples of the 200-sample run equal the 30-sample run. Both skewed-corner shifts of the
 INV_X1-sized detector exceed even the 27 mV side of the margin.
 
