@@ -231,3 +231,45 @@ def test_sized_refuses_a_garbled_file(tmp_path):
     given.write_text("{form: f")
     with pytest.raises(ValueError):
         sized(FORM, SIZES, str(given), "f")
+
+
+def low_pin_cell(um):
+    """Output Y's column, then after a break and `um` more the column of n1; Y's pin widened
+    right, towards n1."""
+    from kubaf.strips import Router, StripCell
+    s = StripCell("T", [(0.5, 1.0, ["VSS", "Y"], ["A"]), Space(0, um),
+                        (0.5, 1.0, ["n1", "VSS"], ["B"])], {"A": 5, "B": 6})
+    r = Router(s)
+    r.low_pin("Y", 1, 1)
+    return s
+
+
+def metal1_gap(s, left, right):
+    """Space between the merged Metal1 shapes through the NMOS row at x left and at x right."""
+    import pya
+    s.c.top.flatten(-1, True)
+    region = pya.Region(s.c.top.begin_shapes_rec(s.c.layer("Metal1.drawing"))).merged()
+    y = round((s.col_x["Y"][0][1].n_act[1] + s.col_x["Y"][0][1].n_act[3]) / 2 / s.c.ly.dbu)
+
+    def box(x):
+        (poly,) = [p for p in region.each() if p.inside(pya.Point(round(x / s.c.ly.dbu), y))]
+        return poly.bbox()
+    return (box(right).left - box(left).right) * s.c.ly.dbu
+
+
+def test_low_pin_keeps_m1b_from_the_next_column(R):
+    far = low_pin_cell(1.0)
+    gap = metal1_gap(far, far.col_x["Y"][0][0], far.side_x["n"]["n1"][0][0])
+    um = round(1.0 - (gap - R.rule("M1_b")), 3)
+    # just inside: the drawn pin lies M1.b from n1's column Metal1
+    s = low_pin_cell(um)
+    assert metal1_gap(s, s.col_x["Y"][0][0], s.side_x["n"]["n1"][0][0]) == \
+        pytest.approx(R.rule("M1_b"), abs=1e-6)
+    # just past: one step of the kit's 5 nm grid nearer fails, naming the column and its net
+    with pytest.raises(RuleError, match=r"pin Y of column 1 .* 0\.175 um from column 2 \(n1\)"):
+        low_pin_cell(round(um - 0.005, 3))
+
+
+def test_low_pin_over_a_column_of_another_net_fails():
+    with pytest.raises(RuleError, match=r"column 2 \(n1\) .* less than M1\.b"):
+        low_pin_cell(0.0)

@@ -17,7 +17,7 @@ class Space:
 
 def sized(form, sizes, given=None, name=""):
     """The strips of form, each (group, column nets, gate nets) or a Space, at sizes {group:
-    (NMOS width, PMOS width)}. given: a file of tools/sizing.py, {"form": name, "sizes": {...}},
+    (NMOS width, PMOS width)}. given: a file of study/sizing.py, {"form": name, "sizes": {...}},
     whose widths replace sizes, for the sizing study."""
     if given:
         with open(given) as f:
@@ -344,11 +344,27 @@ class Router:
         via = top - R.v1_end / 2
         land = R.v1_side / 2
         tx = R.m2_track(track_at(R, cx) + (1 if side > 0 else 0))
-        c.pin(net, min(cx - land, tx - land), geo.n_act[1], max(cx + land, tx + land), top)
+        x0, x1 = min(cx - land, tx - land), max(cx + land, tx + land)
+        self.clear_of_columns(net, k, x0, x1, geo.n_act[1], top)
+        c.pin(net, x0, geo.n_act[1], x1, top)
         c.via1(cx, via, m1="v", m2="v")
         _, p = self.levels(k)
         c.via1(cx, p["gap"], m1="v", m2="v", island=self.narrow(k, "p"))
         c.metal2(cx - self.w2, via, cx + self.w2, p["gap"])
+
+    def clear_of_columns(self, net, k, x0, x1, y0, y1):
+        """A Metal1 shape of net from column k over x0 .. x1, y0 .. y1 in the NMOS row must keep
+        M1.b from the Metal1 of every NMOS column of another net."""
+        keep = self.R.rule("M1_b")
+        for j, x in enumerate(self.cols):
+            other, g = self.nets[x].get("n"), self.geo[x]
+            if other in (None, net) or g.n_act[1] >= y1 + keep or g.n_act[3] <= y0 - keep:
+                continue
+            gap = round(max(x - self.cnt - x1, x0 - x - self.cnt), 6)
+            if gap < keep - 1e-9:
+                raise RuleError(f"{self.c.name}: pin {net} of column {k} over x {x0:.3f} .. "
+                                f"{x1:.3f} um comes {gap:.3f} um from column {j} ({other}) at x "
+                                f"{x:.3f} um, less than M1.b ({keep} um)")
 
     def rail_line(self, net, side, ks, bare=()):
         """Metal2 at the rail level over one side's columns ks, with a Via1 on each but those in
