@@ -79,20 +79,22 @@ procedure is at stake.
      - low
      - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
        also timed under ``taskset -c 0,1``.
-     - Each step of ``make test`` timed as a whole process (``farm-bench``, one run each) on a
-       clean clone of 71a4128 (FAMJ_X1 and FATG_X1 at X1 drive), on the development machine,
-       make without -j as CI runs it, pinned to six of its eight cores (cores 2 to 7, so the
-       parallel steps ran six workers) with nothing else running. Serial part 295.7 s: pytest
-       196.9 s, lef 0.1 s (the cells' LEF came with char and lib), verilog 13.3 s, template
-       0.5 s, block 84.7 s, block-sim 0.1 s. Parallel part 729.9 s: gds 55.4 s, extract 24.3 s,
-       char and lib 367.1 s, the study cells' drc, lvs and pex 30.3 s, signoff 252.8 s. S + 4 P =
-       3,215 s (53.6 minutes), over the 50-minute bar. A first timing of the same steps on
-       0f14faa, beside the two-core run below on cores 0 and 1, gave S 326.8 s and P 736.7 s
-       (54.6 minutes). On dbd3fec the split was S 253.0 s and P 651.4 s (47.6 minutes). ``.ci/run``
-       under ``taskset -c 0,1`` on a clean clone of 0f14faa took 1,887 s for ``make test`` and
-       31.5 minutes in all, under the 60-minute limit.
-     - missed: S + 4 P is 3.6 minutes over the bar since the X1 re-sizing of FAMJ_X1 and
-       FATG_X1, while the two-core run holds the 60-minute limit. Each change re-measures it.
+     - Each step of ``make test`` timed as a whole process, one run each, on a clean clone of
+       3c2f1c7 (the study room, pytest in pytest-xdist workers) on the 8-core development
+       machine with nothing else running, make without -j as CI runs it. A step counts as
+       parallel where it runs several processes at once. Serial part 146.0 s: gds 52.3 s,
+       extract and lef 19.6 s, lib 0.2 s, verilog 11.2 s, template 0.6 s, block 62.0 s,
+       block-sim 0.1 s. Parallel part 451.9 s: pytest 46.9 s (181.8 s of CPU in eight workers),
+       char 253.1 s, the study cells' drc, lvs and pex 10.8 s, signoff 141.1 s. S + 4 P =
+       1,953.6 s (32.6 minutes). Counted as the timing of 71a4128 counted its steps (gds and
+       extract parallel), S is 74.1 s, P 523.8 s and S + 4 P 2,169 s (36.2 minutes). That
+       timing gave S 295.7 s (pytest 196.9 s of it) and P 729.9 s, 53.6 minutes, but ran on
+       six of the eight cores, so the two cores more account for part of the change.
+       ``.ci/run`` under ``taskset -c 0,1`` with an empty HOME on a clean clone of 3c2f1c7 took
+       1,303 s for ``make test`` (pytest 89.9 s in two workers) and 21.7 minutes in all, against
+       31.5 minutes on 0f14faa.
+     - met on 3c2f1c7: S + 4 P is 32.6 minutes (36.2 counted as before) against 50, and the
+       two-core run holds the 60-minute limit. Each change re-measures it.
    * - R8. Output inverters restore a cut XNOR feedback, so the fault could pass logic and fail
        only rebuilt.
      - medium
