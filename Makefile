@@ -58,10 +58,14 @@ verilog: $(VERILOG)
 
 # The kit's PCell library writes its preprocessed modules to TMPDIR and deletes them after loading,
 # so each run gets a folder of its own: under make -j, runs sharing /tmp removed each other's files.
+define DRAW
+@mkdir -p $(@D) build/tmp/gds-$*
+TMPDIR=$(CURDIR)/build/tmp/gds-$* $(KLAYOUT) -zz -r $< -rd out=$@
+@test -s $@ || { echo "error: $< wrote no $@"; exit 1; }
+endef
+
 build/gds/%.gds: cells/$$*/$$*.py $(PCELLS) $(RULES) | tools
-	@mkdir -p $(@D) build/tmp/gds-$*
-	TMPDIR=$(CURDIR)/build/tmp/gds-$* $(KLAYOUT) -zz -r $< -rd out=$@
-	@test -s $@ || { echo "error: $< wrote no $@"; exit 1; }
+	$(DRAW)
 
 build/lef/$(SITE).lef: tools/lef_writer.py $(RULES) pcells/kubaf/rules.py | tools
 	$(PYTHON) tools/lef_writer.py site $@
@@ -117,9 +121,7 @@ FAMJC_CORNERS := tt ss sf fs
 FAMJC_SAMPLES := 30
 
 $(FAMJC_CELLS:%=build/gds/%.gds): build/gds/%.gds: study/cells/$$*/$$*.py study/cells/FAMJC_X1/FAMJC_X1.py $(PCELLS) $(RULES) | tools
-	@mkdir -p $(@D) build/tmp/gds-$*
-	TMPDIR=$(CURDIR)/build/tmp/gds-$* $(KLAYOUT) -zz -r $< -rd out=$@
-	@test -s $@ || { echo "error: $< wrote no $@"; exit 1; }
+	$(DRAW)
 
 $(FAMJC_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds study/cells/$$*/$$*.cdl $(FAMJC_CONFIG) | tools
 	$(SIGNOFF) extract $(FAMJC_CONFIG) $*

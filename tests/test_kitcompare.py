@@ -189,8 +189,8 @@ def test_bench_deck_replaces_only_the_cell(monkeypatch, tmp_path):
     bench = tmp_path / "bench.sp"
     bench.write_text("* title\nxda na a vdd vss INV_X1\nxdut a b ci s co vdut vss FA28_X1\n.end\n")
     monkeypatch.setattr(kitcompare, "BENCH", str(bench))
-    monkeypatch.setattr(kitcompare, "header", lambda n, c, t: ["* header"])
-    deck = kitcompare.bench_deck("OTHER_X1", {"name": "tt"})
+    monkeypatch.setattr(kitcompare, "netlists", lambda n: [])
+    deck = kitcompare.bench_deck("OTHER_X1", kitcompare.sim.corners()["tt"])
     assert "xdut a b ci s co vdut vss OTHER_X1" in deck and "FA28_X1" not in deck
     assert "xda na a vdd vss INV_X1" in deck
 

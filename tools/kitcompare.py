@@ -46,14 +46,18 @@ def netlists(name):
     return paths
 
 
+def wrapper(name):
+    return [KIT_WRAPPER.rstrip()] if name == KIT else []
+
+
 def header(name, corner, title):
-    wrapper = [KIT_WRAPPER.rstrip()] if name == KIT else []
-    return sim.deck_head(corner, f"kit comparison: {name}, {title}", netlists(name), wrapper)
+    return sim.deck_head(corner, f"kit comparison: {name}, {title}", netlists(name), wrapper(name))
 
 
 def deck(name, corner, title, body):
     """A bench body behind the header of `name`; the body's title line becomes a comment."""
-    return "\n".join(header(name, corner, title)) + "\n*" + body
+    return sim.bench_deck(corner, f"kit comparison: {name}, {title}", netlists(name), body,
+                          wrapper(name))
 
 
 def bench_deck(name, corner):

@@ -345,20 +345,20 @@ class Router:
         land = R.v1_side / 2
         tx = R.m2_track(track_at(R, cx) + (1 if side > 0 else 0))
         x0, x1 = min(cx - land, tx - land), max(cx + land, tx + land)
-        self.clear_of_columns(net, k, x0, x1, geo.n_act[1], top)
+        self.clear_of_columns(net, k, x0, x1)
         c.pin(net, x0, geo.n_act[1], x1, top)
         c.via1(cx, via, m1="v", m2="v")
         _, p = self.levels(k)
         c.via1(cx, p["gap"], m1="v", m2="v", island=self.narrow(k, "p"))
         c.metal2(cx - self.w2, via, cx + self.w2, p["gap"])
 
-    def clear_of_columns(self, net, k, x0, x1, y0, y1):
-        """A Metal1 shape of net from column k over x0 .. x1, y0 .. y1 in the NMOS row must keep
-        M1.b from the Metal1 of every NMOS column of another net."""
+    def clear_of_columns(self, net, k, x0, x1):
+        """A Metal1 shape of net from column k over x0 .. x1 in the NMOS row must keep M1.b from
+        the Metal1 of every NMOS column of another net (every NMOS row starts at one height)."""
         keep = self.R.rule("M1_b")
         for j, x in enumerate(self.cols):
-            other, g = self.nets[x].get("n"), self.geo[x]
-            if other in (None, net) or g.n_act[1] >= y1 + keep or g.n_act[3] <= y0 - keep:
+            other = self.nets[x].get("n")
+            if other in (None, net):
                 continue
             gap = round(max(x - self.cnt - x1, x0 - x - self.cnt), 6)
             if gap < keep - 1e-9:
