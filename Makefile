@@ -40,7 +40,7 @@ BLOCK_DIR := build/block
 BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/kubaf_demo/base
 BLOCK_SRC := block/config.mk block/kubaf_demo.v block/kubaf_demo.sdc block/dont_touch.tcl
 
-.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare famjc-drawn study-famjc signoff test pytest pending tools clean
+.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare demo-report famjc-drawn study-famjc signoff test pytest pending tools clean
 all: signoff
 
 # Fail at once, and say which, when a tool or the kit is missing.
@@ -111,6 +111,17 @@ build/kitcompare/kit_compare.md: tools/kitcompare.py benches/match_FA28_X1.sp be
 kit-compare: build/kitcompare/kit_compare.md
 	cp $< reports/kit_compare.md
 
+# The demonstrator's report: the routed block's figures, its Icarus run, and the bench demo_sample
+# at each corner beside the kit composition (reports/demonstrator.md is committed; it names its run).
+build/demo/demonstrator.md: tools/demo_report.py tools/kitcompare.py benches/gen_demo.py benches/demo.py \
+  benches/gen_match.py tests/cases/demo/vectors.txt block/tb/tb_kubaf_demo.v $(MODELS) \
+  $(BLOCK_RESULTS)/6_final.odb $(KIT_EXTRACTED) $(EXTRACTED) char/sim.py signoff/kubaf.limits.toml | tools
+	@mkdir -p $(@D)
+	CHAR_WORKERS=$(CHAR_WORKERS) $(PYTHON) tools/demo_report.py $@
+
+demo-report: build/demo/demonstrator.md
+	cp $< reports/demonstrator.md
+
 # The capacitive majority adder study (signoff/famjc.toml, corners tt, ss, sf and fs): its cells are
 # in study/cells/, not in the library. `make test` holds their drc, lvs and pex (signoff's verdict
 # PARTIAL exits 0, FAIL exits 1); `make study-famjc` runs the benches, whose figures
@@ -157,13 +168,15 @@ $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_DIR)/platform/config.mk $(BLOCK_SRC) $(GDS
 
 block: $(BLOCK_RESULTS)/6_final.odb
 
-# The routed netlist in Icarus with the cells' Verilog models, against the intended function.
-block-sim: $(BLOCK_RESULTS)/6_final.odb block/tb/tb_kubaf_demo.v $(MODELS) | tools
+# The routed netlist in Icarus with the cells' Verilog models, against a + b over all 256 operand
+# pairs; then the routed adders, tie and vote against the wiring of the bench demo_sample.
+block-sim: $(BLOCK_RESULTS)/6_final.odb block/tb/tb_kubaf_demo.v $(MODELS) benches/gen_demo.py | tools
 	@mkdir -p $(BLOCK_DIR)/sim
 	iverilog -g2012 -o $(BLOCK_DIR)/sim/tb.vvp block/tb/tb_kubaf_demo.v $(BLOCK_RESULTS)/6_final.v \
 	  $(MODELS)
 	vvp -n $(BLOCK_DIR)/sim/tb.vvp | tee $(BLOCK_DIR)/sim/tb.out
-	@grep -q "^block-sim: 8 of 8 vectors agree" $(BLOCK_DIR)/sim/tb.out
+	@grep -q "^block-sim: 256 of 256 vectors agree" $(BLOCK_DIR)/sim/tb.out
+	$(PYTHON) benches/gen_demo.py same-wiring $(BLOCK_RESULTS)/6_final.v
 
 # The sign-off: its last line is the verdict; only SIGNOFF PASS is signed off. OPEN (all that fails
 # is on signoff/pending) exits 0, FAIL exits 1 and fails this target.

@@ -34,7 +34,12 @@ def source(pin, steps):
         at = edge_ns(k)
         points += [f"{at}n {volts(1 - level)}", f"{{{at}n+ramp}} {volts(1 - after)}"]
         level = after
-    lines, line = [], f"v{pin} n{pin} 0 pwl("
+    return pwl(pin, points)
+
+
+def pwl(name, points):
+    """The source v{name} on n{name} through `points`, wrapped at 96 characters."""
+    lines, line = [], f"v{name} n{name} 0 pwl("
     for p in points:
         if len(line) + len(p) > 96:
             lines.append(line.rstrip())

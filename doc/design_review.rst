@@ -51,12 +51,14 @@ procedure is at stake.
      - medium
      - A MAJN3B_X1 votes over the three CO3, the hand-placed instances are dont_touch, and each
        change that lands a row cell adds it to the block.
-     - ``make block`` (ORFS on the overlay platform), then signoff routed: 13 of 13 items with
-       MAJN3B_X1 (u_majn) and FAMJ_X1 (u_famj) in the block (2026-12-20). Until the rca4 exist,
-       u_majn takes the block's inputs a, b and ci, so that the Icarus test sees all eight of its
-       input states.
-     - answered on the current tree for the eleven row cells built. The vote over the three CO3
-       waits for the rca4 (plan:rca4_FA28/FAMJ/FATG).
+     - ``make block`` (ORFS on the overlay platform), then ``signoff run signoff/kubaf.toml
+       --only routed``: 14 of 14 items, with the three 4-bit adders (twelve full adders), the
+       vote u_vote over their CO3 and the other row cells, 19 instances dont_touch (2026-12-21).
+       ``make block-sim`` runs all 256 operand pairs on the routed netlist in Icarus and finds
+       the routed adders, tie and vote wired as the bench demo_sample wires them. The bench holds
+       the row demo_errors at 0 wrong outputs at tt and ss (reports/demonstrator.md).
+     - answered on the current tree. The Icarus test cannot tell which carries the vote reads,
+       because the three adders agree on every vector (a listed miss in tests/test_block_tb.py).
    * - R5. Datasheets compared by rebuilt came from the run's own report, which a clean clone
        lacks.
      - medium

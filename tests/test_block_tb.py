@@ -1,6 +1,7 @@
 """The block's Icarus test (block/tb/tb_kubaf_demo.v) passes the intended netlist and fails a
 wrong one. The intended netlist here is block/kubaf_demo.v itself (the flow's 6_final.v holds the
-same instances); the wrong ones are made from it at run time."""
+same instances, flattened); the wrong netlists and the wrong testbenches are made from them at run
+time."""
 import glob
 import os
 import shutil
@@ -15,11 +16,11 @@ MODELS = sorted(glob.glob(os.path.join(ROOT, "cells", "*", "*.v")))
 NETLIST = os.path.join(ROOT, "block", "kubaf_demo.v")
 
 
-def run_tb(tmp_path, netlist):
+def run_tb(tmp_path, netlist, tb=TB):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} not found"
     vvp = str(tmp_path / "tb.vvp")
-    c = subprocess.run(["iverilog", "-g2012", "-o", vvp, TB, netlist] + MODELS,
+    c = subprocess.run(["iverilog", "-g2012", "-o", vvp, tb, netlist] + MODELS,
                        capture_output=True, text=True)
     if c.returncode != 0:
         return c.returncode, c.stdout + c.stderr
@@ -27,9 +28,9 @@ def run_tb(tmp_path, netlist):
     return r.returncode, r.stdout + r.stderr
 
 
-def variant(tmp_path, *pairs):
-    """The intended netlist with each (old, new) replaced at once (so that two may swap)."""
-    text = open(NETLIST).read()
+def variant(tmp_path, source, name, *pairs):
+    """`source` with each (old, new) replaced at once (so that two may swap)."""
+    text = open(source).read()
     marks = []
     for k, (old, new) in enumerate(pairs):
         assert text.count(old) == 1, old
@@ -37,7 +38,7 @@ def variant(tmp_path, *pairs):
         text = text.replace(old, f"@@{k}@@")
     for mark, new in marks:
         text = text.replace(mark, new)
-    path = tmp_path / "kubaf_demo.v"
+    path = tmp_path / name
     path.write_text(text)
     return str(path)
 
@@ -45,31 +46,56 @@ def variant(tmp_path, *pairs):
 def test_intended_netlist_passes(tmp_path):
     rc, out = run_tb(tmp_path, NETLIST)
     assert rc == 0, out
-    assert "block-sim: 8 of 8 vectors agree" in out, out
+    assert "block-sim: 256 of 256 vectors agree" in out, out
+    assert "FAIL" not in out, out
 
 
 @pytest.mark.parametrize("pairs", [
+    # the sum and carry of bit 3 swapped in the FA28_X1 adder
+    [("FA28_X1 u_b3 (.A(a[3]), .B(b[3]), .CI(c3), .S(s[3]), .CO(co))",
+      "FA28_X1 u_b3 (.A(a[3]), .B(b[3]), .CI(c3), .S(co), .CO(s[3]))")],
+    # a carry skipped: FAMJ_X1's bit 2 takes the carry of bit 0
+    [("FAMJ_X1 u_b2 (.A(a[2]), .B(b[2]), .CI(c2)", "FAMJ_X1 u_b2 (.A(a[2]), .B(b[2]), .CI(c1)")],
+    # FATG_X1's operand bits 1 and 2 crossed
+    [("FATG_X1 u_b1 (.A(a[1])", "FATG_X1 u_b1 (.A(a[2])"),
+     ("FATG_X1 u_b2 (.A(a[2])", "FATG_X1 u_b2 (.A(a[1])")],
+    # the carry in tied high
+    [("TIELO u_tielo (.L_LO(ci0))", "TIEHI u_tielo (.L_HI(ci0))")],
+    # the vote over two carries only: a listed miss, since the three adders agree on every
+    # vector, so the vote's output is right whichever carries it reads
+    pytest.param([(".C(co_fatg), .Y(vote_n)", ".C(co_famj), .Y(vote_n)")],
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: with three adders that "
+                                         "agree, the Icarus test cannot tell which carries the "
+                                         "vote reads")),
+    # one sum bit left undriven
+    [("FATG_X1 u_b0 (.A(a[0]), .B(b[0]), .CI(ci), .S(s[0])",
+      "FATG_X1 u_b0 (.A(a[0]), .B(b[0]), .CI(ci), .S(s_open)")],
     # the outputs of n1's two loads swapped
     [(".Y(y_inv4)", ".Y(x_buf2)"), (".X(x_buf2)", ".X(y_inv4)")],
-    # one output left undriven
-    [(".Y(y_inv4)", ".Y(y_inv4_open)")],
     # the tie-high built as a tie-low
     [("TIEHI u_tiehi (.L_HI(hi))", "TIELO u_tiehi (.L_LO(hi))")],
-    # the second inverter fed from a instead of b
-    [("INV_X1 u_inv1b (.A(b)", "INV_X1 u_inv1b (.A(a)")],
-    # the full adder's sum and carry swapped
-    [(".S(s_fa28), .CO(co_fa28)", ".S(co_fa28), .CO(s_fa28)")],
-    # the full adder's carry-in tied to a
-    [("u_fa28 (.A(a), .B(b), .CI(ci)", "u_fa28 (.A(a), .B(b), .CI(a)")],
-    # the majority adder's sum and carry swapped
-    [(".S(s_famj), .CO(co_famj)", ".S(co_famj), .CO(s_famj)")],
-    # the majority-not's third input fed from a
-    [(".C(ci), .Y(y_majn)", ".C(a), .Y(y_majn)")],
 ])
 def test_wrong_netlist_fails(tmp_path, pairs):
-    rc, out = run_tb(tmp_path, variant(tmp_path, *pairs))
+    rc, out = run_tb(tmp_path, variant(tmp_path, NETLIST, "kubaf_demo.v", *pairs))
     assert rc != 0, out
-    assert "agree" not in out or "disagree" in out, out
+    assert "256 of 256 vectors agree" not in out, out
+
+
+def test_wrong_expected_sum_fails(tmp_path):
+    """A testbench that expects a + b + 1 must fail on the intended netlist, and name a vector."""
+    tb = variant(tmp_path, TB, "tb.v", ("sum = a + b;", "sum = a + b + 1;"))
+    rc, out = run_tb(tmp_path, NETLIST, tb)
+    assert rc != 0, out
+    assert "FAIL a=0 b=0 d=0 (a + b = 1)" in out, out
+    assert "256 of 256 vectors disagree" in out, out
+
+
+def test_fewer_vectors_fail(tmp_path):
+    """A testbench whose loop stops one vector short must fail on its count."""
+    tb = variant(tmp_path, TB, "tb.v", ("i < 256;", "i < 255;"))
+    rc, out = run_tb(tmp_path, NETLIST, tb)
+    assert rc != 0, out
+    assert "block-sim: 255 vectors ran, not 256" in out, out
 
 
 def test_missing_netlist_fails(tmp_path):

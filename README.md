@@ -13,8 +13,11 @@ adder, its carry out through three inverters) and FATG_X1 (the hybrid transmissi
 its carry mux fed from an inner B_d inverter), each at X1 drive, and the bridge majority-not MAJN3B_X1, each through layout, LEF,
 extraction, Liberty at tt and ss, Verilog with specify delays, and sign-off; the matched-delay
 bench that judges the full adders, FAMJ_X1's hold bench and FATG_X1's level bench; the arc
-table beside the kit's own cells (`reports/kit_compare.md`); and a demonstrator block of every row
-cell placed and routed by OpenROAD-flow-scripts, whose DRC and LVS signoff checks. Everything the
+table beside the kit's own cells (`reports/kit_compare.md`); and a demonstrator block, placed and
+routed by OpenROAD-flow-scripts, whose DRC and LVS signoff checks: a 4-bit ripple-carry adder of
+each full adder on shared operands, a MAJN3B_X1 vote over their carries out and every other row
+cell, tested over all 256 operand pairs in Icarus and on a sampled set in ngspice
+(`reports/demonstrator.md`). Everything the
 plan still asks for, and every specification row a cell misses, is listed in `signoff/pending`.
 
 ## Set-up and use
@@ -25,6 +28,7 @@ On a fresh machine two commands do all the set-up:
                  # routed demonstrator block, then signs off the library
     make test    # the project's tests, the template check and the block's Icarus test, then the
                  # whole sign-off; prints signoff/pending last (what CI runs)
+    make demo-report   # rewrites reports/demonstrator.md (not part of make test)
 
 `make -j` builds the cells in parallel; each (cell, corner) characterisation uses `CHAR_WORKERS`
 ngspice runs at once (default: the machine's cores, one thread each), and the tests run in as many
@@ -59,8 +63,10 @@ Tools the project needs, all on the machine and none copied into this repository
     tools/template_check.py  the project's template check: outline, rails, wells, pin track crossings
     lef/, lib/           committed LEF and Liberty; signoff's `rebuilt` compares them with build/
     signoff/             kubaf.toml (configuration), kubaf.limits.toml (the locked specification), pending
-    block/               demonstrator: kubaf_demo.v (structural), SDC, ORFS config.mk, the platform
-                         overlay (platform/config.mk, gen_platform.py) and the Icarus test (tb/)
+    block/               demonstrator: kubaf_demo.v (three structural 4-bit adders rca4_FA28,
+                         rca4_FAMJ and rca4_FATG, the vote and the other row cells), SDC, ORFS
+                         config.mk, the platform overlay (platform/config.mk, gen_platform.py) and
+                         the Icarus test of all 256 operand pairs (tb/)
     benches/             match_FA28_X1.sp, match_FAMJ_X1.sp and match_FATG_X1.sp (the matched-delay
                          benches that signoff runs; one deck, the cell's name changed, written by
                          gen_match.py from the walk in walk.py: 72 timed single-input edges, each
@@ -69,9 +75,14 @@ Tools the project needs, all on the machine and none copied into this repository
                          spread_pct, worst_ps and out_slew_ps); famj_hold.sp (S and CO against their rails with each input
                          state held); fatg_level.sp (FATG_X1's XNOR node H against its rail);
                          fatg_side_driver.sp (FATG_X1's A arcs with pin B held by an ideal source,
-                         an INV_X1 or 5 kohm; tests/test_side_driver.py runs it)
+                         an INV_X1 or 5 kohm; tests/test_side_driver.py runs it); demo_sample.sp
+                         (the block's three adders from the extracted cells on 19 vectors, written
+                         by gen_demo.py from block/kubaf_demo.v and tests/cases/demo/vectors.txt)
+                         and demo.py (its wrong outputs)
     tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
+    tools/demo_report.py the routed block's figures, its Icarus run and the bench demo_sample beside
+                         the kit composition; `make demo-report` rewrites reports/demonstrator.md
     study/               what explored the design and is not part of the library; reports/ holds
                          its figures, each with the command that remakes it
     study/cells/         the capacitive majority adder FAMJC_X1 and its two variants (no LEF or
@@ -121,5 +132,6 @@ netlists, logs and the sign-off's output stay in `build/`, which is never commit
    `signoff/pending` once signoff passes it.
 4. Every change that lands a row cell also adds it to the demonstrator block: an instance in
    `block/kubaf_demo.v` (named `u_*`, so that it is dont_touch), its LEF, Liberty and GDS in
-   `block/platform/config.mk` (`KUBAF_CELLS`), and its function in `block/tb/tb_kubaf_demo.v`. signoff's routed
-   check wants every row cell in the block, as it is drawn now.
+   `block/platform/config.mk` (`KUBAF_CELLS`), and its function in `block/tb/tb_kubaf_demo.v`.
+   signoff's routed check wants every row cell in the block. A cell that joins the bench
+   demo_sample also goes into `BENCH_CELLS` in `benches/gen_demo.py`; rerun `gen_demo.py deck`.
