@@ -40,7 +40,7 @@ BLOCK_DIR := build/block
 BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/kubaf_demo/base
 BLOCK_SRC := block/config.mk block/kubaf_demo.v block/kubaf_demo.sdc block/dont_touch.tcl
 
-.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare demo-report famjc-drawn study-famjc signoff test pytest pending tools clean
+.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare demo-report jitter-report famjc-drawn study-famjc signoff test pytest pending tools clean
 all: signoff
 
 # Fail at once, and say which, when a tool or the kit is missing.
@@ -121,6 +121,16 @@ build/demo/demonstrator.md: tools/demo_report.py tools/kitcompare.py benches/gen
 
 demo-report: build/demo/demonstrator.md
 	cp $< reports/demonstrator.md
+
+# The jitter proxy: the demonstrator's carry chain at the nominal supply and 20 and 40 mV either
+# side, beside the kit composition (reports/jitter_proxy.md is committed; it names its run).
+build/jitter/jitter_proxy.md: tools/jitter.py tools/demo_report.py tools/kitcompare.py benches/gen_demo.py \
+  benches/demo.py benches/gen_match.py $(KIT_EXTRACTED) $(EXTRACTED) char/sim.py signoff/kubaf.limits.toml | tools
+	@mkdir -p $(@D)
+	CHAR_WORKERS=$(CHAR_WORKERS) $(PYTHON) tools/jitter.py $@
+
+jitter-report: build/jitter/jitter_proxy.md
+	cp $< reports/jitter_proxy.md
 
 # The capacitive majority adder study (signoff/famjc.toml, corners tt, ss, sf and fs): its cells are
 # in study/cells/, not in the library. `make test` holds their drc, lvs and pex (signoff's verdict

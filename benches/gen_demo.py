@@ -290,10 +290,11 @@ def pwl(name, levels):
     return gen_match.pwl(name, points)
 
 
-def deck(modules, vectors, swap=None, keep=TOPOLOGIES, title=None):
+def deck(modules, vectors, swap=None, keep=TOPOLOGIES, title=None, step="10p"):
     """The bench deck: operands through INV_X1 drivers, the bench instances wired as the netlist
     wires them, LOADS INV_X1 on each output, each output's level at the end of each vector and the
-    carry chain's delays. `swap` renames cells (the kit composition) and `keep` chooses adders."""
+    carry chain's delays. `swap` renames cells (the kit composition), `keep` chooses adders, and
+    `step` is the transient's step and ceiling."""
     swap = swap or {}
     vote = set(keep) == set(TOPOLOGIES)
     instances = [i for i in bench_instances(modules)
@@ -338,7 +339,7 @@ def deck(modules, vectors, swap=None, keep=TOPOLOGIES, title=None):
         for j in range(1, LOADS + 1):
             lines.append(f"xl{j}_{node(o)} {node(o)} ld{j}_{node(o)} vdd vss INV_X1")
     stop = edge_ns(len(vectors))
-    lines += ["", ".control", "set num_threads=1", f"tran 10p {stop}n 0 10p",
+    lines += ["", ".control", "set num_threads=1", f"tran {step} {stop}n 0 {step}",
               "let vsup = 2 * v(half)[0]", "let h = vsup / 2", "echo vdd_v = $&vsup", "",
               "* each output's level at the end of each vector's window"]
     for k, (a, b) in enumerate(vectors):

@@ -79,9 +79,9 @@ def measures(k, p, t):
     return out
 
 
-def deck(cell, steps):
+def deck(cell, steps, step="3p"):
     """The bench on `cell` over `steps`: the first starts after the settle and is not timed; each
-    later one is timed after the one before it."""
+    later one is timed after the one before it. `step` is the transient's step and ceiling."""
     for p, t in zip(steps, steps[1:]):
         if not walk.follows(p, t):
             raise ValueError(f"{walk.name(t)} cannot follow {walk.name(p)}")
@@ -109,7 +109,7 @@ def deck(cell, steps):
     lines += ["",
               ".control",
               "set num_threads=1",
-              f"tran 3p {stop}n 0 3p",
+              f"tran {step} {stop}n 0 {step}",
               "let vsup = 2 * v(half)[0]",
               "let h = vsup / 2",
               "let lo = 0.2 * vsup",

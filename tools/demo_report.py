@@ -44,19 +44,20 @@ def netlists(cells):
     return paths
 
 
-def sample_deck(corner, vectors, keep=gen_demo.TOPOLOGIES, kit=False):
+def sample_deck(corner, vectors, keep=gen_demo.TOPOLOGIES, kit=False, step="10p", options=()):
     """The bench demo_sample's deck for `vectors` on the chosen adders, or on the kit composition
-    in the FA28_X1 adder's place."""
+    in the FA28_X1 adder's place; `step` and `options` (.options lines) set the transient."""
     modules = gen_demo.parse(open(gen_demo.BLOCK).read(), gen_demo.BLOCK)
     if kit:
         body = gen_demo.deck(modules, vectors, swap={"FA28_X1": kitcompare.KIT}, keep=("fa28",),
-                             title="KUBAF demonstrator sample: the kit composition's 4-bit adder")
+                             title="KUBAF demonstrator sample: the kit composition's 4-bit adder",
+                             step=step)
         cells = kitcompare.KIT_CELLS + ["INV_X1", "TIELO"]
         return sim.bench_deck(corner, "demonstrator sample, kit composition", netlists(cells),
-                              body, [kitcompare.KIT_WRAPPER.rstrip()])
-    body = gen_demo.deck(modules, vectors, keep=keep)
+                              body, [kitcompare.KIT_WRAPPER.rstrip()] + list(options))
+    body = gen_demo.deck(modules, vectors, keep=keep, step=step)
     cells = ["INV_X1", "TIELO", "MAJN3B_X1"] + [CELL[t] for t in keep]
-    return sim.bench_deck(corner, "demonstrator sample", netlists(cells), body)
+    return sim.bench_deck(corner, "demonstrator sample", netlists(cells), body, list(options))
 
 
 def run(deck, folder, what):
@@ -66,11 +67,12 @@ def run(deck, folder, what):
         raise ReportError(str(e)) from e
 
 
-def sample(corner, folder, vectors=None, keep=gen_demo.TOPOLOGIES, kit=False):
+def sample(corner, folder, vectors=None, keep=gen_demo.TOPOLOGIES, kit=False, step="10p",
+           options=()):
     """{"wrong": {group: [...]}, "chain": {(edge, topology, output): ps}} of one run."""
     vectors = vectors or gen_demo.sequence()
     what = f"demonstrator sample{' (kit composition)' if kit else ''} at {corner['name']}"
-    log = run(sample_deck(corner, vectors, keep, kit), folder, what)
+    log = run(sample_deck(corner, vectors, keep, kit, step, options), folder, what)
     outputs = [o for o in gen_demo.expected(0, 0)
                if (o == "vote_n" and set(keep) == set(gen_demo.TOPOLOGIES) and not kit)
                or (o != "vote_n" and gen_demo.adder(o) in (("fa28",) if kit else keep))]
@@ -87,16 +89,17 @@ BIT0 = ("b", 1, 0)
 RIPPLE = ("ci", 1, 0)
 
 
-def arc_pair(cell, corner, folder, arc):
+def arc_pair(cell, corner, folder, arc, step="3p", options=()):
     """{edge: ps} of CO for one arc in the matched-delay bench's form: the pin rises after it fell
     and falls after it rose, the other two inputs held."""
     pin, s1, s0 = arc
     steps = [(pin, "fall", s1, s0), (pin, "rise", s1, s0), (pin, "fall", s1, s0)]
     try:
-        body = gen_match.deck(cell, steps)
+        body = gen_match.deck(cell, steps, step)
     except ValueError as e:
         raise ReportError(str(e)) from e
-    deck = sim.bench_deck(corner, f"{cell} {pin} -> CO", netlists(["INV_X1", cell]), body)
+    deck = sim.bench_deck(corner, f"{cell} {pin} -> CO", netlists(["INV_X1", cell]), body,
+                          list(options))
     log = run(deck, folder, f"{cell} {pin} -> CO at {corner['name']}")
     try:
         got = kitcompare.values(log, "delay_", 4, f"{cell} {pin} -> CO at {corner['name']}")
@@ -111,10 +114,10 @@ def arc_pair(cell, corner, folder, arc):
     return out
 
 
-def cell_sum(cell, corner, folder):
+def cell_sum(cell, corner, folder, step="3p", options=()):
     """{edge: ps}: the bit-0 arc and three ripple arcs of the cell alone, summed."""
-    b0 = arc_pair(cell, corner, os.path.join(folder, "bit0"), BIT0)
-    ci = arc_pair(cell, corner, os.path.join(folder, "ripple"), RIPPLE)
+    b0 = arc_pair(cell, corner, os.path.join(folder, "bit0"), BIT0, step, options)
+    ci = arc_pair(cell, corner, os.path.join(folder, "ripple"), RIPPLE, step, options)
     return {e: b0[e] + 3 * ci[e] for e in ("rise", "fall")}
 
 

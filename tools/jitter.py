@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Jitter proxy: the demonstrator's 4-bit carry chain timed at the nominal supply and 20 and 40 mV
+either side, per edge, per topology and corner, beside the kit composition in the same bench.
+
+    jitter.py OUT.md
+"""
+import concurrent.futures as cf
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from char import sim  # noqa: E402
+import demo_report  # noqa: E402
+import gen_demo  # noqa: E402
+import kitcompare  # noqa: E402
+
+OFFSETS_MV = (-40, -20, 0, 20, 40)
+# this bench alone runs at reltol 1e-5 with a 0.5 ps step ceiling: a 1 mV step moves a chain by
+# about 1 ps
+STEP = "0.5p"
+OPTIONS = (".options reltol=1e-5",)
+KIT = "kit"
+TOPOLOGIES = gen_demo.TOPOLOGIES + (KIT,)
+EDGES = ("rise", "fall")
+CHECK_MV = 20
+CHECK_PCT = 25
+
+
+class JitterError(Exception):
+    pass
+
+
+def supplied(corner, mv):
+    """The corner with its supply moved by `mv` millivolts."""
+    return dict(corner, vdd=float(corner["vdd"]) + mv / 1000)
+
+
+def chain(topology, corner, mv, folder):
+    """{edge: ps} from B0's edge to CO3 on the chain of one topology at the moved supply."""
+    kit = topology == KIT
+    got = demo_report.sample(supplied(corner, mv), folder, gen_demo.CHAIN,
+                             keep=("fa28",) if kit else (topology,), kit=kit, step=STEP,
+                             options=OPTIONS)
+    wrong = [w for found in got["wrong"].values() for w in found]
+    if wrong:
+        k, a, b, o, v, bit = wrong[0]
+        raise JitterError(f"{topology} at {corner['name']} {mv:+d} mV: {o} at {v:.3f} V after "
+                          f"vector {k}, expected {bit}")
+    src = "fa28" if kit else topology
+    return {e: got["chain"][(e, src, "co3")] for e in EDGES}
+
+
+def cells(cell, corner, mv, folder):
+    """{edge: ps}: the same path's arcs of the cell alone in the matched-delay bench's form."""
+    return demo_report.cell_sum(cell, supplied(corner, mv), folder, STEP, OPTIONS)
+
+
+def slope(delays, mv):
+    """ps/mV by central difference over +- mv: (t(+mv) - t(-mv)) / (2 mv)."""
+    if mv <= 0:
+        raise JitterError(f"offset {mv} mV is not positive")
+    for m in (-mv, mv):
+        if m not in delays:
+            raise JitterError(f"no delay at {m:+d} mV")
+    return (delays[mv] - delays[-mv]) / (2 * mv)
+
+
+def sense(delays):
+    """Fails unless the delay grows at every step down in supply."""
+    points = sorted(delays)
+    if len(points) < 2:
+        raise JitterError(f"{len(points)} supply points, at least 2 needed")
+    for low, high in zip(points, points[1:]):
+        if not delays[low] > delays[high]:
+            raise JitterError(f"the delay at {low:+d} mV ({delays[low]:.2f} ps) is not above the "
+                              f"delay at {high:+d} mV ({delays[high]:.2f} ps)")
+
+
+def agrees(chain_slope, cell_slope, pct=CHECK_PCT):
+    """True where the chain's slope lies within pct of the cells' summed slope."""
+    if cell_slope == 0:
+        raise JitterError("the cells' summed slope is 0")
+    return abs(chain_slope - cell_slope) <= pct / 100 * abs(cell_slope)
+
+
+def _job(args):
+    kind, name, cn, corner, mv, folder = args
+    fn = chain if kind == "chain" else cells
+    return (kind, name, cn, mv), fn(name, corner, mv, folder)
+
+
+def jobs(corners, base):
+    out = []
+    for cn, c in corners.items():
+        for t in TOPOLOGIES:
+            out += [("chain", t, cn, c, mv, os.path.join(base, cn, t, f"{mv:+d}"))
+                    for mv in OFFSETS_MV]
+        for t in gen_demo.TOPOLOGIES:
+            cell = demo_report.CELL[t]
+            out += [("cells", cell, cn, c, mv, os.path.join(base, cn, cell, f"{mv:+d}"))
+                    for mv in (-CHECK_MV, CHECK_MV)]
+    return out
+
+
+def figures(results, corners):
+    """{(corner, topology, edge): {...}} of the chain's delays, slopes and checks."""
+    out = {}
+    for cn in corners:
+        for t in TOPOLOGIES:
+            for e in EDGES:
+                d = {mv: results[("chain", t, cn, mv)][e] for mv in OFFSETS_MV}
+                sense(d)
+                f = {"delays": d, "slope20": slope(d, 20), "slope40": slope(d, 40)}
+                f["pct_per_mv"] = 100 * f["slope20"] / d[0]
+                if t != KIT:
+                    cell = demo_report.CELL[t]
+                    c = {mv: results[("cells", cell, cn, mv)][e] for mv in (-CHECK_MV, CHECK_MV)}
+                    f["cells_slope"] = slope(c, CHECK_MV)
+                    f["agrees"] = agrees(f["slope20"], f["cells_slope"])
+                out[(cn, t, e)] = f
+    return out
+
+
+def report(fig, corners, made_from):
+    label = {"fa28": "FA28_X1", "famj": "FAMJ_X1", "fatg": "FATG_X1", KIT: "kit composition"}
+    lines = ["# Jitter proxy: the carry chain's delay against the supply", "",
+             f"Generated by tools/jitter.py (`make jitter-report`, tree {made_from}, "
+             f"ngspice-{sim.ngspice_version()}). Do not edit.", "",
+             "Supply noise moves an accumulator's output edges by the delay's sensitivity to "
+             "the supply. The proxy is that sensitivity on the demonstrator's carry chain, the "
+             "slowest path of each 4-bit adder. Each chain is the bench demo_sample's adder "
+             "(benches/demo_sample.sp's form: INV_X1 drivers from 40 ps ramps, four INV_X1 loads "
+             "on each output) on the chain's three vectors: A = 1111, and B0 launches a carry at "
+             "bit 0 that ripples to CO3, then takes it back. The whole bench, drivers and loads "
+             "included, runs at the corner's supply and at 20 and 40 mV either side, at reltol "
+             "1e-5 with a 0.5 ps step ceiling. The kit composition (S = xor2_1(xor2_1(A, B), CI), "
+             "CO = a21o_1(P, CI, and2_1(A, B))) runs in the same bench.", "",
+             "The delay runs from B0's 50 % to CO3's last 50 % crossing, in ps. The sensitivity "
+             "is the central difference (t(V + dV) - t(V - dV)) / 2 dV in ps/mV, for dV = 20 and "
+             "40 mV, and as a share of the nominal delay per mV. Every chain's delay grows at each "
+             "step down in supply (the sense check). The cells' sensitivity is the same path's "
+             "arcs in the matched-delay bench's form (B -> CO at A = 1 and CI = 0, plus three "
+             "times CI -> CO at A = 1 and B = 0, each cell alone) at the same supplies and "
+             f"settings, by central difference over {CHECK_MV} mV; the chain's figure must lie "
+             f"within {CHECK_PCT} % of it.", ""]
+    for cn in corners:
+        c = corners[cn]
+        lines += [f"## {cn} ({float(c['vdd']):.2f} V, {c['temp']} C)", "",
+                  "| chain | edge | delay (ps) | ps/mV, 20 mV | ps/mV, 40 mV | %/mV | cells alone, "
+                  "ps/mV | within 25 % |", "|---|---|---|---|---|---|---|---|"]
+        for t in TOPOLOGIES:
+            for e in EDGES:
+                f = fig[(cn, t, e)]
+                cells_col = (f"{f['cells_slope']:.3f} | {'yes' if f['agrees'] else 'no'}"
+                             if t != KIT else "| ")
+                lines.append(f"| {label[t]} | {e} | {f['delays'][0]:.1f} | {f['slope20']:.3f} | "
+                             f"{f['slope40']:.3f} | {f['pct_per_mv']:.3f} | {cells_col} |")
+        lines.append("")
+        pct = [abs(fig[(cn, t, e)]["pct_per_mv"]) for t in TOPOLOGIES for e in EDGES]
+        by_delay = sorted(TOPOLOGIES, key=lambda t: max(fig[(cn, t, e)]["delays"][0]
+                                                         for e in EDGES))
+        by_slope = sorted(TOPOLOGIES, key=lambda t: max(abs(fig[(cn, t, e)]["slope20"])
+                                                         for e in EDGES))
+        same = by_delay == by_slope
+        lines += [f"At {cn}, the chains move by {min(pct):.3f} to {max(pct):.3f} % of their delay "
+                  "per mV. Ranked by their slower edge, the chains from fastest to slowest are "
+                  + ", ".join(label[t] for t in by_delay) + ", and by their larger sensitivity "
+                  "from quietest to noisiest "
+                  + ", ".join(label[t] for t in by_slope) + ". "
+                  + ("The two orders agree, so here a fast chain is also a quiet one."
+                     if same else "The two orders differ, so here a fast chain is not always "
+                     "the quieter one."), ""]
+    misses = [(k, f) for k, f in fig.items() if "agrees" in f and not f["agrees"]]
+    if misses:
+        lines += ["Chains whose sensitivity lies outside 25 % of the cells' summed one:", ""]
+        lines += [f"- {label[t]} at {cn}, {e}: {f['slope20']:.3f} against {f['cells_slope']:.3f} "
+                  "ps/mV" for (cn, t, e), f in misses]
+        lines.append("")
+    lines += ["The review's figures, from a bench with the kit's inv_1 as driver and load, were "
+              "-1.57/-1.18 ps/mV (FA28_X1, rise/fall, tt), -2.24/-2.01 (FAMJ_X1), -1.39/-2.13 "
+              "(FATG_X1) and -0.81/-0.83 (the composition), about 0.17 to 0.21 % of the delay per "
+              "mV for every topology.", ""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        corners = sim.corners()
+        todo = jobs(corners, os.path.join(ROOT, "build", "jitter"))
+        workers = int(os.environ.get("CHAR_WORKERS") or os.cpu_count() or 1)
+        with cf.ProcessPoolExecutor(max_workers=min(workers, len(todo))) as pool:
+            results = dict(pool.map(_job, todo))
+        text = report(figures(results, corners), corners, kitcompare.tree())
+    except (JitterError, demo_report.ReportError, gen_demo.DemoError, sim.CharError,
+            kitcompare.CompareError) as e:
+        print(f"jitter: error: {e}", file=sys.stderr)
+        return 1
+    with open(argv[1], "w") as f:
+        f.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -29,6 +29,7 @@ On a fresh machine two commands do all the set-up:
     make test    # the project's tests, the template check and the block's Icarus test, then the
                  # whole sign-off; prints signoff/pending last (what CI runs)
     make demo-report   # rewrites reports/demonstrator.md (not part of make test)
+    make jitter-report # rewrites reports/jitter_proxy.md (not part of make test)
 
 `make -j` builds the cells in parallel; each (cell, corner) characterisation uses `CHAR_WORKERS`
 ngspice runs at once (default: the machine's cores, one thread each), and the tests run in as many
@@ -83,6 +84,9 @@ Tools the project needs, all on the machine and none copied into this repository
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
     tools/demo_report.py the routed block's figures, its Icarus run and the bench demo_sample beside
                          the kit composition; `make demo-report` rewrites reports/demonstrator.md
+    tools/jitter.py      the jitter proxy: the demonstrator's carry chain at the supply and 20 and
+                         40 mV either side, in ps/mV per edge, beside the kit composition and the
+                         cells alone; `make jitter-report` rewrites reports/jitter_proxy.md
     study/               what explored the design and is not part of the library; reports/ holds
                          its figures, each with the command that remakes it
     study/cells/         the capacitive majority adder FAMJC_X1 and its two variants (no LEF or
