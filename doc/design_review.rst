@@ -179,8 +179,12 @@ procedure is at stake.
      - medium
      - Central differences at +-20 and +-40 mV with reltol 1e-5 and tmax 0.5 ps in that bench
        only, agreement within 25 % with the cells simulated alone, and a check of the sense.
-     - the jitter proxy on the demonstrator's carry chain
-     - open (plan:study:jitter_proxy)
+     - ``make jitter-report`` on a clean clone of 6c3ef3f (reports/jitter_proxy.md): from 40 mV
+       below the supply to 40 mV above it, the chains speed up by 71 to 348 ps, and the figures
+       over 20 and 40 mV differ by less than 1 %. Every chain of the three cells lies within 4 % of its cells
+       simulated alone (25 % allowed) at tt and ss, and every delay grows at each step down in
+       supply. tests/test_jitter.py repeats both checks on FA28_X1 at tt.
+     - answered on the current tree
    * - R16. The lead paper's capacitive 5-input majority-not does not hold state in SG13G2 (wrong
        side of the trip point in 29 of 30 cases).
      - high
