@@ -1,7 +1,7 @@
 # KUBAF: build and sign off the cell library.
 #   make          GDS, LEF and extracted netlists of every cell, then `signoff run` (the sign-off)
-#   make test     the project's own tests and template check, then `signoff run` whole; prints
-#                 signoff/pending last
+#   make test     the project's own tests, the template check, the blocks' Icarus tests and routed
+#                 checks, then `signoff run` whole; prints signoff/pending last
 # Every target has real file dependencies; a target that cannot run fails (set -e, pipefail).
 # `make -j` builds the cells in parallel.
 
@@ -188,6 +188,51 @@ block-sim: $(BLOCK_RESULTS)/6_final.odb block/tb/tb_kubaf_demo.v $(MODELS) bench
 	@grep -q "^block-sim: 256 of 256 vectors agree" $(BLOCK_DIR)/sim/tb.out
 	$(PYTHON) benches/gen_demo.py same-wiring $(BLOCK_RESULTS)/6_final.v
 
+# RTL adders on the full adders: block/adder8 (assign {co, s} = a + b + ci) through
+# OpenROAD-flow-scripts once for each full adder, which KUBAF_ADDER gives the platform's
+# ADDER_MAP_FILE, each in a flow variant of its own under build/adder8. After each flow
+# tools/adder_map_check.py holds the synthesised and routed netlists to 8 of that full adder and
+# none of the other two, and Icarus runs every (a, b, ci) on the routed netlist.
+#   make adder8          the three flows and their checks
+#   make adder8-signoff  signoff's routed check (DRC and LVS) on each routed adder
+ADDER8_DIR := build/adder8
+ADDER8_RESULTS := $(ADDER8_DIR)/results/ihp-sg13g2/adder8
+ADDER8_SRC := block/adder8/config.mk block/adder8/adder8.v block/adder8/adder8.sdc block/platform/lcu_ripple.v
+ADDER8_SIGNOFF := $(FA_CELLS:%=adder8-signoff-%)
+
+.PHONY: adder8 adder8-signoff $(ADDER8_SIGNOFF)
+
+# gen_platform.py writes the adder maps from the full adders' models; the library's views and
+# corner files that kubaf.toml held are in kubaf.library.toml
+$(BLOCK_DIR)/platform/config.mk: $(foreach c,$(FA_CELLS),cells/$(c)/$(c).v)
+$(EXTRACTED) $(KIT_EXTRACTED): signoff/kubaf.library.toml
+
+$(FA_CELLS:%=$(ADDER8_RESULTS)/%/6_final.odb): $(ADDER8_RESULTS)/%/6_final.odb: $(BLOCK_DIR)/platform/config.mk \
+  $(ADDER8_SRC) $(GDS) $(LEF) $(LIBS) | tools
+	rm -rf $(foreach d,results logs reports objects,$(ADDER8_DIR)/$(d)/ihp-sg13g2/adder8/$*)
+	mkdir -p $(ADDER8_DIR)
+	cd $(ADDER8_DIR) && $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/adder8/config.mk KUBAF_ROOT=$(CURDIR) KUBAF_ADDER=$* NUM_CORES=$(shell nproc)
+	@test -s $@ && test -s $(@D)/6_final.gds && test -s $(@D)/6_final.v \
+	  || { echo "error: the $* flow wrote no 6_final.odb, .gds and .v"; exit 1; }
+
+$(ADDER8_DIR)/%.map.txt: $(ADDER8_RESULTS)/%/6_final.odb tools/adder_map_check.py | tools
+	$(PYTHON) tools/adder_map_check.py --cell $* --bits 8 $(ADDER8_RESULTS)/$*/1_2_yosys.v \
+	  $(ADDER8_RESULTS)/$*/6_final.v | tee $@
+
+$(ADDER8_DIR)/%.sim.txt: $(ADDER8_RESULTS)/%/6_final.odb block/adder8/tb_adder8.v $(MODELS) | tools
+	iverilog -g2012 -o $(ADDER8_DIR)/$*.vvp block/adder8/tb_adder8.v $(ADDER8_RESULTS)/$*/6_final.v $(MODELS)
+	vvp -n $(ADDER8_DIR)/$*.vvp | tee $@
+	@grep -q "^adder8-sim: 131072 of 131072 vectors agree" $@
+
+adder8: $(FA_CELLS:%=$(ADDER8_DIR)/%.map.txt) $(FA_CELLS:%=$(ADDER8_DIR)/%.sim.txt)
+
+# signoff/adder8.toml with -D adder=CELL; PARTIAL (the routed check passed) exits 0, FAIL exits 1
+adder8-signoff: $(ADDER8_SIGNOFF)
+
+$(ADDER8_SIGNOFF): adder8-signoff-%: $(ADDER8_RESULTS)/%/6_final.odb signoff/adder8.toml | tools
+	$(SIGNOFF) run signoff/adder8.toml -D adder=$* --only routed
+
 # The sign-off: its last line is the verdict; only SIGNOFF PASS is signed off. OPEN (all that fails
 # is on signoff/pending) exits 0, FAIL exits 1 and fails this target.
 signoff: $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) $(BLOCK_RESULTS)/6_final.odb | tools
@@ -206,7 +251,7 @@ pending:
 	@echo "== signoff/pending: open items (no release while this holds a row) =="
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: pytest template block-sim famjc-drawn signoff
+test: pytest template block-sim adder8 adder8-signoff famjc-drawn signoff
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -6,6 +6,7 @@ Cell GDS files are built at run time into pytest's tmp_path by the cell scripts 
 """
 import atexit
 import fcntl
+import glob
 import importlib.util
 import os
 import shutil
@@ -162,3 +163,33 @@ def timing(lib, cell, pin, related, when, kind):
 def load_pf(lib):
     inv = lib.get_groups("cell", "INV_X1")[0].get_groups("pin", "A")[0]
     return 4 * float(inv["capacitance"])
+
+
+def variant(tmp_path, source, name, *pairs):
+    """`source` with each (old, new) replaced at once (so that two may swap); each old must occur
+    once."""
+    text = open(source).read()
+    marks = []
+    for k, (old, new) in enumerate(pairs):
+        assert text.count(old) == 1, old
+        marks.append((f"@@{k}@@", new))
+        text = text.replace(old, f"@@{k}@@")
+    for mark, new in marks:
+        text = text.replace(mark, new)
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def run_tb(tmp_path, tb, netlist):
+    """An Icarus testbench on a netlist with the cells' Verilog models: (exit status, output)."""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not found"
+    models = sorted(glob.glob(os.path.join(ROOT, "cells", "*", "*.v")))
+    vvp = str(tmp_path / "tb.vvp")
+    c = subprocess.run(["iverilog", "-g2012", "-o", vvp, tb, netlist] + models,
+                       capture_output=True, text=True)
+    if c.returncode != 0:
+        return c.returncode, c.stdout + c.stderr
+    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, timeout=120)
+    return r.returncode, r.stdout + r.stderr

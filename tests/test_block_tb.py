@@ -2,49 +2,18 @@
 wrong one. The intended netlist here is block/kubaf_demo.v itself (the flow's 6_final.v holds the
 same instances, flattened); the wrong netlists and the wrong testbenches are made from them at run
 time."""
-import glob
 import os
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_tb, variant
 
 TB = os.path.join(ROOT, "block", "tb", "tb_kubaf_demo.v")
-MODELS = sorted(glob.glob(os.path.join(ROOT, "cells", "*", "*.v")))
 NETLIST = os.path.join(ROOT, "block", "kubaf_demo.v")
 
 
-def run_tb(tmp_path, netlist, tb=TB):
-    for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} not found"
-    vvp = str(tmp_path / "tb.vvp")
-    c = subprocess.run(["iverilog", "-g2012", "-o", vvp, tb, netlist] + MODELS,
-                       capture_output=True, text=True)
-    if c.returncode != 0:
-        return c.returncode, c.stdout + c.stderr
-    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
-    return r.returncode, r.stdout + r.stderr
-
-
-def variant(tmp_path, source, name, *pairs):
-    """`source` with each (old, new) replaced at once (so that two may swap)."""
-    text = open(source).read()
-    marks = []
-    for k, (old, new) in enumerate(pairs):
-        assert text.count(old) == 1, old
-        marks.append((f"@@{k}@@", new))
-        text = text.replace(old, f"@@{k}@@")
-    for mark, new in marks:
-        text = text.replace(mark, new)
-    path = tmp_path / name
-    path.write_text(text)
-    return str(path)
-
-
 def test_intended_netlist_passes(tmp_path):
-    rc, out = run_tb(tmp_path, NETLIST)
+    rc, out = run_tb(tmp_path, TB, NETLIST)
     assert rc == 0, out
     assert "block-sim: 256 of 256 vectors agree" in out, out
     assert "FAIL" not in out, out
@@ -76,7 +45,7 @@ def test_intended_netlist_passes(tmp_path):
     [("TIEHI u_tiehi (.L_HI(hi))", "TIELO u_tiehi (.L_LO(hi))")],
 ])
 def test_wrong_netlist_fails(tmp_path, pairs):
-    rc, out = run_tb(tmp_path, variant(tmp_path, NETLIST, "kubaf_demo.v", *pairs))
+    rc, out = run_tb(tmp_path, TB, variant(tmp_path, NETLIST, "kubaf_demo.v", *pairs))
     assert rc != 0, out
     assert "256 of 256 vectors agree" not in out, out
 
@@ -84,7 +53,7 @@ def test_wrong_netlist_fails(tmp_path, pairs):
 def test_wrong_expected_sum_fails(tmp_path):
     """A testbench that expects a + b + 1 must fail on the intended netlist, and name a vector."""
     tb = variant(tmp_path, TB, "tb.v", ("sum = a + b;", "sum = a + b + 1;"))
-    rc, out = run_tb(tmp_path, NETLIST, tb)
+    rc, out = run_tb(tmp_path, tb, NETLIST)
     assert rc != 0, out
     assert "FAIL a=0 b=0 d=0 (a + b = 1)" in out, out
     assert "256 of 256 vectors disagree" in out, out
@@ -93,11 +62,11 @@ def test_wrong_expected_sum_fails(tmp_path):
 def test_fewer_vectors_fail(tmp_path):
     """A testbench whose loop stops one vector short must fail on its count."""
     tb = variant(tmp_path, TB, "tb.v", ("i < 256;", "i < 255;"))
-    rc, out = run_tb(tmp_path, NETLIST, tb)
+    rc, out = run_tb(tmp_path, tb, NETLIST)
     assert rc != 0, out
     assert "block-sim: 255 vectors ran, not 256" in out, out
 
 
 def test_missing_netlist_fails(tmp_path):
-    rc, out = run_tb(tmp_path, str(tmp_path / "absent.v"))
+    rc, out = run_tb(tmp_path, TB, str(tmp_path / "absent.v"))
     assert rc != 0, out

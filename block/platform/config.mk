@@ -26,3 +26,15 @@ export CTS_BUF_LIST = BUF_X2
 # Written at build time from tech/template.toml by block/platform/gen_platform.py.
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 export PDN_TCL = $(PLATFORM_DIR)/pdn.tcl
+
+# Adders: Yosys's extract_fa finds the full adders, and adder_$(KUBAF_ADDER).v (written by
+# gen_platform.py, one for each full adder) makes each of them that cell. The library has no XOR
+# or AND gate, so a bit that extract_fa misses cannot be mapped at all. Yosys's carry units are
+# therefore built as a ripple carry (lcu_ripple.v), in which it finds every bit; with ORFS's
+# Kogge-Stone units it finds 4 of block/adder8's 8 bits, and abc fails on the rest.
+KUBAF_ADDER ?= FA28_X1
+export ADDER_MAP_FILE = $(PLATFORM_DIR)/adder_$(KUBAF_ADDER).v
+ifeq ($(wildcard $(ADDER_MAP_FILE)),)
+$(error KUBAF_ADDER=$(KUBAF_ADDER): the platform has no $(ADDER_MAP_FILE))
+endif
+export SYNTH_OPERATIONS_ARGS ?= -extra-map $(KUBAF_ROOT)/block/platform/lcu_ripple.v

@@ -17,7 +17,9 @@ table beside the kit's own cells (`reports/kit_compare.md`); and a demonstrator 
 routed by OpenROAD-flow-scripts, whose DRC and LVS signoff checks: a 4-bit ripple-carry adder of
 each full adder on shared operands, a MAJN3B_X1 vote over their carries out and every other row
 cell, tested over all 256 operand pairs in Icarus and on a sampled set in ngspice
-(`reports/demonstrator.md`). Everything the
+(`reports/demonstrator.md`), with a jitter proxy on its carry chains
+(`reports/jitter_proxy.md`); and an 8-bit RTL adder that OpenROAD-flow-scripts maps onto each full
+adder in turn, routes and signoff checks. Everything the
 plan still asks for, and every specification row a cell misses, is listed in `signoff/pending`.
 
 ## Set-up and use
@@ -26,8 +28,8 @@ On a fresh machine two commands do all the set-up:
 
     make         # builds every cell's GDS, LEF, extracted netlist, Liberty and Verilog, and the
                  # routed demonstrator block, then signs off the library
-    make test    # the project's tests, the template check and the block's Icarus test, then the
-                 # whole sign-off; prints signoff/pending last (what CI runs)
+    make test    # the project's tests, the template check, the blocks' Icarus tests and routed
+                 # checks, then the whole sign-off; prints signoff/pending last (what CI runs)
     make demo-report   # rewrites reports/demonstrator.md (not part of make test)
     make jitter-report # rewrites reports/jitter_proxy.md (not part of make test)
 
@@ -63,11 +65,21 @@ Tools the project needs, all on the machine and none copied into this repository
     tools/specify_writer.py  Verilog specify delays from the tt Liberty
     tools/template_check.py  the project's template check: outline, rails, wells, pin track crossings
     lef/, lib/           committed LEF and Liberty; signoff's `rebuilt` compares them with build/
-    signoff/             kubaf.toml (configuration), kubaf.limits.toml (the locked specification), pending
+    signoff/             kubaf.toml (configuration), kubaf.limits.toml (the locked specification),
+                         kubaf.library.toml (the library's views and corner files, which
+                         kubaf.toml and adder8.toml include), pending
     block/               demonstrator: kubaf_demo.v (three structural 4-bit adders rca4_FA28,
                          rca4_FAMJ and rca4_FATG, the vote and the other row cells), SDC, ORFS
                          config.mk, the platform overlay (platform/config.mk, gen_platform.py) and
                          the Icarus test of all 256 operand pairs (tb/)
+    block/adder8/        an 8-bit RTL adder (a + b + ci) that ORFS maps onto one full adder,
+                         chosen by KUBAF_ADDER: gen_platform.py writes the platform's map file
+                         adder_CELL.v for each full adder, and block/platform/lcu_ripple.v builds
+                         Yosys's carry units as a ripple carry, in which extract_fa finds every
+                         bit; `make adder8` routes it once per full adder, holds each netlist to 8
+                         of that cell (tools/adder_map_check.py) and runs all 2^17 input vectors in
+                         Icarus; `make adder8-signoff` runs signoff's routed check on each
+                         (signoff/adder8.toml, -D adder=CELL)
     benches/             match_FA28_X1.sp, match_FAMJ_X1.sp and match_FATG_X1.sp (the matched-delay
                          benches that signoff runs; one deck, the cell's name changed, written by
                          gen_match.py from the walk in walk.py: 72 timed single-input edges, each
