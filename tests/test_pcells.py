@@ -1,4 +1,5 @@
-"""DeviceRow coordinates (pcells/kubaf/geom.py), the KUBAF PCell library and the cell scripts.
+"""DeviceRow coordinates (pcells/kubaf/geom.py), the KUBAF PCell library and the cell scripts
+(GuardRing and BiasTrack are in test_guard_ring.py).
 
 Layer numbers come from the kit's layer table through Rules().layer, never from this file.
 """
@@ -135,13 +136,13 @@ def test_library_loads_in_python(R):
     from kubaf.library import LIBRARY, load
     lib = load()
     assert lib.name() == LIBRARY == "KUBAF"
-    assert sorted(lib.layout().pcell_names()) == ["DeviceRow", "Template"]
+    assert sorted(lib.layout().pcell_names()) == ["BiasTrack", "DeviceRow", "GuardRing", "Template"]
     assert pya.Library.library_by_name(R.lib) is not None
 
 
 def test_library_loads_under_klayout():
     p = run(["klayout", "-zz", "-r", case("load_library.py")])
-    assert "KUBAF-LOAD KUBAF DeviceRow Template SG13_dev" in p.stdout
+    assert "KUBAF-LOAD KUBAF BiasTrack DeviceRow GuardRing Template SG13_dev" in p.stdout
 
 
 # -- cell scripts ------------------------------------------------------------------------------

@@ -45,6 +45,12 @@ def test_rails_wells_latchup(R):
     assert R.tap_cell == "TAP"
 
 
+def test_bias_track_and_guard_ring(R):
+    assert (R.bias_layer, R.bias_index) == ("Metal3", 1)
+    assert (R.bias_pitch, R.bias_offset, R.bias_y) == (0.42, 0.0, 0.42)   # kit tech LEF grid
+    assert (R.ring_ptap, R.ring_ntap) == (0.30, 0.30)
+
+
 def test_kit_layers_and_rules(R):
     assert R.layer("Metal1.drawing") == (8, 0)
     assert R.layer("Metal1.pin") == (8, 2)
@@ -63,10 +69,25 @@ def test_kit_layers_and_rules(R):
     ("width = 0.48", "site.width"),
     ("offset = 0.24", "metal2_tracks.offset"),
     ("latchup = ", "taps.latchup"),
+    ("ptap_width = ", "guard_ring.ptap_width"),
+    ("ntap_width = ", "guard_ring.ntap_width"),
 ])
 def test_missing_key_is_named(tmp_path, line, key):
     path = variant(tmp_path, line, "\n")
     with pytest.raises(RuleError, match=f"lacks: {key}$"):
+        Rules(path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("track = 1.5\n", "bias.track must be a track index"),
+    ("track = -1\n", "bias.track must be a track index"),
+    ('layer = "Metal2"\n', "runs VERTICAL in the kit's tech LEF"),
+    ('layer = "Metal9"\n', "has no routing layer Metal9"),
+])
+def test_bad_bias_track_fails(tmp_path, line, message):
+    old = "track = " if line.startswith("track") else 'layer = "Metal3"'
+    path = variant(tmp_path, old, line)
+    with pytest.raises(RuleError, match=message):
         Rules(path)
 
 

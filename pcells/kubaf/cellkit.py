@@ -4,14 +4,15 @@ GDS cell.
 Finishing a cell flattens the PCells into the top cell and removes what the kit's device PCells add
 for their own use and a row cell must not carry: their pin shapes (datatype 'pin') and texts, whose
 nets are the cell's and are labelled here, and the ntap1's nBuLay, which breaks NBL.b between two
-abutted taps. Then every port gets a Metal1 pin shape and a Metal1 text in the top cell.
+abutted taps. Then every port gets a pin shape and a text on its metal in the top cell: Metal1, or
+the bias layer for a BiasTrack's net.
 """
 import math
 import os
 
 import pya
 
-from .geom import row_geometry
+from .geom import bands, ring_geometry, row_geometry, shifted, track_geometry
 from .library import ERRORS, LIBRARY, load, rules
 from .rules import RuleError, snap
 
@@ -29,6 +30,7 @@ class CellBuilder:
         self.top = self.ly.create_cell(name)
         self.width = self.R.width(sites)
         self.pins = []          # (net, box) in the order given
+        self.upper_pins = []    # (net, box, metal): pins on a metal above Metal1
         self.labels = []        # (net, x, y): Metal1 texts of inner nets, for benches to probe
         self.m2_boxes = []      # Metal2 drawn here, for the pins' access
 
@@ -40,14 +42,16 @@ class CellBuilder:
     def box(self, layer_name, x0, y0, x1, y1):
         self.top.shapes(self.layer(layer_name)).insert(pya.DBox(x0, y0, x1, y1))
 
-    def pcell(self, name, **params):
+    def pcell(self, name, at=(0.0, 0.0), **params):
         before = len(ERRORS)
         c = self.ly.create_cell(name, LIBRARY, params)
         if len(ERRORS) > before:
             raise RuleError(f"{self.name}: {LIBRARY} PCell {name} failed: {'; '.join(ERRORS[before:])}")
         if c is None:
             raise RuleError(f"{LIBRARY} PCell {name} could not be made with {params}")
-        self.top.insert(pya.CellInstArray(c.cell_index(), pya.Trans()))
+        dbu = self.ly.dbu
+        t = pya.Trans(pya.Point(round(at[0] / dbu), round(at[1] / dbu)))
+        self.top.insert(pya.CellInstArray(c.cell_index(), t))
         return c
 
     def template(self, taps=False):
@@ -60,6 +64,34 @@ class CellBuilder:
         self.pcell("DeviceRow", **full)
         return row_geometry(self.R, full["x0"], full["ng"], full["wn"], full["wp"], full["l"],
                             full["gates"], full["pcx"])
+
+    def guard_ring(self, x, y, w, h, **params):
+        """Place a GuardRing round an inner area of w x h, its extent from (x, y), and pin its
+        rings' bottom bands (VSS on the ptap1 ring, VDD on the ntap1 ring); returns its coordinates
+        (geom.RingGeometry) in the cell."""
+        full = dict(w=w, h=h, ptap=True, ntap=True, ptap_width=self.R.ring_ptap,
+                    ntap_width=self.R.ring_ntap)
+        full.update(params, labels=False)
+        self.pcell("GuardRing", at=(x, y), **full)
+        geo = ring_geometry(self.R, full["w"], full["h"], full["ptap"], full["ntap"],
+                            full["ptap_width"], full["ntap_width"])
+        geo.inner, geo.outer = shifted(geo.inner, x, y), shifted(geo.outer, x, y)
+        for ring in geo.rings:
+            for name in ("activ", "hole", "implant_box", "implant_hole"):
+                setattr(ring, name, shifted(getattr(ring, name), x, y))
+            ring.contacts = [shifted(b, x, y) for b in ring.contacts]
+            self.pin(ring.net, *bands(ring.activ, ring.hole)[0], draw=False)
+        return geo
+
+    def bias_track(self, x0, length, **params):
+        """Place a BiasTrack from x0, length long (in the cell's coordinates), and pin it on its
+        own layer; returns its coordinates (geom.TrackGeometry)."""
+        full = dict(x0=x0, length=length, width=self.R.rule("Mn_a"), net="IB", vias="")
+        full.update(params, labels=False)
+        self.pcell("BiasTrack", **full)
+        geo = track_geometry(self.R, full["x0"], full["length"], full["width"], full["vias"])
+        self.pin(full["net"], *geo.track, draw=False, layer=geo.layer)
+        return geo
 
     def right_x0(self, ng, l):
         """x0 of a DeviceRow of ng gates whose last diffusion column lies as far right as the PMOS
@@ -104,13 +136,16 @@ class CellBuilder:
         self.metal1(x - end, y - cnt, x + end, y + cnt)
         return x
 
-    def pin(self, net, x0, y0, x1, y1, draw=True):
-        """A port: Metal1 (unless the PCells drew it) with a Metal1 pin shape and a Metal1 text
+    def pin(self, net, x0, y0, x1, y1, draw=True, layer="Metal1"):
+        """A port: metal (unless the PCells drew it) with a pin shape and a text on that metal
         (both added when the cell is finished)."""
         b = tuple(snap(v) for v in (x0, y0, x1, y1))
         if draw:
-            self.metal1(*b)
-        self.pins.append((net, b))
+            self.box(f"{layer}.drawing", *b)
+        if layer == "Metal1":
+            self.pins.append((net, b))
+        else:
+            self.upper_pins.append((net, b, layer))
 
     def label(self, net, x, y):
         """A Metal1 text on an inner net (no pin shape), added when the cell is finished."""
@@ -134,11 +169,12 @@ class CellBuilder:
             name = self._kit_name(info)
             if name and (name.endswith(KIT_PIN_PURPOSE) or name == "nBuLay.drawing"):
                 shapes.clear()
-        pin_li, text_li = self.layer("Metal1.pin"), self.layer("Metal1.text")
-        for net, (x0, y0, x1, y1) in self.pins:
-            self.top.shapes(pin_li).insert(pya.DBox(x0, y0, x1, y1))
-            self.top.shapes(text_li).insert(
+        pins = [(net, b, "Metal1") for net, b in self.pins] + self.upper_pins
+        for net, (x0, y0, x1, y1), layer in pins:
+            self.top.shapes(self.layer(f"{layer}.pin")).insert(pya.DBox(x0, y0, x1, y1))
+            self.top.shapes(self.layer(f"{layer}.text")).insert(
                 pya.DText(net, pya.DTrans(pya.DVector(snap((x0 + x1) / 2), snap((y0 + y1) / 2)))))
+        text_li = self.layer("Metal1.text")
         for net, x, y in self.labels:
             self.top.shapes(text_li).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
 

@@ -1,4 +1,4 @@
-"""The KUBAF KLayout PCell library: Template and DeviceRow.
+"""The KUBAF KLayout PCell library: Template, DeviceRow, GuardRing and BiasTrack.
 
 Loads under `klayout -zz -r` (KLAYOUT_PATH at the kit's libs.tech/klayout, whose autorun registers
 SG13_dev) and from a plain Python with the klayout module ($PYTHON_EXE), where load() imports the
@@ -9,7 +9,7 @@ import sys
 
 import pya
 
-from .geom import poly_bars, row_geometry
+from .geom import bands, poly_bars, ring_geometry, row_geometry, track_geometry
 from .rules import RuleError, Rules, snap
 
 LIBRARY = "KUBAF"
@@ -213,11 +213,95 @@ class DeviceRow(_Base):
                             f"template's pSD (top {R.psd_top}) or the cell's edge")
 
 
+class GuardRing(_Base):
+    """A closed guard ring around an inner area of w x h: an inner ptap1 ring (pSD, VSS) and an
+    outer ntap1 ring in NWell (VDD), either or both, each its tie's Activ with contacts all round
+    and Metal1 over it, drawn from the kit's layers as the kit's ptap1 and ntap1 draw them. The
+    ntap1 ring carries no nBuLay, as TAP's ntap1 (a drawn nBuLay band would need NBL.a's width;
+    the kit's deck derives nBuLay from a wide NWell itself). The rings' extent starts at (0, 0);
+    geom.ring_geometry gives the inner area's place. With labels, each ring's bottom band carries
+    a Metal1 pin shape and a Metal1 text of its net; CellBuilder.guard_ring leaves them out and
+    labels the rings in the top cell."""
+
+    def __init__(self):
+        super().__init__()
+        R = rules()
+        self.param("w", self.TypeDouble, "Inner width (snapped to the grid)", default=4.8)
+        self.param("h", self.TypeDouble, "Inner height (snapped to the grid)", default=2.4)
+        self.param("ptap", self.TypeBoolean, "Inner ptap1 ring, VSS", default=True)
+        self.param("ntap", self.TypeBoolean, "Outer ntap1 ring in NWell, VDD", default=True)
+        self.param("ptap_width", self.TypeDouble, "ptap1 ring width", default=R.ring_ptap)
+        self.param("ntap_width", self.TypeDouble, "ntap1 ring width", default=R.ring_ntap)
+        self.param("labels", self.TypeBoolean, "Metal1 pin shapes and texts VDD, VSS", default=True)
+
+    def display_text_impl(self):
+        rings = "+".join(t for t, on in (("ptap1", self.ptap), ("ntap1", self.ntap)) if on)
+        return f"GuardRing({self.w} x {self.h}, {rings or 'none'})"
+
+    def produce_cell(self):
+        R = rules()
+        geo = ring_geometry(R, self.w, self.h, self.ptap, self.ntap, self.ptap_width,
+                            self.ntap_width)
+        for ring in geo.rings:
+            for box in bands(ring.activ, ring.hole):
+                self.shapes("Activ.drawing").insert(_box(*box))
+                self.shapes("Metal1.drawing").insert(_box(*box))
+            for box in bands(ring.implant_box, ring.implant_hole):
+                self.shapes(ring.implant).insert(_box(*box))
+            for box in ring.contacts:
+                self.shapes("Cont.drawing").insert(_box(*box))
+            if self.labels:
+                x0, y0, x1, y1 = bands(ring.activ, ring.hole)[0]
+                self.shapes("Metal1.pin").insert(_box(x0, y0, x1, y1))
+                self.shapes("Metal1.text").insert(
+                    pya.DText(ring.net, pya.DTrans(pya.DVector(snap((x0 + x1) / 2),
+                                                                snap((y0 + y1) / 2)))))
+
+
+class BiasTrack(_Base):
+    """The bias net's wire on the rule file's bias track (bias.layer, y from the kit's tech LEF
+    grid of that layer at bias.track), in the block's coordinates: from x0, length long, width
+    wide, with a via stack down to Metal1 at each x of vias (Metal1 and Metal2 landings, each the
+    kit's least area) where a device's Metal1 below can reach it. With labels, the wire carries a
+    pin shape and a text of its net on its own layer; CellBuilder.bias_track leaves them out and
+    labels the track in the top cell."""
+
+    def __init__(self):
+        super().__init__()
+        R = rules()
+        self.param("x0", self.TypeDouble, "x of the track's left end", default=0.0)
+        self.param("length", self.TypeDouble, "Track length", default=4.8)
+        self.param("width", self.TypeDouble, "Track width", default=R.rule("Mn_a"))
+        self.param("net", self.TypeString, "Net", default="IB")
+        self.param("vias", self.TypeString, "x of each via stack to Metal1, comma-separated",
+                   default="")
+        self.param("labels", self.TypeBoolean, "Pin shape and text of the net", default=True)
+
+    def display_text_impl(self):
+        return f"BiasTrack({self.net}, {self.length} x {self.width})"
+
+    def produce_cell(self):
+        if not self.net.strip():
+            raise RuleError("a bias track needs a net name")
+        geo = track_geometry(rules(), self.x0, self.length, self.width, self.vias)
+        self.shapes(f"{geo.layer}.drawing").insert(_box(*geo.track))
+        for stack in geo.stacks:
+            for name, box in stack.items():
+                self.shapes(f"{name}.drawing").insert(_box(*box))
+        if self.labels:
+            x0, y0, x1, y1 = geo.track
+            self.shapes(f"{geo.layer}.pin").insert(_box(*geo.track))
+            self.shapes(f"{geo.layer}.text").insert(
+                pya.DText(self.net, pya.DTrans(pya.DVector(snap((x0 + x1) / 2), geo.y))))
+
+
 class KubafLibrary(pya.Library):
     def __init__(self):
-        self.description = "KUBAF full-adder kit: row template and device rows"
+        self.description = "KUBAF full-adder kit: row template, device rows, guard ring, bias track"
         self.layout().register_pcell("Template", Template())
         self.layout().register_pcell("DeviceRow", DeviceRow())
+        self.layout().register_pcell("GuardRing", GuardRing())
+        self.layout().register_pcell("BiasTrack", BiasTrack())
         self.register(LIBRARY)
 
 

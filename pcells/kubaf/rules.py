@@ -1,5 +1,5 @@
-"""Rule access for KUBAF: the rule file (tech/template.toml), the kit's layer table and the kit's
-DRC rule values, and the few lengths every layout derives from them.
+"""Rule access for KUBAF: the rule file (tech/template.toml), the kit's layer table, the kit's
+DRC rule values and its tech LEF's routing grid, and the few lengths every layout derives from them.
 
 Pure Python (no klayout module), so the LEF writer, the template check and the tests use it too.
 Every number of the template comes from tech/template.toml; every rule value of the kit comes from
@@ -8,6 +8,7 @@ the kit's own files under PDK_ROOT. A missing or garbled file raises RuleError: 
 import json
 import math
 import os
+import re
 import tomllib
 import xml.etree.ElementTree as ET
 
@@ -20,10 +21,12 @@ REQUIRED = [
     "metal1_tracks.pitch", "metal1_tracks.offset", "metal1_tracks.count",
     "metal2_tracks.pitch", "metal2_tracks.offset",
     "rails.layer", "rails.width", "wells.edge_y", "taps.cell", "taps.latchup",
-    "bias.layer", "bias.track", "devices.library", "devices.nmos", "devices.pmos",
+    "bias.layer", "bias.track", "guard_ring.ptap_width", "guard_ring.ntap_width",
+    "devices.library", "devices.nmos", "devices.pmos",
 ]
 NUMBERS = [k for k in REQUIRED if k.split(".")[-1] in
-           ("width", "height", "pitch", "offset", "count", "edge_y", "latchup", "track")]
+           ("width", "height", "pitch", "offset", "count", "edge_y", "latchup", "track",
+            "ptap_width", "ntap_width")]
 
 
 class RuleError(Exception):
@@ -112,6 +115,42 @@ def kit_drc(kdir):
         raise RuleError(f"kit DRC rule table {path} cannot be read: {e}") from e
 
 
+def kit_pcell_rules(kdir):
+    """The rule values that the kit's own PCells draw with (techParams of their tech table)."""
+    path = os.path.join(kdir, "libs.tech", "klayout", "python", "sg13g2_pycell_lib",
+                        "sg13g2_tech.json")
+    if not os.path.isfile(path):
+        raise RuleError(f"kit PCell tech table not found: {path}")
+    try:
+        with open(path) as f:
+            return json.load(f)["techParams"]
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise RuleError(f"kit PCell tech table {path} cannot be read: {e}") from e
+
+
+def kit_tracks(kdir):
+    """Routing tracks of the kit's tech LEF: layer -> (direction, pitch, offset)."""
+    path = os.path.join(kdir, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+    if not os.path.isfile(path):
+        raise RuleError(f"kit tech LEF not found: {path}")
+    with open(path) as f:
+        text = f.read()
+    tracks = {}
+    # a layer's own block opens with "LAYER name" alone on its line; a via's layers end in ';'
+    for m in re.finditer(r"^LAYER\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text, re.M | re.S):
+        name, body = m.group(1), m.group(2)
+        fields = dict(re.findall(r"^\s*(TYPE|DIRECTION|PITCH|OFFSET)\s+(\S+)\s*;", body, re.M))
+        if fields.get("TYPE") != "ROUTING":
+            continue
+        try:
+            tracks[name] = (fields["DIRECTION"], float(fields["PITCH"]), float(fields["OFFSET"]))
+        except (KeyError, ValueError) as e:
+            raise RuleError(f"kit tech LEF {path}: routing layer {name} has no readable {e}") from e
+    if not tracks:
+        raise RuleError(f"kit tech LEF {path} has no routing layers")
+    return tracks
+
+
 def snap(v, grid=0.005):
     """Round a length to the kit's drawing grid."""
     return round(round(v / grid) * grid, 6)
@@ -125,6 +164,7 @@ class Rules:
         self.kdir = kit_dir(self.t["kit"])
         self.layers = kit_layers(self.kdir)
         self.drc = kit_drc(self.kdir)
+        self.pcell_rules = kit_pcell_rules(self.kdir)
         t, r = self.t, self.drc
         self.site = t["site"]["name"]
         self.site_w = float(t["site"]["width"])
@@ -139,6 +179,9 @@ class Rules:
         self.latchup = float(t["taps"]["latchup"])
         self.tap_cell = t["taps"]["cell"]
         self.lib = t["devices"]["library"]
+        self.ring_ptap = float(t["guard_ring"]["ptap_width"])
+        self.ring_ntap = float(t["guard_ring"]["ntap_width"])
+        self._bias(t["bias"], kit_tracks(self.kdir))
 
         try:
             self._derive(r)
@@ -176,6 +219,22 @@ class Rules:
         self.v1_side = snap(r["V1_a"] + 2 * r["V1_c"])
         self.v1_end = snap(r["V1_a"] + 2 * r["V1_c1"])
 
+    def _bias(self, bias, tracks):
+        """The bias track: its index in the rule file, its layer's grid from the kit's tech LEF."""
+        self.bias_layer = bias["layer"]
+        index = bias["track"]
+        if (isinstance(index, float) and not index.is_integer()) or index < 0:
+            raise RuleError(f"bias.track must be a track index (0, 1, ...), is {index!r}")
+        self.bias_index = int(index)
+        if self.bias_layer not in tracks:
+            raise RuleError(f"the kit's tech LEF has no routing layer {self.bias_layer} "
+                            f"(bias.layer)")
+        direction, self.bias_pitch, self.bias_offset = tracks[self.bias_layer]
+        if direction != "HORIZONTAL":
+            raise RuleError(f"bias.layer {self.bias_layer} runs {direction} in the kit's tech LEF; "
+                            f"a bias track needs a horizontal layer")
+        self.bias_y = snap(self.bias_offset + self.bias_pitch * self.bias_index)
+
     def layer(self, name):
         if name not in self.layers:
             raise RuleError(f"the kit has no layer {name}")
@@ -185,6 +244,18 @@ class Rules:
         if name not in self.drc:
             raise RuleError(f"the kit's rule table has no {name}")
         return float(self.drc[name])
+
+    def pcell_rule(self, name):
+        """A rule value that the DRC rule table lacks, from the kit's PCell tech table."""
+        if name in self.drc:
+            raise RuleError(f"{name} is in the kit's DRC rule table: take it through rule()")
+        if name not in self.pcell_rules:
+            raise RuleError(f"the kit's PCell tech table has no {name}")
+        try:
+            return float(self.pcell_rules[name])
+        except (TypeError, ValueError) as e:
+            raise RuleError(f"the kit's PCell tech table gives {name} as "
+                            f"{self.pcell_rules[name]!r}") from e
 
     def m1_track(self, k):
         return snap(self.m1_offset + self.m1_pitch * k)

@@ -56,7 +56,9 @@ Tools the project needs, all on the machine and none copied into this repository
 ## Layout of the repository
 
     tech/template.toml   the one rule file: site, tracks, rails, well edge, taps, bias track
-    pcells/kubaf/        PCell library KUBAF (Template, DeviceRow), the cell scripts' helper
+    pcells/kubaf/        PCell library KUBAF (Template, DeviceRow; GuardRing, the double ptap1 and
+                         ntap1 ring round a current-mode block; BiasTrack, its Metal3 bias track
+                         with via stacks), the cell scripts' helper
                          (cellkit.py) and the row-of-strips helpers for larger cells (strips.py)
     cells/CELL/          CELL.py (layout script), CELL.cdl (written by hand), CELL.v (Verilog model)
     tools/lef_writer.py  site LEF and cell LEFs from the GDS, the CDL and the rule file
