@@ -28,9 +28,14 @@ CHAR_WORKERS ?= $(shell nproc)
 RULES := tech/template.toml
 PCELLS := $(wildcard pcells/kubaf/*.py)
 
+# current-mode blocks: LEF CLASS BLOCK in a guard ring, off the row, no Liberty
+BLOCK_CELLS := IBIAS
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+BLOCK_VIEWS := $(BLOCK_CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=build/lef/%.lef) \
+  $(BLOCK_CELLS:%=build/extracted/%.spice)
 CHAR_SRC := char/char.toml char/logic.py char/sim.py char/run.py signoff/kubaf.limits.toml
 CHARS := $(foreach c,$(CORNERS),$(CELLS:%=build/char/$(c)/%.json))
 LIBS := $(foreach c,$(CORNERS),build/lib/$(c)/$(LIBNAME_$(c)).lib)
@@ -40,7 +45,7 @@ BLOCK_DIR := build/block
 BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/kubaf_demo/base
 BLOCK_SRC := block/config.mk block/kubaf_demo.v block/kubaf_demo.sdc block/dont_touch.tcl
 
-.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare demo-report jitter-report famjc-drawn study-famjc signoff test pytest pending tools clean
+.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare demo-report jitter-report ibias-report famjc-drawn study-famjc signoff test pytest pending tools clean
 all: signoff
 
 # Fail at once, and say which, when a tool or the kit is missing.
@@ -72,6 +77,9 @@ build/lef/$(SITE).lef: tools/lef_writer.py $(RULES) pcells/kubaf/rules.py | tool
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl tools/lef_writer.py $(RULES) pcells/kubaf/rules.py | tools
 	$(PYTHON) tools/lef_writer.py cell $< cells/$*/$*.cdl $@
+
+$(BLOCK_CELLS:%=build/lef/%.lef): build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl tools/lef_writer.py $(RULES) pcells/kubaf/rules.py | tools
+	$(PYTHON) tools/lef_writer.py block $< cells/$*/$*.cdl $@
 
 # The netlist that signoff re-simulates and that the characteriser reads.
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG) | tools
@@ -131,6 +139,16 @@ build/jitter/jitter_proxy.md: tools/jitter.py tools/demo_report.py tools/kitcomp
 
 jitter-report: build/jitter/jitter_proxy.md
 	cp $< reports/jitter_proxy.md
+
+# IBIAS's table: its benches on the extracted block at each corner (reports/IBIAS.md is committed;
+# it names its run).
+build/ibias/IBIAS.md: tools/ibias_report.py benches/ibias_dc.sp benches/ibias_start.sp \
+  build/extracted/IBIAS.spice char/sim.py signoff/kubaf.limits.toml | tools
+	@mkdir -p $(@D)
+	$(PYTHON) tools/ibias_report.py $@
+
+ibias-report: build/ibias/IBIAS.md
+	cp $< reports/IBIAS.md
 
 # The capacitive majority adder study (signoff/famjc.toml, corners tt, ss, sf and fs): its cells are
 # in study/cells/, not in the library. `make test` holds their drc, lvs and pex (signoff's verdict
@@ -235,7 +253,7 @@ $(ADDER8_SIGNOFF): adder8-signoff-%: $(ADDER8_RESULTS)/%/6_final.odb signoff/add
 
 # The sign-off: its last line is the verdict; only SIGNOFF PASS is signed off. OPEN (all that fails
 # is on signoff/pending) exits 0, FAIL exits 1 and fails this target.
-signoff: $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) $(BLOCK_RESULTS)/6_final.odb | tools
+signoff: $(GDS) $(LEF) $(EXTRACTED) $(BLOCK_VIEWS) $(LIBS) $(VERILOG) $(BLOCK_RESULTS)/6_final.odb | tools
 	$(SIGNOFF) run $(CONFIG)
 
 # The project's own template check (tech/template.toml) on every cell; a miss fails the build.
@@ -244,7 +262,7 @@ template: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) tools/template_check.
 
 # The tests in CHAR_WORKERS pytest-xdist workers. The netlists and LEFs that tests read are made
 # first, so that no two workers run the same make target at once.
-pytest: $(EXTRACTED) build/extracted/FAMJC_X1.spice $(LEF) | tools
+pytest: $(EXTRACTED) build/extracted/FAMJC_X1.spice $(LEF) $(BLOCK_VIEWS) | tools
 	$(PYTHON) -m pytest -q -rxX -n $(CHAR_WORKERS) tests
 
 pending:

@@ -263,3 +263,61 @@ def test_text_at_metal1_edge(lw, R, gds, gds_variant, dx, ok):
         assert "PIN A" in lw.cell_lef(R, path, cdl("INV_X1"))
     else:
         fails(lw, R, path, cdl("INV_X1"), "INV_X1: the text of port A is not on Metal1$")
+
+
+# -- blocks (current-mode cells in a guard ring) ------------------------------------------------
+
+@pytest.fixture(scope="module")
+def ibias(tmp_path_factory):
+    from conftest import build_python
+    return build_python("IBIAS", tmp_path_factory.mktemp("ibias") / "IBIAS.gds")
+
+
+def block_fails(lw, R, gds_path, message):
+    with pytest.raises(lw.LefError, match=message):
+        lw.cell_lef(R, gds_path, cdl("IBIAS"), block=True)
+
+
+def test_block_lef_equals_committed(lw, R, ibias):
+    text = lw.cell_lef(R, ibias, cdl("IBIAS"), block=True)
+    assert text == committed("IBIAS")
+    assert "\n  CLASS BLOCK ;\n" in text and "  SITE " not in text and "ABUTMENT" not in text
+    assert pin_names(text) == ["VDD", "VSS", "IB"]
+    # IB on the rule file's Metal3 bias track (y 0.32 to 0.52), the whole block wide
+    assert re.search(r"  PIN IB\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    PORT\n"
+                     r"      LAYER Metal3 ;\n        RECT 0 0.32 27.36 0.52 ;\n    END\n", text)
+    assert "SIZE 27.36 BY 15.12 ;" in text
+
+
+def test_block_as_a_row_cell_fails(lw, R, ibias):
+    with pytest.raises(lw.LefError, match="height 15.12 is not the row's 5.04"):
+        lw.cell_lef(R, ibias, cdl("IBIAS"))
+
+
+def test_block_height_off_the_rows_fails(lw, R, ibias, gds_variant):
+    def edit(ly, top):
+        li = layer(R, ly, "prBoundary.boundary")
+        box = next(top.shapes(li).each()).bbox()
+        top.shapes(li).clear()
+        top.shapes(li).insert(db.Box(box.left, box.bottom, box.right, box.top + 10))
+    block_fails(lw, R, gds_variant(ibias, edit), "height 15.13 is not a whole number of 5.04 um rows")
+
+
+def test_block_pin_text_without_pin_shape_fails(lw, R, ibias, gds_variant):
+    def edit(ly, top):
+        top.shapes(layer(R, ly, "Metal3.pin")).clear()
+    block_fails(lw, R, gds_variant(ibias, edit), "the text of port IB is not on a Metal3 pin shape")
+
+
+def test_block_pin_text_off_its_metal_fails(lw, R, ibias, gds_variant):
+    def edit(ly, top):
+        t = texts(R, ly, top, "Metal3.text")["IB"]
+        top.shapes(layer(R, ly, "Metal3.text")).erase(t)
+        top.shapes(layer(R, ly, "Metal3.text")).insert(db.Text("IB", db.Trans(db.Vector(0, 5000))))
+    block_fails(lw, R, gds_variant(ibias, edit), "the text of port IB is not on Metal3")
+
+
+def test_block_without_its_bias_text_fails(lw, R, ibias, gds_variant):
+    def edit(ly, top):
+        top.shapes(layer(R, ly, "Metal3.text")).clear()
+    block_fails(lw, R, gds_variant(ibias, edit), "port IB has no Metal1 or Metal2 or Metal3 text")

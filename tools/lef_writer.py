@@ -3,13 +3,17 @@
 
     lef_writer.py site OUT.lef
     lef_writer.py cell GDS CDL OUT.lef
+    lef_writer.py block GDS CDL OUT.lef
 
 A cell's abstract: SIZE from its prBoundary outline (a whole number of sites of the rule file's
 height), pins in the CDL's .SUBCKT port order, each pin the whole Metal1 shape that carries its
 Metal1 text (8/25) and pin shape (8/2) in the top cell, every other metal under OBS. Directions come
 from the CDL's *.PININFO line (I, O, B; P and G are the supplies). CLASS: the rule file's tap cell
-is CORE WELLTAP, a cell with no devices is CORE SPACER, any other CORE. The output depends on its
-inputs only (sorted, fixed format), so a rebuild equals the committed file.
+is CORE WELLTAP, a cell with no devices is CORE SPACER, any other CORE. A block (a current-mode
+cell in its guard ring) is CLASS BLOCK, a whole number of sites wide and of rows high, and its pins
+may stand on Metal1, Metal2 or Metal3 (bias on its Metal3 track), each on the shape under its text
+on that metal. The output depends on its inputs only (sorted, fixed format), so a rebuild equals
+the committed file.
 
 Anything missing or unreadable is an error with a message naming the cell; nothing is guessed.
 """
@@ -120,7 +124,10 @@ def rects(region):
     return sorted(out)
 
 
-def cell_lef(R, gds, cdl, cell=None):
+PIN_METALS = ["Metal1", "Metal2", "Metal3"]
+
+
+def cell_lef(R, gds, cdl, cell=None, block=False):
     import klayout.db as db
     try:
         ly, top = read_top(gds)
@@ -147,70 +154,89 @@ def cell_lef(R, gds, cdl, cell=None):
         raise LefError(f"{cell}: the outline must start at 0,0, starts at {ob.left * dbu},{ob.bottom * dbu}")
     if R.sites_of(w) is None:
         raise LefError(f"{cell}: width {w} is not a whole number of {R.site_w} um sites")
-    if abs(h - R.height) > 1e-6:
-        raise LefError(f"{cell}: height {h} is not the row's {R.height}")
+    rows = round(h / R.height)
+    if block and (rows < 1 or abs(h - rows * R.height) > 1e-6):
+        raise LefError(f"{cell}: height {num(round(h, 3))} is not a whole number of {R.height} um rows")
+    if not block and abs(h - R.height) > 1e-6:
+        raise LefError(f"{cell}: height {num(round(h, 3))} is not the row's {R.height}")
 
-    m1 = region("Metal1.drawing").merged()
-    pin_shapes = region("Metal1.pin")
-    l, d = R.layer("Metal1.text")
-    li = ly.find_layer(l, d)
+    metals = PIN_METALS if block else PIN_METALS[:1]
+    drawn = {m: region(f"{m}.drawing").merged() for m in metals}
+    pin_shapes = {m: region(f"{m}.pin") for m in metals}
     labels = {}
-    if li is not None:
+    for m in metals:
+        l, d = R.layer(f"{m}.text")
+        li = ly.find_layer(l, d)
+        if li is None:
+            continue
         for s in top.shapes(li).each():
             if s.is_text():
-                labels.setdefault(s.text.string, []).append(s.text.trans.disp)
+                labels.setdefault(s.text.string, []).append((m, s.text.trans.disp))
     unknown = sorted(set(labels) - set(ports) - inner)
     if unknown:
-        raise LefError(f"{cell}: Metal1 text {', '.join(unknown)} is no port of the CDL")
+        named = ", ".join(f"{labels[u][0][0]} text {u}" for u in unknown)
+        raise LefError(f"{cell}: {named} {'is' if len(unknown) == 1 else 'are'} no port of the CDL")
     # a text of an inner net (a probe for benches) stands on Metal1 and on no pin shape
     for net in sorted(set(labels) & inner):
-        for pos in labels[net]:
+        for m, pos in labels[net]:
             pt = db.Point(pos.x, pos.y)
-            if not any(poly.inside(pt) for poly in m1.each()):
+            if m != "Metal1" or not any(poly.inside(pt) for poly in drawn[m].each()):
                 raise LefError(f"{cell}: the text of inner net {net} is not on Metal1")
-            if any(poly.inside(pt) for poly in pin_shapes.each()):
+            if any(poly.inside(pt) for poly in pin_shapes[m].each()):
                 raise LefError(f"{cell}: the text of inner net {net} is on a Metal1 pin shape")
-    taken = db.Region()
+    taken = {m: db.Region() for m in metals}
     pins = []
     for p in ports:
         if p not in labels:
-            raise LefError(f"{cell}: port {p} has no Metal1 text in the top cell")
-        shape = db.Region()
-        for pos in labels[p]:
+            raise LefError(f"{cell}: port {p} has no {' or '.join(metals)} text in the top cell")
+        shapes = {}
+        for m, pos in labels[p]:
             pt = db.Point(pos.x, pos.y)
-            hit = [poly for poly in m1.each() if poly.inside(pt)]
+            hit = [poly for poly in drawn[m].each() if poly.inside(pt)]
             if not hit:
-                raise LefError(f"{cell}: the text of port {p} is not on Metal1")
-            if not any(poly.inside(pt) for poly in pin_shapes.each()):
-                raise LefError(f"{cell}: the text of port {p} is not on a Metal1 pin shape")
-            shape += db.Region(hit)
-        shape.merge()
-        if not (shape & taken).is_empty():
-            raise LefError(f"{cell}: port {p} shares its Metal1 with another port")
-        taken += shape
-        pins.append((p, shape))
+                raise LefError(f"{cell}: the text of port {p} is not on {m}")
+            if not any(poly.inside(pt) for poly in pin_shapes[m].each()):
+                raise LefError(f"{cell}: the text of port {p} is not on a {m} pin shape")
+            shapes.setdefault(m, db.Region())
+            shapes[m] += db.Region(hit)
+        for m, shape in shapes.items():
+            shape.merge()
+            if not (shape & taken[m]).is_empty():
+                raise LefError(f"{cell}: port {p} shares its {m} with another port")
+            taken[m] += shape
+        pins.append((p, shapes))
 
     lines = [f"# Generated by tools/lef_writer.py from the GDS of {cell}, its CDL and "
              f"tech/template.toml; do not edit."]
     lines += header()
-    klass = "CORE WELLTAP" if cell == R.tap_cell else ("CORE SPACER" if devices == 0 else "CORE")
+    if block:
+        klass = "BLOCK"
+    else:
+        klass = "CORE WELLTAP" if cell == R.tap_cell else ("CORE SPACER" if devices == 0 else "CORE")
     lines += [f"MACRO {cell}", f"  CLASS {klass} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
-              f"  SIZE {num(w)} BY {num(h)} ;", "  SYMMETRY X Y ;", f"  SITE {R.site} ;"]
-    for p, shape in pins:
+              f"  SIZE {num(w)} BY {num(h)} ;", "  SYMMETRY X Y ;"]
+    if not block:
+        lines.append(f"  SITE {R.site} ;")
+    for p, shapes in pins:
         kind = info[p]
         lines += [f"  PIN {p}", f"    DIRECTION {DIRECTION[kind]} ;",
                   f"    USE {USE.get(kind, 'SIGNAL')} ;"]
-        if kind in USE:
+        if kind in USE and not block:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [f"        RECT {' '.join(num(v * dbu) for v in r)} ;" for r in rects(shape)]
+        lines.append("    PORT")
+        for m in metals:
+            if m in shapes:
+                lines.append(f"      LAYER {m} ;")
+                lines += [f"        RECT {' '.join(num(v * dbu) for v in r)} ;"
+                          for r in rects(shapes[m])]
         lines += ["    END", f"  END {p}"]
     obs = []
-    rest = m1 - taken
-    if not rest.is_empty():
-        obs += ["    LAYER Metal1 ;"] + [f"      RECT {' '.join(num(v * dbu) for v in r)} ;"
-                                        for r in rects(rest)]
-    for name in METALS[1:] + CUTS:
+    for m in metals:
+        rest = drawn[m] - taken[m]
+        if not rest.is_empty():
+            obs += [f"    LAYER {m} ;"] + [f"      RECT {' '.join(num(v * dbu) for v in r)} ;"
+                                           for r in rects(rest)]
+    for name in METALS[len(metals):] + CUTS:
         if f"{name}.drawing" not in R.layers:
             continue
         reg = region(f"{name}.drawing")
@@ -233,8 +259,8 @@ def main(argv):
     try:
         if len(argv) == 3 and argv[1] == "site":
             write(argv[2], site_lef(Rules()))
-        elif len(argv) == 5 and argv[1] == "cell":
-            write(argv[4], cell_lef(Rules(), argv[2], argv[3]))
+        elif len(argv) == 5 and argv[1] in ("cell", "block"):
+            write(argv[4], cell_lef(Rules(), argv[2], argv[3], block=argv[1] == "block"))
         else:
             print(__doc__, file=sys.stderr)
             return 2

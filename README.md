@@ -19,7 +19,9 @@ each full adder on shared operands, a MAJN3B_X1 vote over their carries out and 
 cell, tested over all 256 operand pairs in Icarus and on a sampled set in ngspice
 (`reports/demonstrator.md`), with a jitter proxy on its carry chains
 (`reports/jitter_proxy.md`); and an 8-bit RTL adder that OpenROAD-flow-scripts maps onto each full
-adder in turn, routes and signoff checks. Everything the
+adder in turn, routes and signoff checks; and the first current-mode block, IBIAS (the unit-current
+reference: an rppd and an NMOS mirror in a double guard ring, its output on a Metal3 bias track,
+`reports/IBIAS.md`). Everything the
 plan still asks for, and every specification row a cell misses, is listed in `signoff/pending`.
 
 ## Set-up and use
@@ -32,6 +34,7 @@ On a fresh machine two commands do all the set-up:
                  # checks, then the whole sign-off; prints signoff/pending last (what CI runs)
     make demo-report   # rewrites reports/demonstrator.md (not part of make test)
     make jitter-report # rewrites reports/jitter_proxy.md (not part of make test)
+    make ibias-report  # rewrites reports/IBIAS.md (not part of make test)
 
 `make -j` builds the cells in parallel; each (cell, corner) characterisation uses `CHAR_WORKERS`
 ngspice runs at once (default: the machine's cores, one thread each), and the tests run in as many
@@ -60,8 +63,10 @@ Tools the project needs, all on the machine and none copied into this repository
                          ntap1 ring round a current-mode block; BiasTrack, its Metal3 bias track
                          with via stacks), the cell scripts' helper
                          (cellkit.py) and the row-of-strips helpers for larger cells (strips.py)
-    cells/CELL/          CELL.py (layout script), CELL.cdl (written by hand), CELL.v (Verilog model)
-    tools/lef_writer.py  site LEF and cell LEFs from the GDS, the CDL and the rule file
+    cells/CELL/          CELL.py (layout script), CELL.cdl (written by hand), CELL.v (Verilog model);
+                         cells/IBIAS/ is a block off the row (LEF CLASS BLOCK, no Liberty)
+    tools/lef_writer.py  site LEF and cell LEFs from the GDS, the CDL and the rule file (`block`:
+                         a current-mode block's, with pins on Metal1 to Metal3)
     char/                characteriser: char.toml (grid, thresholds, cell functions), run.py (ngspice
                          on the netlist from `signoff extract`), liberty.py (the Liberty writer)
     tools/specify_writer.py  Verilog specify delays from the tt Liberty
@@ -93,7 +98,8 @@ Tools the project needs, all on the machine and none copied into this repository
                          an INV_X1 or 5 kohm; tests/test_side_driver.py runs it); demo_sample.sp
                          (the block's three adders from the extracted cells on 19 vectors, written
                          by gen_demo.py from block/kubaf_demo.v and tests/cases/demo/vectors.txt)
-                         and demo.py (its wrong outputs)
+                         and demo.py (its wrong outputs); ibias_dc.sp and ibias_start.sp (IBIAS's
+                         current at each supply and IB voltage, and from power-on)
     tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
     tools/demo_report.py the routed block's figures, its Icarus run and the bench demo_sample beside
@@ -101,6 +107,8 @@ Tools the project needs, all on the machine and none copied into this repository
     tools/jitter.py      the jitter proxy: the demonstrator's carry chain at the supply and 20 and
                          40 mV either side, in ps/mV per edge, beside the kit composition and the
                          cells alone; `make jitter-report` rewrites reports/jitter_proxy.md
+    tools/ibias_report.py  IBIAS's table from its benches on the extracted block; `make
+                         ibias-report` rewrites reports/IBIAS.md
     study/               what explored the design and is not part of the library; reports/ holds
                          its figures, each with the command that remakes it
     study/cells/         the capacitive majority adder FAMJC_X1 and its two variants (no LEF or
@@ -118,6 +126,8 @@ Tools the project needs, all on the machine and none copied into this repository
     study/runs/          the short records of study/sizing.py's runs, CELL_sizing_runs.md
                          (FA28_X1's is fa28_sizing_runs.md)
     study/stages.py      the time of every inner node that one edge of the matched bench toggles
+    study/ibias_sizing.py  IBIAS's sizing on the schematic, and the self-biased form tried for
+                         the stretch row (record: study/runs/IBIAS_sizing_runs.md)
     tests/               pytest for the project's own code, run in parallel by pytest-xdist;
                          tests/cases holds inputs the project writes, tests/faults the planted
                          faults that signoff's faults check applies
@@ -146,7 +156,9 @@ netlists, logs and the sign-off's output stay in `build/`, which is never commit
    cell ties its bodies to VDD and VSS. `cells/CELL/CELL.v`, the Verilog model.
 3. Describe its pins and function in `char/char.toml`. Add the cell to `CELLS` in the Makefile and
    to `[library] cells` in `signoff/kubaf.toml`; run `make lef lib verilog` and commit
-   `lef/CELL.lef`, `lib/*.lib` and `build/verilog/CELL.v` as `cells/CELL/CELL.v`; take its row off
+   `lef/CELL.lef`, `lib/*.lib` and `build/verilog/CELL.v` as `cells/CELL/CELL.v` (signoff's
+   `rebuilt` compares the models family by family: a new family of names needs its own entry in
+   `signoff/kubaf.toml`); take its row off
    `signoff/pending` once signoff passes it.
 4. Every change that lands a row cell also adds it to the demonstrator block: an instance in
    `block/kubaf_demo.v` (named `u_*`, so that it is dont_touch), its LEF, Liberty and GDS in
