@@ -76,7 +76,7 @@ def report(results, corners, made_from):
              "| VSS | ground | Metal1, the inner (ptap1) ring | ground |",
              "| IB | output | Metal3, bias track 1 (y 0.32 to 0.52 um) | sinks the unit current |", "",
              "All figures come from the extracted block (`signoff extract`) in the benches "
-             "ibias_dc and ibias_start, which signoff also runs. IB is held at 0.4 V unless "
+             "ibias_dc (which signoff also runs) and ibias_start. IB is held at 0.4 V unless "
              "stated. The supply sensitivity is (I(1.32 V) - I(1.08 V)) / I(1.20 V) / 0.24 V at "
              "the corner's process and temperature. The compliance is the change of the current "
              "from IB at 0.2 V to IB at 0.8 V, as a share of the current at 0.4 V. The start-up "
