@@ -292,9 +292,13 @@ procedure is at stake.
      - high
      - CMAJ_X1 takes IB in a diode-connected PMOS and mirrors it into its NMOS reference. IBIAS's
        current row is measured into 0.4 V (rows ibias_current and ibias_supply, locked).
-     - the benches ibias_dc and cmaj_swing on the extracted cells
-     - open (plan:IBIAS, plan:CMAJ_X1, kubaf:spec:ibias_current, kubaf:spec:ibias_supply,
-       kubaf:spec:cmaj_swing)
+     - the benches ibias_dc and cmaj_swing on the extracted cells. IBIAS: ``make ibias-report``
+       on tree af0ec3b (reports/IBIAS.md) and signoff's spec check on 5765b7d give 11.50 uA at
+       tt and 9.19 uA at ss into 0.4 V (rows ibias_current, 8.5 to 12.5 uA) and 100.6 and
+       96.6 %/V (row ibias_supply, at most 150 %/V); tests/test_ibias.py holds the current to
+       (VDD - VGS) / R from the rppd's sheet resistance within 15 %.
+     - answered for IBIAS. Open for CMAJ_X1 (plan:CMAJ_X1, kubaf:spec:cmaj_swing); the stretch
+       row ibias_supply_stretch is missed (plan:spec:ibias_supply_stretch)
    * - R26. The matched bench started every transition from the operating point, so charge left
        by the transition before was in no figure.
      - medium
