@@ -29,7 +29,7 @@ RULES := tech/template.toml
 PCELLS := $(wildcard pcells/kubaf/*.py)
 
 # current-mode blocks: LEF CLASS BLOCK in a guard ring, off the row, no Liberty
-BLOCK_CELLS := IBIAS
+BLOCK_CELLS := IBIAS TERM_IV CMAJ_X1
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
@@ -45,7 +45,7 @@ BLOCK_DIR := build/block
 BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/kubaf_demo/base
 BLOCK_SRC := block/config.mk block/kubaf_demo.v block/kubaf_demo.sdc block/dont_touch.tcl
 
-.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare demo-report jitter-report ibias-report famjc-drawn study-famjc signoff test pytest pending tools clean
+.PHONY: all gds lef extract char lib verilog template block block-sim kit-compare demo-report jitter-report ibias-report term-report current-mode-report famjc-drawn study-famjc signoff test pytest pending tools clean
 all: signoff
 
 # Fail at once, and say which, when a tool or the kit is missing.
@@ -142,13 +142,35 @@ jitter-report: build/jitter/jitter_proxy.md
 
 # IBIAS's table: its benches on the extracted block at each corner (reports/IBIAS.md is committed;
 # it names its run).
-build/ibias/IBIAS.md: tools/ibias_report.py benches/ibias_dc.sp benches/ibias_start.sp \
+build/ibias/IBIAS.md: tools/ibias_report.py tools/block_bench.py benches/ibias_dc.sp benches/ibias_start.sp \
   build/extracted/IBIAS.spice char/sim.py signoff/kubaf.limits.toml | tools
 	@mkdir -p $(@D)
 	$(PYTHON) tools/ibias_report.py $@
 
 ibias-report: build/ibias/IBIAS.md
 	cp $< reports/IBIAS.md
+
+# TERM_IV's table: its benches on the extracted block, read by the extracted INV_X1, at each corner
+# (reports/TERM_IV.md is committed; it names its run).
+build/term/TERM_IV.md: tools/term_report.py tools/block_bench.py benches/term_dc.sp benches/term_step.sp \
+  build/extracted/TERM_IV.spice build/extracted/INV_X1.spice char/sim.py signoff/kubaf.limits.toml | tools
+	@mkdir -p $(@D)
+	$(PYTHON) tools/term_report.py $@
+
+term-report: build/term/TERM_IV.md
+	cp $< reports/TERM_IV.md
+
+# The current-mode blocks' tables (swing, current, delay, maximum rate) at each corner
+# (reports/current_mode.md is committed; it names its run).
+build/current_mode/current_mode.md: tools/current_mode.py tools/block_bench.py tools/ibias_report.py \
+  tools/term_report.py benches/cmaj_swing.sp benches/cmaj_step.sp benches/ibias_dc.sp benches/ibias_start.sp \
+  benches/term_dc.sp benches/term_step.sp $(BLOCK_CELLS:%=build/extracted/%.spice) build/extracted/INV_X1.spice \
+  char/sim.py signoff/kubaf.limits.toml | tools
+	@mkdir -p $(@D)
+	$(PYTHON) tools/current_mode.py $@
+
+current-mode-report: build/current_mode/current_mode.md
+	cp $< reports/current_mode.md
 
 # The capacitive majority adder study (signoff/famjc.toml, corners tt, ss, sf and fs): its cells are
 # in study/cells/, not in the library. `make test` holds their drc, lvs and pex (signoff's verdict

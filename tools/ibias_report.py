@@ -4,54 +4,30 @@
     ibias_report.py OUT.md
 """
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 from char import sim  # noqa: E402
+import block_bench  # noqa: E402
 
 BENCHES = {
     "ibias_dc": ("i_out_ua", "v_diode_v", "vdd_v", "i_108_ua", "i_120_ua", "i_132_ua",
                  "supply_pct_per_v", "i_ib02_ua", "i_ib08_ua"),
     "ibias_start": ("i_end_ua", "start_ns", "overshoot_pct"),
 }
-NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NETLIST = os.path.join(ROOT, "build", "extracted", "IBIAS.spice")
 
 
-class ReportError(Exception):
-    pass
-
-
-def read(log, names, what):
-    """{name: value} of the lines 'NAME = NUMBER', each exactly once."""
-    out = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
-        if len(found) != 1:
-            raise ReportError(f"{what}: {len(found)} lines '{name} = ...', expected 1")
-        if not re.fullmatch(NUM, found[0]):
-            raise ReportError(f"{what}: garbled value of {name}: {found[0]!r}")
-        out[name] = float(found[0])
-    return out
+ReportError = block_bench.BenchError
+read = block_bench.read
 
 
 def run(bench, corner, folder, netlists=(NETLIST,), lines=()):
     """The figures of one bench on the block (the extracted netlist, or the subcircuit that
     `lines` gives)."""
-    what = f"{bench} at {corner['name']}"
-    text = open(os.path.join(ROOT, "benches", f"{bench}.sp")).read()
-    try:
-        deck = sim.bench_deck(corner, bench, list(netlists), text, list(lines))
-        log, rc = sim.ngspice(deck, folder)
-    except sim.CharError as e:
-        raise ReportError(f"{what}: {e}") from e
-    bad = [line for line in log.splitlines() if sim.ERROR_WORDS.search(line)]
-    if rc != 0 or bad:
-        raise ReportError(f"{what}: ngspice failed: {(bad or [sim.tail(log)])[0]}")
-    return read(log, BENCHES[bench], what)
+    return block_bench.run(bench, BENCHES[bench], corner, folder, netlists, lines)
 
 
 def measure(corner, folder, netlists=(NETLIST,), lines=()):
@@ -110,12 +86,7 @@ def report(results, corners, made_from):
     return "\n".join(lines)
 
 
-def tree():
-    p = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                       text=True)
-    if p.returncode != 0 or not p.stdout.strip():
-        raise ReportError(f"git describe failed: {p.stderr.strip()}")
-    return p.stdout.strip()
+tree = block_bench.tree
 
 
 def main(argv):

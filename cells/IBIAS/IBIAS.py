@@ -13,8 +13,6 @@ Run: klayout -zz -r cells/IBIAS/IBIAS.py -rd out=build/gds/IBIAS.gds (or $PYTHON
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "pcells"))
 from kubaf.cellkit import CellBuilder, out_path  # noqa: E402
 from kubaf.rules import RuleError, snap  # noqa: E402
@@ -27,65 +25,6 @@ WN, LN, NG = 10.0, 2.0, 2
 R_AT = (2.0, 2.5)
 M1_AT = (14.0, 2.0)
 M2_AT = (20.26, 2.0)
-
-
-def kit(c, name, at, **params):
-    """A kit device PCell placed with its own origin at `at`."""
-    cell = c.ly.create_cell(name, c.R.lib, {k: str(v) for k, v in params.items()})
-    if cell is None:
-        raise RuleError(f"IBIAS: the kit's PCell {name} could not be made with {params}")
-    dbu = c.ly.dbu
-    c.top.insert(pya.CellInstArray(cell.cell_index(),
-                                   pya.Trans(pya.Point(round(at[0] / dbu), round(at[1] / dbu)))))
-    return cell
-
-
-def shapes(c, cell, layer, at):
-    """The boxes of one layer of a placed kit cell, in the block's coordinates."""
-    li = c.layer(layer)
-    dbu = c.ly.dbu
-    out = []
-    for poly in pya.Region(cell.begin_shapes_rec(li)).merged().each():
-        b = poly.bbox()
-        out.append((snap(b.left * dbu + at[0]), snap(b.bottom * dbu + at[1]),
-                    snap(b.right * dbu + at[0]), snap(b.top * dbu + at[1])))
-    return sorted(out)
-
-
-def gate_strip(c, nmos, at, y0):
-    """A poly bar over the fingers' top ends with contacts and a Metal1 strip on them; returns the
-    Metal1 strip's box."""
-    R = c.R
-    cnt, enc, end = R.rule("Cnt_a") / 2, R.rule("Cnt_d"), R.rule("M1_c1")
-    fingers = shapes(c, nmos, "GatPoly.drawing", at)
-    activ = shapes(c, nmos, "Activ.drawing", at)[0]
-    x0, x1 = min(f[0] for f in fingers), max(f[2] for f in fingers)
-    # the strip's Metal1 one M1.b above the columns' ends
-    yc = snap(y0 + R.rule("M1_b") + end + cnt)
-    if yc - cnt - enc < activ[3] + R.rule("Gat_d") - 1e-9 or yc - cnt < activ[3] + R.rule("Cnt_e") - 1e-9:
-        raise RuleError(f"IBIAS: the gate contacts at {yc} come too near the Activ at {activ[3]}")
-    if yc - cnt - enc > max(f[3] for f in fingers) + 1e-9:
-        raise RuleError(f"IBIAS: the poly bar at {yc} does not reach the fingers' ends")
-    c.box("GatPoly.drawing", x0, snap(yc - cnt - enc), x1, snap(yc + cnt + enc))
-    step = R.rule("Cnt_a") + R.rule("Cnt_b")
-    for f in fingers:
-        n = int((f[2] - f[0] - 2 * enc - 2 * cnt) // step) + 1
-        span = (n - 1) * step
-        for k in range(n):
-            x = snap((f[0] + f[2]) / 2 - span / 2 + k * step)
-            c.box("Cont.drawing", x - cnt, yc - cnt, x + cnt, yc + cnt)
-    strip = (snap(x0), snap(yc - cnt - end), snap(x1), snap(yc + cnt + end))
-    c.metal1(*strip)
-    return strip
-
-
-def via2(c, x, y):
-    """A Via2 with its Metal2 landing (endcaps along y); the Metal3 above is the caller's."""
-    R = c.R
-    a = R.rule("Vn_a") / 2
-    c.box("Via2.drawing", snap(x - a), snap(y - a), snap(x + a), snap(y + a))
-    c.metal2(x - a - R.rule("Vn_c"), y - a - R.rule("Vn_c1"), x + a + R.rule("Vn_c"),
-             y + a + R.rule("Vn_c1"))
 
 
 def build():
@@ -101,14 +40,14 @@ def build():
     vss = next(r for r in ring.rings if r.net == "VSS")
     vdd = next(r for r in ring.rings if r.net == "VDD")
 
-    res = kit(c, "rppd", R_AT, w=f"{R_W}u", l=f"{R_L}u", b=R_B)
-    m1 = kit(c, "nmos", M1_AT, w=f"{WN}u", l=f"{LN}u", ng=NG)
-    m2 = kit(c, "nmos", M2_AT, w=f"{WN}u", l=f"{LN}u", ng=NG)
+    res = c.kit_device("rppd", R_AT, w=f"{R_W}u", l=f"{R_L}u", b=R_B)
+    m1 = c.kit_device("nmos", M1_AT, w=f"{WN}u", l=f"{LN}u", ng=NG)
+    m2 = c.kit_device("nmos", M2_AT, w=f"{WN}u", l=f"{LN}u", ng=NG)
 
     # sources to the ptap1 ring, the drain columns as drawn
     cols = {}
     for name, dev, at in (("MN1", m1, M1_AT), ("MN2", m2, M2_AT)):
-        m1s = shapes(c, dev, "Metal1.drawing", at)
+        m1s = c.kit_shapes(dev, "Metal1.drawing", at)
         if len(m1s) != 3:
             raise RuleError(f"IBIAS: {name} has {len(m1s)} Metal1 columns, not 3")
         for s in (m1s[0], m1s[2]):
@@ -117,15 +56,15 @@ def build():
 
     # D: both gate strips joined, MN1's drain up into them
     top = max(s[3] for s in cols["MN1"])
-    g1 = gate_strip(c, m1, M1_AT, top)
-    g2 = gate_strip(c, m2, M2_AT, top)
+    g1 = c.gate_strip(m1, M1_AT, top)
+    g2 = c.gate_strip(m2, M2_AT, top)
     c.metal1(g1[0], g1[1], g2[2], g1[3])
     d1 = cols["MN1"][1]
     c.metal1(d1[0], d1[1], d1[2], g1[3])
     c.label("D", snap((g1[0] + g1[2]) / 2), snap((g1[1] + g1[3]) / 2))
 
     # the resistor's ends: the left one to VDD, the right one to D
-    ends = shapes(c, res, "Metal1.drawing", R_AT)
+    ends = c.kit_shapes(res, "Metal1.drawing", R_AT)
     if len(ends) != 2:
         raise RuleError(f"IBIAS: the rppd has {len(ends)} Metal1 ends, not 2")
     left, right = ends[0], ends[1]
@@ -148,7 +87,7 @@ def build():
     x = snap((d2[0] + d2[2]) / 2)
     y = snap((d2[1] + d2[3]) / 2)
     c.via1(x, y, m1="v", m2="v", island=True)
-    via2(c, x, track.y)
+    c.via2(x, track.y)
     c.metal2(x - w2, track.y, x + w2, y)
     return c
 

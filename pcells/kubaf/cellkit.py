@@ -93,6 +93,61 @@ class CellBuilder:
         self.pin(full["net"], *geo.track, draw=False, layer=geo.layer)
         return geo
 
+    def kit_device(self, name, at, **params):
+        """A kit device PCell (SG13_dev), its own origin placed at `at`: (x, y) or a pya.DTrans."""
+        cell = self.ly.create_cell(name, self.R.lib, {k: str(v) for k, v in params.items()})
+        if cell is None:
+            raise RuleError(f"{self.name}: the kit's PCell {name} could not be made with {params}")
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), _dtrans(at)))
+        return cell
+
+    def kit_shapes(self, cell, layer, at=(0.0, 0.0)):
+        """The merged boxes of one layer of a kit cell placed at `at`, in this cell's coordinates,
+        sorted."""
+        dbu = self.ly.dbu
+        region = pya.Region(cell.begin_shapes_rec(self.layer(layer))).merged()
+        boxes = (p.bbox() for p in region.transformed(_dtrans(at).to_itype(dbu)).each())
+        return sorted((snap(b.left * dbu), snap(b.bottom * dbu), snap(b.right * dbu),
+                       snap(b.top * dbu)) for b in boxes)
+
+    def gate_strip(self, dev, at, y0, per_finger=True):
+        """A poly bar over a kit MOS's fingers' top ends, its Metal1 one M1.b above y0 (the
+        columns' ends), with contacts over each finger (per_finger) or along the whole bar (for
+        fingers too short to hold one); returns the Metal1 strip's box."""
+        R = self.R
+        cnt, enc, end = R.rule("Cnt_a") / 2, R.rule("Cnt_d"), R.rule("M1_c1")
+        fingers = self.kit_shapes(dev, "GatPoly.drawing", at)
+        activ = self.kit_shapes(dev, "Activ.drawing", at)[0]
+        x0, x1 = min(f[0] for f in fingers), max(f[2] for f in fingers)
+        yc = snap(y0 + R.rule("M1_b") + end + cnt)
+        if (yc - cnt - enc < activ[3] + R.rule("Gat_d") - 1e-9
+                or yc - cnt < activ[3] + R.rule("Cnt_e") - 1e-9):
+            raise RuleError(f"{self.name}: the gate contacts at {yc} come too near the Activ at "
+                            f"{activ[3]}")
+        if yc - cnt - enc > max(f[3] for f in fingers) + 1e-9:
+            raise RuleError(f"{self.name}: the poly bar at {yc} does not reach the fingers' ends")
+        self.box("GatPoly.drawing", x0, snap(yc - cnt - enc), x1, snap(yc + cnt + enc))
+        step = R.rule("Cnt_a") + R.rule("Cnt_b")
+        for f0, f1 in ([(f[0], f[2]) for f in fingers] if per_finger else [(x0, x1)]):
+            n = int((f1 - f0 - 2 * enc - 2 * cnt) // step) + 1
+            if n < 1:
+                raise RuleError(f"{self.name}: the poly from {f0} to {f1} holds no contact")
+            span = (n - 1) * step
+            for k in range(n):
+                x = snap((f0 + f1) / 2 - span / 2 + k * step)
+                self.box("Cont.drawing", x - cnt, yc - cnt, x + cnt, yc + cnt)
+        strip = (snap(x0), snap(yc - cnt - end), snap(x1), snap(yc + cnt + end))
+        self.metal1(*strip)
+        return strip
+
+    def via2(self, x, y):
+        """A Via2 with its Metal2 landing (endcaps along y); the Metal3 above is the caller's."""
+        R = self.R
+        a = R.rule("Vn_a") / 2
+        self.box("Via2.drawing", snap(x - a), snap(y - a), snap(x + a), snap(y + a))
+        self.metal2(x - a - R.rule("Vn_c"), y - a - R.rule("Vn_c1"), x + a + R.rule("Vn_c"),
+                    y + a + R.rule("Vn_c1"))
+
     def right_x0(self, ng, l):
         """x0 of a DeviceRow of ng gates whose last diffusion column lies as far right as the PMOS
         keep-out allows (its PCell's pSD inside the cell)."""
@@ -195,6 +250,10 @@ class CellBuilder:
         opt.write_context_info = False
         opt.gds2_libname = "KUBAF"
         self.ly.write(path, opt)
+
+
+def _dtrans(at):
+    return at if isinstance(at, pya.DTrans) else pya.DTrans(pya.DVector(at[0], at[1]))
 
 
 def out_path(script_globals, name):

@@ -1,0 +1,70 @@
+"""tools/current_mode.py: the rate deck and the levels it holds by hand, and CMAJ_X1's output
+current against IBIAS's in the bench cmaj_swing on the extracted blocks."""
+import os
+import sys
+
+import pytest
+
+from char import sim
+from conftest import ROOT, extracted
+
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import block_bench  # noqa: E402
+import current_mode  # noqa: E402
+
+
+def test_rate_deck_by_hand():
+    text = current_mode.rate_deck(2)
+    # A is high in 110, 111, 101 and 100 (states 4 to 7 of the Gray walk): its complement falls
+    # at 5 + 4 x 2 ns and rises at 5 + 8 x 2 ns
+    assert "va na 0 pwl(0 {vdd} 13n {1*vdd} {13n+ramp} {0*vdd} 21n {0*vdd} {21n+ramp} {1*vdd})" in text
+    assert "tran 5p 23n 0 10p" in text
+    assert "meas tran v4 find v(out) at=14.95n" in text and "echo v_4_110 = $&v4" in text
+
+
+def levels(change=None, vdd=1.2):
+    out = {}
+    for i, s in enumerate(current_mode.GRAY):
+        out[f"v_{i}_{s}"] = 0.4 if current_mode.majority(s) else 1.1
+    out.update(change or {})
+    return out
+
+
+@pytest.mark.parametrize("change, bad", [
+    ({}, []),
+    # a majority state right at VDD - 0.65 V meets its level, 1 mV above does not
+    ({"v_5_111": 0.55}, []),
+    ({"v_5_111": 0.551}, [("111", 0.551)]),
+    # a state without majority right at 0.70 V meets its level, 1 mV below does not
+    ({"v_1_001": 0.70}, []),
+    ({"v_1_001": 0.699}, [("001", 0.699)]),
+    # two misses, given in either order of size
+    ({"v_2_011": 0.6, "v_3_010": 0.5}, [("011", 0.6), ("010", 0.5)]),
+    ({"v_2_011": 0.9, "v_3_010": 0.6}, [("011", 0.9), ("010", 0.6)]),
+])
+def test_levels_just_inside_and_past(change, bad):
+    assert current_mode.meets(levels(change), 1.2) == bad
+
+
+def test_missing_level_fails():
+    log = "\n".join(f"{k} = {v}" for k, v in levels().items() if k != "v_6_101")
+    with pytest.raises(block_bench.BenchError, match="0 lines 'v_6_101"):
+        block_bench.read(log, list(levels()), "cmaj_rate")
+
+
+@pytest.fixture(scope="module")
+def swing(tmp_path_factory):
+    netlists = extracted("IBIAS", "CMAJ_X1", "TERM_IV", "INV_X1")
+    return block_bench.run("cmaj_swing", current_mode.SWING, sim.corners()["tt"],
+                           str(tmp_path_factory.mktemp("cmaj_swing")), netlists)
+
+
+def test_output_current_against_ibias(swing):
+    # IB's current, mirrored 1:1 into the NMOS reference and 1:1 to the output: the output current
+    # of a majority state lies within 10 % of what IBIAS sinks in the same run
+    for s in ("011", "101", "110", "111"):
+        assert swing[f"i_out_ua_{s}"] == pytest.approx(swing[f"i_ib_ua_{s}"], rel=0.10)
+    for s in ("000", "001", "010", "100"):
+        assert abs(swing[f"i_out_ua_{s}"]) < 0.01
+    assert swing["gap_ua"] == pytest.approx(swing["least_true_ua"] - swing["most_false_ua"],
+                                            abs=1e-3)

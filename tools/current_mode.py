@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""The current-mode blocks' tables: swing, current, delay and maximum rate of IBIAS, TERM_IV and
+CMAJ_X1 at each corner, from their benches on the extracted blocks.
+
+    current_mode.py OUT.md
+"""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+from char import sim  # noqa: E402
+import block_bench  # noqa: E402
+import ibias_report  # noqa: E402
+import term_report  # noqa: E402
+
+STATES = [f"{k >> 2}{(k >> 1) & 1}{k & 1}" for k in range(8)]
+# the eight states in Gray order, back to the first
+GRAY = ["000", "001", "011", "010", "110", "111", "101", "100", "000"]
+HOLDS_NS = (2, 3, 4, 5, 6, 8, 10, 15, 20)
+T0_NS = 5
+# OUT's levels, as signoff's logic check holds them (signoff/kubaf.toml, CMAJ_X1's levels)
+LOW_BELOW_VDD = 0.65
+HIGH = 0.70
+CELLS = ("IBIAS", "CMAJ_X1", "TERM_IV", "INV_X1")
+NETLISTS = tuple(os.path.join(ROOT, "build", "extracted", f"{c}.spice") for c in CELLS)
+SWING = ([f"i_out_ua_{s}" for s in STATES] + [f"i_ib_ua_{s}" for s in STATES]
+         + ["least_true_ua", "most_false_ua", "gap_ua"])
+STEP = ("trip_v", "delay_on_ps", "delay_off_ps")
+
+ReportError = block_bench.BenchError
+
+
+def majority(state):
+    return sum(int(b) for b in state) >= 2
+
+
+def rate_deck(hold_ns):
+    """CMAJ_X1 through the eight states in Gray order, each held hold_ns, its inputs from INV_X1
+    drivers; VOUT at the end of each state."""
+    def source(pin, k):
+        points, level = ["0 {vdd}"], None
+        for i, s in enumerate(GRAY):
+            bit = int(s[k])
+            if level is not None and bit != level:
+                at = T0_NS + i * hold_ns
+                points += [f"{at}n {{{(1 - level)}*vdd}}", f"{{{at}n+ramp}} {{{1 - bit}*vdd}}"]
+            level = bit
+        return f"v{pin} n{pin} 0 pwl({' '.join(points)})"
+    stop = T0_NS + len(GRAY) * hold_ns
+    lines = [f"* KUBAF cmaj_rate: CMAJ_X1 through its eight input states in Gray order, each held "
+             f"{hold_ns} ns, IBIAS on IB and TERM_IV on OUT",
+             ".param ramp={40p/0.6}", "vvdd vdd 0 {vdd}", "vvss vss 0 0",
+             "* each source carries its pin's complement, since an INV_X1 drives the pin"]
+    lines += [source(p, k) for k, p in enumerate("abc")]
+    lines += [f"xd{p} n{p} {p} vdd vss INV_X1" for p in "abc"]
+    lines += ["xbias vdd vss ib IBIAS", "xdut a b c ib out vdd vss CMAJ_X1",
+              "xterm vdd vss out TERM_IV", "xinv out y vdd vss INV_X1", "",
+              ".control", "set num_threads=1", f"tran 5p {stop}n 0 10p"]
+    for i, s in enumerate(GRAY):
+        at = T0_NS + (i + 1) * hold_ns - 0.05
+        lines += [f"meas tran v{i} find v(out) at={at:g}n", f"echo v_{i}_{s} = $&v{i}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def meets(levels, vdd):
+    """The states of a rate run whose VOUT misses its level (empty when all meet them)."""
+    out = []
+    for i, s in enumerate(GRAY):
+        v = levels[f"v_{i}_{s}"]
+        # 1e-9 V: the levels' float rounding only
+        if (majority(s) and v > vdd - LOW_BELOW_VDD + 1e-9) or (not majority(s) and v < HIGH - 1e-9):
+            out.append((s, v))
+    return out
+
+
+def max_rate(corner, folder):
+    """The shortest hold of HOLDS_NS at which every state meets its level (None if none does),
+    and what the next shorter hold missed."""
+    names = [f"v_{i}_{s}" for i, s in enumerate(GRAY)]
+    vdd = float(corner["vdd"])
+    passed, missed = None, None
+    for hold in sorted(HOLDS_NS, reverse=True):
+        what = f"cmaj_rate ({hold} ns) at {corner['name']}"
+        try:
+            deck = sim.bench_deck(corner, what, list(NETLISTS), rate_deck(hold))
+            log, rc = sim.ngspice(deck, os.path.join(folder, f"hold{hold}"))
+        except sim.CharError as e:
+            raise ReportError(f"{what}: {e}") from e
+        if rc != 0:
+            raise ReportError(f"{what}: ngspice exited {rc}: {sim.tail(log)}")
+        bad = meets(block_bench.read(log, names, what), vdd)
+        if bad:
+            missed = (hold, bad)
+            break
+        passed = hold
+    return passed, missed
+
+
+def measure(corner, folder):
+    cmaj = block_bench.run("cmaj_swing", SWING, corner, os.path.join(folder, "cmaj_swing"),
+                           NETLISTS)
+    cmaj.update(block_bench.run("cmaj_step", STEP, corner, os.path.join(folder, "cmaj_step"),
+                                NETLISTS))
+    cmaj["rate"] = max_rate(corner, os.path.join(folder, "cmaj_rate"))
+    return {"IBIAS": ibias_report.measure(corner, os.path.join(folder, "ibias")),
+            "TERM_IV": term_report.measure(corner, os.path.join(folder, "term")),
+            "CMAJ_X1": cmaj}
+
+
+def report(results, corners, made_from):
+    cn = list(corners)
+    lines = ["# Current-mode blocks: IBIAS, TERM_IV and CMAJ_X1", "",
+             f"Generated by tools/current_mode.py (`make current-mode-report`, tree {made_from}, "
+             f"ngspice-{sim.ngspice_version()}). Do not edit.", "",
+             "CMAJ_X1 decides the majority of A, B and C by summing currents. IBIAS sinks the unit "
+             "current I_U from CMAJ_X1's IB, where a PMOS diode takes it and mirrors it into an "
+             "NMOS reference. Each high input switches one unit into a PMOS diode, whose current "
+             "a comparator weighs against 1.5 units; two inverters then switch one unit of output "
+             "current at OUT. TERM_IV turns that current into VOUT, which the row's INV_X1 reads: "
+             "low when two or three inputs are high. Every figure comes from the extracted "
+             "blocks, with the row's extracted INV_X1 reading VOUT.", "",
+             "| figure | " + " | ".join(cn) + " | bench |", "|---|" + "---|" * (len(cn) + 1)]
+
+    def row(text, fmt, get, bench):
+        lines.append(f"| {text} | " + " | ".join(fmt.format(get(results[c])) for c in cn)
+                     + f" | {bench} |")
+
+    lines.append("| **IBIAS** | | | |")
+    row("current into IB at 0.4 V (uA)", "{:.2f}", lambda r: r["IBIAS"]["i_out_ua"], "ibias_dc")
+    row("supply sensitivity (%/V)", "{:.1f}", lambda r: r["IBIAS"]["supply_pct_per_v"],
+        "ibias_dc")
+    row("delay: start-up from power-on (ns)", "{:.1f}", lambda r: r["IBIAS"]["start_ns"],
+        "ibias_start")
+    lines.append("| **TERM_IV** | | | |")
+    row("swing: VOUT at 0 less VOUT at 10 uA (V)", "{:.3f}",
+        lambda r: r["TERM_IV"]["v_0ua_v"] - r["TERM_IV"]["v_unit_v"], "term_dc")
+    row("VOUT at 10 uA (V)", "{:.3f}", lambda r: r["TERM_IV"]["v_unit_v"], "term_dc")
+    row("delay: current off to VOUT at 0.70 V (ns)", "{:.3f}",
+        lambda r: r["TERM_IV"]["t_070_ns"], "term_step")
+    row("delay: current on to INV_X1's output at half the supply (ns)", "{:.3f}",
+        lambda r: r["TERM_IV"]["t_y_fall_ns"], "term_step")
+    lines.append("| **CMAJ_X1** | | | |")
+    row("swing: the eight-state gap (uA)", "{:.2f}", lambda r: r["CMAJ_X1"]["gap_ua"],
+        "cmaj_swing")
+    row("current: least of the majority-true states (uA)", "{:.2f}",
+        lambda r: r["CMAJ_X1"]["least_true_ua"], "cmaj_swing")
+    row("current: greatest of the majority-false states (uA)", "{:.4f}",
+        lambda r: r["CMAJ_X1"]["most_false_ua"], "cmaj_swing")
+    row("IBIAS's current into IB in the same bench (uA)", "{:.2f}",
+        lambda r: r["CMAJ_X1"]["i_ib_ua_111"], "cmaj_swing")
+    row("INV_X1's trip point (V)", "{:.3f}", lambda r: r["CMAJ_X1"]["trip_v"], "cmaj_step")
+    row("delay: A rising to VOUT falling through the trip point (ps)", "{:.0f}",
+        lambda r: r["CMAJ_X1"]["delay_on_ps"], "cmaj_step")
+    row("delay: A falling to VOUT rising through the trip point (ps)", "{:.0f}",
+        lambda r: r["CMAJ_X1"]["delay_off_ps"], "cmaj_step")
+
+    def rate(r):
+        passed = r["CMAJ_X1"]["rate"][0]
+        return "none" if passed is None else f"{1000 / passed:.0f}"
+    lines.append("| maximum rate: input vectors per second, every state at its level (MHz) | "
+                 + " | ".join(rate(results[c]) for c in cn) + " | tools/current_mode.py |")
+    lines += ["",
+              "The swing of CMAJ_X1 is the least output current of the four majority-true states "
+              "less the greatest of the four majority-false states (row cmaj_swing, at least "
+              "8 uA). The delays run from A's 50 % (B high, C low, so that OUT follows A) to "
+              "VOUT's crossing of INV_X1's trip point, which an INV_X1 with its output on its "
+              "input gives in the same bench. The maximum rate walks the eight states in Gray "
+              f"order ({' '.join(GRAY)}), the inputs from INV_X1 drivers, each state held for "
+              f"one of {', '.join(str(h) for h in HOLDS_NS)} ns; it is the shortest hold at "
+              f"which VOUT ends every state below VDD - {LOW_BELOW_VDD} V (majority) or above "
+              f"{HIGH} V (no majority), the levels of signoff's logic check, taken as a rate.", ""]
+    for c in cn:
+        passed, missed = results[c]["CMAJ_X1"]["rate"]
+        if missed:
+            hold, bad = missed
+            lines.append(f"- {c}: at {hold} ns, VOUT misses its level in state "
+                         + ", ".join(f"{s} ({v:.3f} V)" for s, v in bad) + ".")
+    lines += ["", "IBIAS's and TERM_IV's own tables are in reports/IBIAS.md and reports/TERM_IV.md.",
+              ""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        for p in NETLISTS:
+            if not os.path.isfile(p):
+                raise ReportError(f"extracted netlist not found: {p} (run `signoff extract`)")
+        corners = sim.corners()
+        base = os.path.join(ROOT, "build", "current_mode")
+        results = {cn: measure(c, os.path.join(base, cn)) for cn, c in corners.items()}
+        text = report(results, corners, block_bench.tree())
+    except (ReportError, sim.CharError) as e:
+        print(f"current_mode: error: {e}", file=sys.stderr)
+        return 1
+    with open(argv[1], "w") as f:
+        f.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

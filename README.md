@@ -19,9 +19,11 @@ each full adder on shared operands, a MAJN3B_X1 vote over their carries out and 
 cell, tested over all 256 operand pairs in Icarus and on a sampled set in ngspice
 (`reports/demonstrator.md`), with a jitter proxy on its carry chains
 (`reports/jitter_proxy.md`); and an 8-bit RTL adder that OpenROAD-flow-scripts maps onto each full
-adder in turn, routes and signoff checks; and the first current-mode block, IBIAS (the unit-current
-reference: an rppd and an NMOS mirror in a double guard ring, its output on a Metal3 bias track,
-`reports/IBIAS.md`). Everything the
+adder in turn, routes and signoff checks; and the three current-mode blocks, each a LEF block in a
+double guard ring: IBIAS (the unit-current reference, an rppd into an NMOS mirror, its output on a
+Metal3 bias track), TERM_IV (the termination, a wide PMOS diode fed through an rhigh resistor) and
+CMAJ_X1 (the current-summing majority), with their tables in `reports/current_mode.md`,
+`reports/IBIAS.md` and `reports/TERM_IV.md`. Everything the
 plan still asks for, and every specification row a cell misses, is listed in `signoff/pending`.
 
 ## Set-up and use
@@ -35,6 +37,8 @@ On a fresh machine two commands do all the set-up:
     make demo-report   # rewrites reports/demonstrator.md (not part of make test)
     make jitter-report # rewrites reports/jitter_proxy.md (not part of make test)
     make ibias-report  # rewrites reports/IBIAS.md (not part of make test)
+    make term-report   # rewrites reports/TERM_IV.md (not part of make test)
+    make current-mode-report  # rewrites reports/current_mode.md (not part of make test)
 
 `make -j` builds the cells in parallel; each (cell, corner) characterisation uses `CHAR_WORKERS`
 ngspice runs at once (default: the machine's cores, one thread each), and the tests run in as many
@@ -64,7 +68,8 @@ Tools the project needs, all on the machine and none copied into this repository
                          with via stacks), the cell scripts' helper
                          (cellkit.py) and the row-of-strips helpers for larger cells (strips.py)
     cells/CELL/          CELL.py (layout script), CELL.cdl (written by hand), CELL.v (Verilog model);
-                         cells/IBIAS/ is a block off the row (LEF CLASS BLOCK, no Liberty)
+                         IBIAS, TERM_IV and CMAJ_X1 are blocks off the row (LEF CLASS BLOCK, no
+                         Liberty)
     tools/lef_writer.py  site LEF and cell LEFs from the GDS, the CDL and the rule file (`block`:
                          a current-mode block's, with pins on Metal1 to Metal3)
     char/                characteriser: char.toml (grid, thresholds, cell functions), run.py (ngspice
@@ -99,7 +104,10 @@ Tools the project needs, all on the machine and none copied into this repository
                          (the block's three adders from the extracted cells on 19 vectors, written
                          by gen_demo.py from block/kubaf_demo.v and tests/cases/demo/vectors.txt)
                          and demo.py (its wrong outputs); ibias_dc.sp and ibias_start.sp (IBIAS's
-                         current at each supply and IB voltage, and from power-on)
+                         current at each supply and IB voltage, and from power-on); term_dc.sp
+                         and term_step.sp (TERM_IV's VOUT against the sunk current, and after it
+                         stops); cmaj_swing.sp (CMAJ_X1's output current in its eight input
+                         states, IBIAS and TERM_IV around it) and cmaj_step.sp (its delays)
     tools/kitcompare.py  the full adders beside the kit's xor2_1/a21o_1/and2_1 composition in the
                          same bench; `make kit-compare` rewrites reports/kit_compare.md
     tools/demo_report.py the routed block's figures, its Icarus run and the bench demo_sample beside
@@ -107,8 +115,12 @@ Tools the project needs, all on the machine and none copied into this repository
     tools/jitter.py      the jitter proxy: the demonstrator's carry chain at the supply and 20 and
                          40 mV either side, in ps/mV per edge, beside the kit composition and the
                          cells alone; `make jitter-report` rewrites reports/jitter_proxy.md
-    tools/ibias_report.py  IBIAS's table from its benches on the extracted block; `make
-                         ibias-report` rewrites reports/IBIAS.md
+    tools/ibias_report.py, tools/term_report.py  IBIAS's and TERM_IV's tables from their benches
+                         on the extracted blocks (tools/block_bench.py runs a block's bench);
+                         `make ibias-report` and `make term-report` rewrite reports/IBIAS.md and
+                         reports/TERM_IV.md
+    tools/current_mode.py  the three blocks' swing, current, delay and maximum rate; `make
+                         current-mode-report` rewrites reports/current_mode.md
     study/               what explored the design and is not part of the library; reports/ holds
                          its figures, each with the command that remakes it
     study/cells/         the capacitive majority adder FAMJC_X1 and its two variants (no LEF or
@@ -128,6 +140,8 @@ Tools the project needs, all on the machine and none copied into this repository
     study/stages.py      the time of every inner node that one edge of the matched bench toggles
     study/ibias_sizing.py  IBIAS's sizing on the schematic, and the self-biased form tried for
                          the stretch row (record: study/runs/IBIAS_sizing_runs.md)
+    study/term_sizing.py TERM_IV's forms and sizes on the schematic (study/runs/TERM_IV_sizing_runs.md)
+    study/cmaj_sizing.py CMAJ_X1's sizes on the schematic in the bench cmaj_swing
     tests/               pytest for the project's own code, run in parallel by pytest-xdist;
                          tests/cases holds inputs the project writes, tests/faults the planted
                          faults that signoff's faults check applies
