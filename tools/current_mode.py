@@ -178,8 +178,11 @@ def report(results, corners, made_from):
             hold, bad = missed
             lines.append(f"- {c}: at {hold} ns, VOUT misses its level in state "
                          + ", ".join(f"{s} ({v:.3f} V)" for s, v in bad) + ".")
-    lines += ["", "IBIAS's and TERM_IV's own tables are in reports/IBIAS.md and reports/TERM_IV.md.",
-              ""]
+    lines += ["", "IBIAS has no input, so it has no swing or rate of its own; its delay is its "
+              "start from power-on. TERM_IV's swing is its VOUT with no current less its VOUT at "
+              "I_U, and its rate is bounded by its two delays; the rate of CMAJ_X1 above "
+              "includes TERM_IV on OUT. IBIAS's and TERM_IV's own tables are in reports/IBIAS.md "
+              "and reports/TERM_IV.md.", ""]
     return "\n".join(lines)
 
 
