@@ -140,8 +140,10 @@ def report(results, corners, made_from):
     row("VOUT at 10 uA (V)", "{:.3f}", lambda r: r["TERM_IV"]["v_unit_v"], "term_dc")
     row("delay: current off to VOUT at 0.70 V (ns)", "{:.3f}",
         lambda r: r["TERM_IV"]["t_070_ns"], "term_step")
-    row("delay: current on to INV_X1's output at half the supply (ns)", "{:.3f}",
+    row("delay: current off to INV_X1's output falling through half the supply (ns)", "{:.3f}",
         lambda r: r["TERM_IV"]["t_y_fall_ns"], "term_step")
+    row("delay: current on to INV_X1's output rising through half the supply (ns)", "{:.3f}",
+        lambda r: r["TERM_IV"]["t_y_rise_ns"], "term_step")
     lines.append("| **CMAJ_X1** | | | |")
     row("swing: the eight-state gap (uA)", "{:.2f}", lambda r: r["CMAJ_X1"]["gap_ua"],
         "cmaj_swing")
