@@ -116,8 +116,10 @@ procedure is at stake.
      - medium
      - CMAJ_X1's swing is an output current (the eight-state gap of case 2). The TERM_IV voltage
        is reported.
-     - signoff faults (ibias_ratio must fail the CMAJ swing row)
-     - open (plan:CMAJ_X1, plan:IBIAS, kubaf:spec:cmaj_swing, plan:fault:ibias_ratio)
+     - signoff faults (ibias_ratio must fail the CMAJ swing row): ``signoff run
+       signoff/kubaf.toml`` in ``make test`` catches it (faults 5 of 5, 2026-12-21). The patch
+       halves IBIAS's MN2 in its layout script and CDL alike, and lvs still passes.
+     - answered on the current tree
    * - R10. A 10 % skew target could not close for FA28_X1 or FAMJ_X1 (about 40 % estimated at
        FO4).
      - medium
@@ -285,8 +287,14 @@ procedure is at stake.
      - VOUT at the unit current is at most 0.55 V (tt) and 0.49 V (ss) and at least 0.35 V, and
        2 ns after the current stops it is at least 0.70 V (rows term_low_tt, term_low_ss,
        term_headroom and term_recover, locked).
-     - the benches term_dc and term_step on the extracted TERM_IV
-     - open (plan:TERM_IV, kubaf:spec:term_low_tt and the three other term rows)
+     - the benches term_dc and term_step on the extracted TERM_IV (``make term-report`` on tree
+       edca7b7, reports/TERM_IV.md): VOUT at 10 uA is 0.508 V at tt and 0.390 V at ss, and 0.882 and
+       0.784 V 2 ns after the current stops; the least margin is 40 mV (term_headroom at ss). A
+       diode alone missed by 3 mV at best (study/runs/TERM_IV_sizing_runs.md); the drawn form
+       feeds a wide diode (4/0.13 um) through an rhigh resistor, whose drop holds VOUT's move
+       between the corners to 118 mV. The fault term_half_resistor (half the resistor) must fail
+       term_low_tt.
+     - answered on the current tree
    * - R25. IBIAS sinks its current, but CMAJ_X1's NMOS branches need a sourced reference, so
        the eight-state gap was 0.
      - high
@@ -297,8 +305,12 @@ procedure is at stake.
        tt and 9.19 uA at ss into 0.4 V (rows ibias_current, 8.5 to 12.5 uA) and 100.6 and
        96.6 %/V (row ibias_supply, at most 150 %/V); tests/test_ibias.py holds the current to
        (VDD - VGS) / R from the rppd's sheet resistance within 15 %.
-     - answered for IBIAS. Open for CMAJ_X1 (plan:CMAJ_X1, kubaf:spec:cmaj_swing); the stretch
-       row ibias_supply_stretch is missed (plan:spec:ibias_supply_stretch)
+       CMAJ_X1 (``make current-mode-report`` on tree edca7b7, reports/current_mode.md): the
+       eight-state gap is 12.35 uA at tt and 9.32 uA at ss (row cmaj_swing, at least 8 uA), and
+       11.73 uA at least over 30 mismatch samples at tt; signoff's logic check passes CMAJ_X1 at
+       OUT with IBIAS and TERM_IV as its fixture.
+     - answered on the current tree. The stretch row ibias_supply_stretch is missed
+       (plan:spec:ibias_supply_stretch)
    * - R26. The matched bench started every transition from the operating point, so charge left
        by the transition before was in no figure.
      - medium
@@ -347,8 +359,11 @@ procedure is at stake.
      - high
      - CMAJ_X1's swing row is the eight-state gap at tt and ss, bound at a stated share of the
        unit current well above zero. The 000-to-111 step is reported and gates nothing.
-     - the study deck study/benches/cmaj_threshold.sp at tt and ss, then the swing row
-     - open (plan:CMAJ_X1:swing_eight_states, plan:spec:cmaj_swing)
+     - the study deck study/benches/cmaj_threshold.sp at tt and ss, then the swing row on the
+       bench cmaj_swing, which takes all eight input states (reports/current_mode.md, tree
+       edca7b7). tests/test_cmaj_swing.py holds the gap to the least true and the greatest false
+       current in either order on stub cells, and to 0 for an AND detector.
+     - answered on the current tree
    * - Case 3. FATG_X1's A arcs depended on the driver of the steady pin B, which NLDM cannot
        show.
      - high
