@@ -68,3 +68,12 @@ def test_output_current_against_ibias(swing):
         assert abs(swing[f"i_out_ua_{s}"]) < 0.01
     assert swing["gap_ua"] == pytest.approx(swing["least_true_ua"] - swing["most_false_ua"],
                                             abs=1e-3)
+
+
+def test_report_without_a_netlist_fails(tmp_path, capsys):
+    missing = str(tmp_path / "CMAJ_X1.spice")
+    out = str(tmp_path / "out.md")
+    assert block_bench.report_main(["tool", out], "usage", "missing_report", [missing],
+                                   None, None) == 1
+    assert "extracted netlist not found" in capsys.readouterr().err
+    assert block_bench.report_main(["tool"], "usage", "missing_report", [], None, None) == 2

@@ -50,3 +50,25 @@ def tree():
     if p.returncode != 0 or not p.stdout.strip():
         raise BenchError(f"git describe failed: {p.stderr.strip()}")
     return p.stdout.strip()
+
+
+def report_main(argv, doc, name, netlists, measure, report):
+    """A report tool's command line: OUT.md from `measure` at each corner of the specification
+    (run folders build/NAME/CORNER) and `report`; a missing netlist or a failed bench fails."""
+    if len(argv) != 2:
+        print(doc, file=sys.stderr)
+        return 2
+    try:
+        for p in netlists:
+            if not os.path.isfile(p):
+                raise BenchError(f"extracted netlist not found: {p} (run `signoff extract`)")
+        corners = sim.corners()
+        base = os.path.join(ROOT, "build", name)
+        results = {cn: measure(c, os.path.join(base, cn)) for cn, c in corners.items()}
+        text = report(results, corners, tree())
+    except (BenchError, sim.CharError) as e:
+        print(f"{name}: error: {e}", file=sys.stderr)
+        return 1
+    with open(argv[1], "w") as f:
+        f.write(text)
+    return 0

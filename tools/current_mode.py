@@ -189,23 +189,7 @@ def report(results, corners, made_from):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        for p in NETLISTS:
-            if not os.path.isfile(p):
-                raise ReportError(f"extracted netlist not found: {p} (run `signoff extract`)")
-        corners = sim.corners()
-        base = os.path.join(ROOT, "build", "current_mode")
-        results = {cn: measure(c, os.path.join(base, cn)) for cn, c in corners.items()}
-        text = report(results, corners, block_bench.tree())
-    except (ReportError, sim.CharError) as e:
-        print(f"current_mode: error: {e}", file=sys.stderr)
-        return 1
-    with open(argv[1], "w") as f:
-        f.write(text)
-    return 0
+    return block_bench.report_main(argv, __doc__, "current_mode", NETLISTS, measure, report)
 
 
 if __name__ == "__main__":

@@ -86,26 +86,8 @@ def report(results, corners, made_from):
     return "\n".join(lines)
 
 
-tree = block_bench.tree
-
-
 def main(argv):
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        if not os.path.isfile(NETLIST):
-            raise ReportError(f"extracted netlist not found: {NETLIST} (run `signoff extract`)")
-        corners = sim.corners()
-        base = os.path.join(ROOT, "build", "ibias")
-        results = {cn: measure(c, os.path.join(base, cn)) for cn, c in corners.items()}
-        text = report(results, corners, tree())
-    except (ReportError, sim.CharError) as e:
-        print(f"ibias_report: error: {e}", file=sys.stderr)
-        return 1
-    with open(argv[1], "w") as f:
-        f.write(text)
-    return 0
+    return block_bench.report_main(argv, __doc__, "ibias", (NETLIST,), measure, report)
 
 
 if __name__ == "__main__":

@@ -148,27 +148,8 @@ def report(results, corners, made_from):
     return "\n".join(lines)
 
 
-tree = block_bench.tree
-
-
 def main(argv):
-    if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        for p in NETLISTS:
-            if not os.path.isfile(p):
-                raise ReportError(f"extracted netlist not found: {p} (run `signoff extract`)")
-        corners = sim.corners()
-        base = os.path.join(ROOT, "build", "term")
-        results = {cn: measure(c, os.path.join(base, cn)) for cn, c in corners.items()}
-        text = report(results, corners, tree())
-    except (ReportError, sim.CharError) as e:
-        print(f"term_report: error: {e}", file=sys.stderr)
-        return 1
-    with open(argv[1], "w") as f:
-        f.write(text)
-    return 0
+    return block_bench.report_main(argv, __doc__, "term", NETLISTS, measure, report)
 
 
 if __name__ == "__main__":
