@@ -82,21 +82,18 @@ procedure is at stake.
      - The bar is S + 4 P <= 50 minutes from the per-step split. An 8-core run over 12 minutes is
        also timed under ``taskset -c 0,1``.
      - Each step of ``make test`` timed as a whole process, one run each, on a clean clone of
-       3c2f1c7 (the study room, pytest in pytest-xdist workers) on the 8-core development
-       machine with nothing else running, make without -j as CI runs it. A step counts as
-       parallel where it runs several processes at once. Serial part 146.0 s: gds 52.3 s,
-       extract and lef 19.6 s, lib 0.2 s, verilog 11.2 s, template 0.6 s, block 62.0 s,
-       block-sim 0.1 s. Parallel part 451.9 s: pytest 46.9 s (181.8 s of CPU in eight workers),
-       char 253.1 s, the study cells' drc, lvs and pex 10.8 s, signoff 141.1 s. S + 4 P =
-       1,953.6 s (32.6 minutes). Counted as the timing of 71a4128 counted its steps (gds and
-       extract parallel), S is 74.1 s, P 523.8 s and S + 4 P 2,169 s (36.2 minutes). That
-       timing gave S 295.7 s (pytest 196.9 s of it) and P 729.9 s, 53.6 minutes, but ran on
-       six of the eight cores, so the two cores more account for part of the change.
-       ``.ci/run`` under ``taskset -c 0,1`` with an empty HOME on a clean clone of 3c2f1c7 took
-       1,303 s for ``make test`` (pytest 89.9 s in two workers) and 21.7 minutes in all, against
-       31.5 minutes on 0f14faa.
-     - met on 3c2f1c7: S + 4 P is 32.6 minutes (36.2 counted as before) against 50, and the
-       two-core run holds the 60-minute limit. Each change re-measures it.
+       7527409 (the demonstrator's adders, the RTL adders and the three current-mode blocks) on
+       the 8-core development machine with nothing else running, make without -j as CI runs it.
+       A step counts as parallel where it runs several processes at once. Serial part 300.1 s:
+       gds 35.2 s, extract and lef 17.8 s, lib 0.3 s, verilog 9.8 s, template 0.3 s, block
+       51.5 s, block-sim 0.1 s, adder8 (three flows and their checks) 157.4 s, adder8-signoff
+       27.7 s. Parallel part 505.0 s: pytest 97.8 s (322.7 s of CPU in eight workers), char
+       206.9 s, the study cells' drc, lvs and pex 15.5 s, signoff 184.8 s. S + 4 P = 2,320.1 s
+       (38.7 minutes), against 32.6 minutes on 3c2f1c7. ``.ci/run`` under ``taskset -c 0,1``
+       with an empty HOME on a clean clone of 7527409 took 1,552 s for ``make test`` (pytest
+       211.6 s in two workers) and 25.9 minutes in all, against 21.7 minutes on 3c2f1c7.
+     - met on 7527409: S + 4 P is 38.7 minutes against 50, and the two-core run holds the
+       60-minute limit. Each change re-measures it.
    * - R8. Output inverters restore a cut XNOR feedback, so the fault could pass logic and fail
        only rebuilt.
      - medium
