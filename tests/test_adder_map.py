@@ -1,8 +1,8 @@
 """tools/adder_map_check.py holds an adder8 netlist to 8 of the chosen full adder and none of the
 other two; block/adder8/tb_adder8.v runs every (a, b, ci) in Icarus. The netlists are
 tests/cases/adder8/ (fa28_8.v: eight FA28_X1 in ripple, as ORFS writes them; fa28_7_fallback.v:
-bit 7 from MAJN3B_X1 and INV_X1 in place of a full adder; garbled.v: cut off inside bit 5); the
-other variants are made from them at run time."""
+bit 7 from MAJN3B_X1 and INV_X1 in place of a full adder); the other variants, a netlist cut
+off inside bit 5 among them, are made from them at run time."""
 import os
 import subprocess
 import sys
@@ -15,7 +15,6 @@ CHECK = os.path.join(ROOT, "tools", "adder_map_check.py")
 TB = os.path.join(ROOT, "block", "adder8", "tb_adder8.v")
 EIGHT = os.path.join(CASES, "adder8", "fa28_8.v")
 FALLBACK = os.path.join(CASES, "adder8", "fa28_7_fallback.v")
-GARBLED = os.path.join(CASES, "adder8", "garbled.v")
 
 
 def check(cell, *netlists, bits=8):
@@ -74,8 +73,11 @@ def test_unknown_cell_fail():
     assert "nokit is not a full adder of the kit" in out, out
 
 
-def test_garbled_netlist_fail():
-    rc, out = check("FA28_X1", GARBLED)
+def test_garbled_netlist_fail(tmp_path):
+    # fa28_8.v cut off inside bit 5, at its 47th line
+    path = tmp_path / "garbled.v"
+    path.write_text("".join(open(EIGHT).readlines()[:47]))
+    rc, out = check("FA28_X1", str(path))
     assert rc == 1, out
     assert "no endmodule" in out and "pass" not in out, out
 

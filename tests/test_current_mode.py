@@ -1,6 +1,7 @@
 """tools/current_mode.py: the rate deck and the levels it holds by hand, and CMAJ_X1's output
 current against IBIAS's in the bench cmaj_swing on the extracted blocks."""
 import os
+import re
 import sys
 
 import pytest
@@ -77,3 +78,48 @@ def test_report_without_a_netlist_fails(tmp_path, capsys):
                                    None, None) == 1
     assert "extracted netlist not found" in capsys.readouterr().err
     assert block_bench.report_main(["tool"], "usage", "missing_report", [], None, None) == 2
+
+
+def fake_rate(monkeypatch, least):
+    """ngspice in place: a rate run meets every level when its hold is at least `least` ns, and
+    else leaves state 011 high."""
+    def run(deck, folder):
+        hold = float(re.search(r"each held (\S+) ns", deck).group(1))
+        out = levels({} if hold >= least else {"v_2_011": 1.1})
+        return "\n".join(f"{k} = {v}" for k, v in out.items()) + "\n", 0
+    monkeypatch.setattr(current_mode.sim, "ngspice", run)
+    monkeypatch.setattr(current_mode, "NETLISTS", ())
+    return current_mode.max_rate(sim.corners()["tt"], "/nonexistent")
+
+
+@pytest.mark.parametrize("least, passed, missed", [
+    (3, 3, 2),        # the shortest hold that passes, and the one just past it
+    (6, 6, 5),
+    (2, 2, None),     # every hold passes
+    (25, None, 20),   # none passes
+])
+def test_max_rate_takes_the_shortest_passing_hold(monkeypatch, least, passed, missed):
+    got, miss = fake_rate(monkeypatch, least)
+    assert got == passed
+    assert (miss[0] if miss else None) == missed
+    if miss:
+        assert miss[1] == [("011", 1.1)]
+
+
+@pytest.fixture(scope="module")
+def timing(tmp_path_factory):
+    netlists = extracted("IBIAS", "CMAJ_X1", "TERM_IV", "INV_X1")
+    corner = sim.corners()["tt"]
+    base = tmp_path_factory.mktemp("cmaj_timing")
+    step = block_bench.run("cmaj_step", current_mode.STEP, corner, str(base / "step"), netlists)
+    return step, current_mode.max_rate(corner, str(base / "rate"))
+
+
+def test_max_rate_against_the_delays(timing):
+    # a second simulation of the same path: a state held for the shortest passing hold must be
+    # longer than the step bench's slower delay to the trip point, since the levels lie past it;
+    # and the next shorter hold, which missed, must be shorter than that delay plus one hold step
+    step, (passed, missed) = timing
+    slower_ns = max(step["delay_on_ps"], step["delay_off_ps"]) / 1000
+    assert passed is not None and passed > slower_ns, (passed, slower_ns)
+    assert missed is not None and missed[0] < slower_ns + 1, (missed, slower_ns)

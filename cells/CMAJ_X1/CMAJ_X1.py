@@ -23,7 +23,6 @@ import pya
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "pcells"))
 from kubaf.cellkit import CellBuilder, out_path  # noqa: E402
-from kubaf.geom import ring_geometry  # noqa: E402
 from kubaf.rules import RuleError, snap  # noqa: E402
 
 ROWS = 3
@@ -88,15 +87,9 @@ def build():
     land = R.v1_side / 2
     e2 = rule("V1_a") / 2 + rule("V1_c1")
     w2 = rule("Mn_a") / 2
-    height = snap(ROWS * R.height)
-    c.box("prBoundary.boundary", 0, 0, c.width, height)
-    margin = ring_geometry(R, c.width, height).inner[0]
-    ring = c.guard_ring(0, 0, snap(c.width - 2 * margin), snap(height - 2 * margin))
-    if abs(ring.outer[2] - c.width) > EPS or abs(ring.outer[3] - height) > EPS:
-        raise RuleError(f"CMAJ_X1: the ring's extent {ring.outer} is not the block's outline")
+    _, ring, rings = c.block_frame(ROWS)
     track = c.bias_track(x0=0, length=c.width)
-    vss = next(r for r in ring.rings if r.net == "VSS")
-    vdd = next(r for r in ring.rings if r.net == "VDD")
+    vss, vdd = rings["VSS"], rings["VDD"]
     inner = ring.inner
 
     def poly(x0, y0, x1, y1):

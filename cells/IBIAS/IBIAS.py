@@ -30,15 +30,9 @@ M2_AT = (20.26, 2.0)
 def build():
     c = CellBuilder("IBIAS", sites=SITES)
     R = c.R
-    height = snap(ROWS * R.height)
-    c.box("prBoundary.boundary", 0, 0, c.width, height)
-    margin = 1.35
-    ring = c.guard_ring(0, 0, snap(c.width - 2 * margin), snap(height - 2 * margin))
-    if abs(ring.inner[0] - margin) > 1e-9 or abs(ring.outer[2] - c.width) > 1e-9:
-        raise RuleError(f"IBIAS: the ring's margin is not {margin}: {ring.inner} in {ring.outer}")
+    _, _, rings = c.block_frame(ROWS)
     track = c.bias_track(x0=0, length=c.width)
-    vss = next(r for r in ring.rings if r.net == "VSS")
-    vdd = next(r for r in ring.rings if r.net == "VDD")
+    vss, vdd = rings["VSS"], rings["VDD"]
 
     res = c.kit_device("rppd", R_AT, w=f"{R_W}u", l=f"{R_L}u", b=R_B)
     m1 = c.kit_device("nmos", M1_AT, w=f"{WN}u", l=f"{LN}u", ng=NG)

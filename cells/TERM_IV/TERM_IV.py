@@ -35,14 +35,8 @@ TIE_GAP, TIE_W = 0.42, 0.3
 def build():
     c = CellBuilder("TERM_IV", sites=SITES)
     R = c.R
-    height = snap(ROWS * R.height)
-    c.box("prBoundary.boundary", 0, 0, c.width, height)
-    margin = 1.35
-    ring = c.guard_ring(0, 0, snap(c.width - 2 * margin), snap(height - 2 * margin))
-    if abs(ring.inner[0] - margin) > 1e-9 or abs(ring.outer[2] - c.width) > 1e-9:
-        raise RuleError(f"TERM_IV: the ring's margin is not {margin}: {ring.inner} in {ring.outer}")
-    vdd = next(r for r in ring.rings if r.net == "VDD")
-    vss = next(r for r in ring.rings if r.net == "VSS")
+    _, ring, rings = c.block_frame(ROWS)
+    vdd, vss = rings["VDD"], rings["VSS"]
     w2 = R.rule("Mn_a") / 2
 
     # the resistor along x: the PCell's body runs up from its origin, turned a quarter left

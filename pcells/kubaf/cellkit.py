@@ -83,6 +83,18 @@ class CellBuilder:
             self.pin(ring.net, *bands(ring.activ, ring.hole)[0], draw=False)
         return geo
 
+    def block_frame(self, rows):
+        """A block's outline, `rows` rows high and the cell's width, with a double GuardRing
+        from its edges; returns the height, the ring's coordinates and its rings by net."""
+        height = snap(rows * self.R.height)
+        self.box("prBoundary.boundary", 0, 0, self.width, height)
+        margin = ring_geometry(self.R, self.width, height).inner[0]
+        ring = self.guard_ring(0, 0, snap(self.width - 2 * margin), snap(height - 2 * margin))
+        if abs(ring.outer[2] - self.width) > 1e-9 or abs(ring.outer[3] - height) > 1e-9:
+            raise RuleError(f"{self.name}: the ring's extent {ring.outer} is not the block's "
+                            f"outline")
+        return height, ring, {r.net: r for r in ring.rings}
+
     def bias_track(self, x0, length, **params):
         """Place a BiasTrack from x0, length long (in the cell's coordinates), and pin it on its
         own layer; returns its coordinates (geom.TrackGeometry)."""
