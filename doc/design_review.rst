@@ -2,10 +2,10 @@
 KUBAF design review table
 =========================
 
-The table gives each finding of the plan's design review (R1 to R26) and each case of the second
+The table gives each finding of the plan's design review (R1 to R26), each case of the second
 review of the plan (cases 1 to 4, whose figures and commands are in the report "Second review of
-the plan: measured figures"), with its severity, its fix, and the test or run that covers it with
-its state.
+the plan: measured figures") and a later finding on the documents (D1), with its severity, its
+fix, and the test or run that covers it with its state.
 Severity is high where a wrong cell could be built or signed off, medium where a check, limit or
 run would fail or judge the wrong thing, and low where only run time, the size of a change or the
 procedure is at stake.
@@ -387,3 +387,9 @@ procedure is at stake.
        failed at ss, sf and fs.
      - answered: the bridge form stays FAMJ_X1 (plan:FAMJ_X1:capacitive_needs_mismatch_and_skew
        records the failed condition)
+   * - D1. The documents named no corner for their claims, and only this table said that the
+       Liberty carries no history.
+     - medium
+     - The README and reports/current_mode.md now say both.
+     - none, a change of the documents only
+     - answered

@@ -120,8 +120,10 @@ def report(results, corners, made_from):
              "NMOS reference. Each high input switches one unit into a PMOS diode, whose current "
              "a comparator weighs against 1.5 units; two inverters then switch one unit of output "
              "current at OUT. TERM_IV turns that current into VOUT, which the row's INV_X1 reads: "
-             "low when two or three inputs are high. Every figure comes from the extracted "
-             "blocks, with the row's extracted INV_X1 reading VOUT.", "",
+             "low when two or three inputs are high. This holds at tt and ss. At fast process "
+             "and 125 C, VOUT stays above INV_X1's trip in the majority states, so the reader "
+             "reads them wrong. Every figure comes from the extracted blocks, with the row's "
+             "extracted INV_X1 reading VOUT.", "",
              "| figure | " + " | ".join(cn) + " | bench |", "|---|" + "---|" * (len(cn) + 1)]
 
     def row(text, fmt, get, bench):

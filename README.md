@@ -3,7 +3,9 @@
 KUBAF is a kit of fast full-adder cells for IHP SG13G2, drawn on a taller 12-track row (site
 `kubaf12t`, 0.48 x 5.04 um). It is made for a radar chip team whose FMCW accumulators need full
 adders with matched Sum and carry delays. The plan is in the project's architecture document; the
-cells come from the reference papers, re-sized for the kit's 1.2 V sg13_lv devices.
+cells come from the reference papers, re-sized for the kit's 1.2 V sg13_lv devices. Every figure
+and check of the library is made at two corners, tt (1.20 V, 25 C) and ss (1.08 V, 125 C), and
+holds there only. No other process or temperature is claimed.
 
 Built so far: the row template (`tech/template.toml`), the KLayout PCell library `KUBAF`
 (`pcells/`), the characteriser (`char/`), the template check, the first row's eight cells
@@ -73,7 +75,11 @@ Tools the project needs, all on the machine and none copied into this repository
     tools/lef_writer.py  site LEF and cell LEFs from the GDS, the CDL and the rule file (`block`:
                          a current-mode block's, with pins on Metal1 to Metal3)
     char/                characteriser: char.toml (grid, thresholds, cell functions), run.py (ngspice
-                         on the netlist from `signoff extract`), liberty.py (the Liberty writer)
+                         on the netlist from `signoff extract`), liberty.py (the Liberty writer).
+                         Every arc starts from the DC operating point, so the Liberty carries no
+                         history. FAMJ_X1's arcs from A run longer than its tables when CI switched
+                         just before A, because of the charge left on the inner nodes of its carry
+                         bridge.
     tools/specify_writer.py  Verilog specify delays from the tt Liberty
     tools/template_check.py  the project's template check: outline, rails, wells, pin track crossings
     lef/, lib/           committed LEF and Liberty; signoff's `rebuilt` compares them with build/
