@@ -390,6 +390,6 @@ procedure is at stake.
    * - D1. The documents named no corner for their claims, and only this table said that the
        Liberty carries no history.
      - medium
-     - The README and reports/current_mode.md now say both.
-     - none, a change of the documents only
+     - The README states both, and reports/current_mode.md the corners of CMAJ_X1's reading.
+     - none, documents only
      - answered
